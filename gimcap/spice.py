@@ -1,14 +1,6 @@
-"""Batch ngspice: one process a run, one thread, its own run folder, a fixed seed.
-
-Every run loads the kit's combined model library (libs.tech/combined, never
-libs.tech/ngspice's). Its tt section, with the binned nfet_01v8 and pfet_01v8
-models, took 3.7 to 4.1 s to load on this machine (ngspice-45, a deck with
-one resistor, 2026-12-22). A deck prints its figures as ``name = value``
-lines; `run` returns them. Any ngspice error or warning, a non-zero exit, a
-figure asked for and not printed, or a printed value that is not a finite
-number fails the run with SpiceError: nothing turns a failed simulation into a
-zero. A warning that a deck expects is passed in `allow_warnings`.
-"""
+# ----------------------------------------------------------------------------
+# spice.py: batch ngspice runs
+# ----------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -20,7 +12,7 @@ from pathlib import Path
 
 from . import pdk
 
-# Lines of ngspice output that void a run. Matched case-insensitively.
+# ngspice output lines that void a run, matched case-insensitively
 ERROR_PATTERNS = (
     r"\berror\b",
     r"\bfatal\b",
@@ -39,26 +31,81 @@ ERROR_PATTERNS = (
 _ERROR_RE = re.compile("|".join(ERROR_PATTERNS), re.IGNORECASE)
 _FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 
+PASSIVE_CORNERS = ("typ", "low", "high")
+
 
 class SpiceError(RuntimeError):
     """ngspice could not run, or its run is void."""
 
 
-def lib_sections() -> list[str]:
-    """The section names of the kit's combined library (tt, ss, tt_mm, mc, ...)."""
-    text = pdk.model_lib().read_text()
-    return re.findall(r"^\.lib\s+(\S+)\s*$", text, flags=re.MULTILINE)
+# ---- model header ----------------------------------------------------------
+
+def section_lines(library: Path, section: str, _calls: tuple = ()) -> list[str]:
+    """Cards of one section of a model library, with whole paths, nested sections written out."""
+    if (library, section) in _calls:
+        raise SpiceError(f"section {section} of {library} calls itself")
+    if not library.is_file():
+        raise SpiceError(f"model library missing: {library}")
+    text = library.read_text().splitlines()
+    opening = [i for i, line in enumerate(text) if line.split()[:2] == [".lib", section]]
+    if not opening:
+        raise SpiceError(f"section {section!r} is not in {library}")
+    if len(opening) > 1:
+        raise SpiceError(f"section {section!r} opens {len(opening)} times in {library}")
+
+    cards = []
+    for line in text[opening[0] + 1:]:
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".endl":
+            return cards
+        if keyword == ".lib" and len(words) == 3:
+            cards += section_lines(library.parent / words[1], words[2], _calls + ((library, section),))
+        elif keyword in (".include", ".inc") and len(words) == 2:
+            path = library.parent / words[1]
+            if not path.is_file():
+                raise SpiceError(f"model file missing: {path} (section {section} of {library})")
+            cards.append(f".include {path}")
+        elif keyword in (".param", ".option", ".options"):
+            cards.append(line.strip())
+        else:
+            raise SpiceError(f"section {section} of {library}: unread line {line.strip()!r}")
+    raise SpiceError(f"section {section} of {library} has no .endl")
 
 
-def header(section: str = "tt", temp_c: float = 27.0) -> str:
-    """Model and temperature lines for a deck: the combined library's `section`."""
-    if section not in lib_sections():
-        raise SpiceError(f"section {section!r} is not in {pdk.model_lib()}")
-    return f".lib {pdk.model_lib()} {section}\n.temp {temp_c}\n"
+def header(section: str = "tt", temp_c: float = 27.0, res: str = "typ", cap: str = "typ") -> str:
+    """Model and temperature lines for a deck: the combined library's section as its cards."""
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVE_CORNERS:
+            raise SpiceError(f"{name} {value!r} is not one of {', '.join(PASSIVE_CORNERS)}")
+    if res != cap:
+        raise SpiceError(f"res {res!r} and cap {cap!r} differ: the PDK moves them together")
 
+    library = pdk.model_lib()
+    text = "\n".join(section_lines(library, section))
+
+    # The PDK pairs its passive corners with typical transistors only, so the
+    # parameter and legacy files of a process section are swapped here.
+    if res != "typ":
+        if "res_nom" not in text or "cap_nom" not in text:
+            raise SpiceError(f"section {section} of {library} has no nominal res and cap to swap")
+        text = (text.replace("res_nom", f"res_{res}")
+                    .replace("cap_nom", f"cap_{cap}")
+                    .replace("res_typical__cap_typical", f"res_{res}__cap_{cap}"))
+        for line in text.splitlines():
+            path = Path(line.split()[1]) if line.startswith(".include ") else None
+            if path and not path.is_file():
+                raise SpiceError(f"model file missing: {path} (section {section}, res and cap {res})")
+
+    return f"{text}\n.temp {temp_c}\n"
+
+
+# ---- run -------------------------------------------------------------------
 
 def spiceinit(seed: int) -> str:
-    """The .spiceinit of every run: the kit's settings, one thread, a fixed seed."""
+    """The .spiceinit of every run: the PDK's settings, one thread, a fixed seed."""
     return (
         "set ngbehavior=hsa\n"
         "set ng_nomodcheck\n"
@@ -68,28 +115,21 @@ def spiceinit(seed: int) -> str:
 
 
 def seeded(deck: str, seed: int) -> str:
-    """The deck with `.option seed=N` after its title line.
-
-    ngspice draws the kit's mismatch (AGAUSS in .param expressions) from the
-    seed of this option; `set rndseed` in .spiceinit does not reach those
-    draws (two runs with rndseed=11 gave different devices, 2026-12-22).
-    """
+    """The deck with `.option seed=N` after its title line."""
+    # The PDK's mismatch (agauss in .param lines) is drawn from this option's
+    # seed; rndseed in .spiceinit does not reach it.
     title, _, rest = deck.partition("\n")
     return f"{title}\n.option seed={int(seed)}\n{rest}"
 
 
 def parse_figures(text: str) -> dict[str, float]:
-    """The ``name = number`` lines of ngspice's output; a name printed twice keeps its last value.
-
-    A line of that form whose value is not a number fails: a garbled figure is
-    never read as zero.
-    """
+    """The `name = number` lines of ngspice output; a name printed twice keeps its last value."""
     figures: dict[str, float] = {}
     for line in text.splitlines():
-        m = _FIGURE_RE.match(line)
-        if not m:
+        match = _FIGURE_RE.match(line)
+        if not match:
             continue
-        name, raw = m.groups()
+        name, raw = match.groups()
         try:
             value = float(raw)
         except ValueError:
@@ -101,26 +141,18 @@ def parse_figures(text: str) -> dict[str, float]:
 
 
 def errors_in(text: str, allow_warnings: tuple[str, ...] = ()) -> list[str]:
-    """The lines of ngspice output that void a run.
-
-    A line matching one of the regular expressions in `allow_warnings` is
-    passed over.
-    """
-    allowed = [re.compile(a, re.IGNORECASE) for a in allow_warnings]
-    return [ln.strip() for ln in text.splitlines()
-            if _ERROR_RE.search(ln) and not any(a.search(ln) for a in allowed)]
+    """Lines of ngspice output that void a run, less those matching `allow_warnings`."""
+    allowed = [re.compile(pattern, re.IGNORECASE) for pattern in allow_warnings]
+    return [line.strip() for line in text.splitlines()
+            if _ERROR_RE.search(line) and not any(a.search(line) for a in allowed)]
 
 
 def run(deck: str, run_dir: Path | str, *, expect: list[str] | tuple[str, ...] = (),
         seed: int = 1, ngspice: str = "ngspice",
         allow_warnings: tuple[str, ...] = ()) -> dict[str, float]:
-    """Run `deck` (a whole ngspice deck, title line first) in `run_dir`, a folder of its own.
-
-    The folder is emptied first. Returns the printed figures (names in lower
-    case); every name in `expect` must be among them.
-    """
-    exe = shutil.which(ngspice)
-    if exe is None:
+    """Run `deck` in `run_dir`, emptied first; the printed figures, names in lower case."""
+    executable = shutil.which(ngspice)
+    if executable is None:
         raise SpiceError(f"{ngspice} is not on PATH")
     run_dir = Path(run_dir)
     if run_dir.exists():
@@ -128,9 +160,12 @@ def run(deck: str, run_dir: Path | str, *, expect: list[str] | tuple[str, ...] =
     run_dir.mkdir(parents=True)
     (run_dir / ".spiceinit").write_text(spiceinit(seed))
     (run_dir / "deck.sp").write_text(seeded(deck, seed))
-    proc = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True)
+
+    proc = subprocess.run([executable, "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True)
     out = proc.stdout + "\n" + proc.stderr
     (run_dir / "ngspice.log").write_text(out)
+
+    # void runs
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exited {proc.returncode} in {run_dir}: {errors_in(out)[:3]}")
     bad = errors_in(out, allow_warnings)
