@@ -1,4 +1,6 @@
-"""Magic in batch (gimcap.magic): the MIM unit it paints and the runs it refuses."""
+# ----------------------------------------------------------------------------
+# test_magic.py: Magic runs and the MIM unit
+# ----------------------------------------------------------------------------
 
 import klayout.db as db
 import pytest
@@ -6,20 +8,21 @@ import pytest
 from gimcap import magic, pdk
 
 
-def layer_bbox_um(gds, layer_dt):
-    """Bounding box (um) of everything on one GDS layer of the file's top cell."""
+def layer_bbox_um(gds, layer_datatype):
+    """Bounding box (um) of one GDS layer of the file's top cell."""
     layout = db.Layout()
     layout.read(str(gds))
     (top,) = layout.top_cells()
-    li = layout.find_layer(*layer_dt)
-    assert li is not None, f"no layer {layer_dt} in {gds}"
-    b = db.Region(top.begin_shapes_rec(li)).merged().bbox()
-    return tuple(round(v * layout.dbu, 4) for v in (b.left, b.bottom, b.right, b.top))
+    layer_index = layout.find_layer(*layer_datatype)
+    assert layer_index is not None, f"no layer {layer_datatype} in {gds}"
+    bbox = db.Region(top.begin_shapes_rec(layer_index)).merged().bbox()
+    return tuple(round(value * layout.dbu, 4) for value in (bbox.left, bbox.bottom, bbox.right, bbox.top))
 
 
 def test_drc_count_reads_last_line():
     assert magic.drc_count("Loading DRC CIF style.\nDRC_COUNT 3\n") == 3
     assert magic.drc_count("DRC_COUNT 0\nDRC_COUNT 12\n") == 12
+    assert magic.drc_count("DRC_COUNT 12\nDRC_COUNT 0\n") == 0
 
 
 @pytest.mark.parametrize("text", ["", "Loading DRC CIF style.\n", "DRC_COUNT abc\n"])
