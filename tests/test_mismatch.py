@@ -1,9 +1,6 @@
-"""Mismatch equations of the flash-SAR paper, section III, and sar8's DNL Monte Carlo.
-
-Paper: "A 1-V 690 uW 8-bit 200 MS/s Flash-SAR ADC with Pipelined Operation of
-Flash and SAR ADCs in 0.13 um CMOS". Its figures are truncated, so each one is
-compared with the computed value truncated to the printed digits.
-"""
+# ----------------------------------------------------------------------------
+# test_mismatch.py: the flash-SAR paper's equations, sar8's DNL and unit
+# ----------------------------------------------------------------------------
 
 import math
 
@@ -16,11 +13,13 @@ from gimcap.mismatch import (
     offset_sigma_v,
     printed,
     sar8_dnl_sigma_lsb,
+    sar8_linearised_dnl_variance,
     sar8_unit_cap_min_ff,
     sigma0_over_c0,
     sndr_gain_mismatch_db,
     sndr_timing_skew_db,
     timing_skew_max_s,
+    unit_cap_margin,
     unit_cap_min_ff,
 )
 
@@ -33,7 +32,7 @@ def mc_1pct():
     return sar8_dnl_sigma_lsb(0.01, SAMPLES, SEED)
 
 
-# --- the paper's printed figures ----------------------------------------------
+# ---- the paper's printed figures -------------------------------------------
 
 def test_offset_sigma_eq2_section_3a():
     # A_VT = 5 mV.um, W = 0.5 um, L = 0.13 um -> 19.61 mV, printed 19.6 mV.
@@ -75,7 +74,7 @@ def test_printed_truncates():
     assert printed(7.0, 0) == 7.0
 
 
-# --- inverses and decisions -----------------------------------------------------
+# ---- inverses and limits ---------------------------------------------------
 
 @pytest.mark.parametrize("m", [2, 3, 8])
 def test_gain_inverse(m):
@@ -118,7 +117,7 @@ def test_eq5_and_eq4_values():
     assert math.isclose(dnl_max_variance_lsb2(8, 4, 0.01), 24e-4)
 
 
-# --- bad inputs ------------------------------------------------------------------
+# ---- bad inputs ------------------------------------------------------------
 
 @pytest.mark.parametrize("call, name", [
     (lambda: offset_sigma_v(0.0, 0.5, 0.13), "a_vt_v_um"),
@@ -147,13 +146,17 @@ def test_eq5_and_eq4_values():
     (lambda: sar8_dnl_sigma_lsb(0.01, 1, 1), "samples"),
     (lambda: sar8_dnl_sigma_lsb(0.01, 10, -1), "seed"),
     (lambda: sar8_unit_cap_min_ff(math.inf, 10, 1), "k_sigma_pct_sqrt_ff"),
+    (lambda: sar8_linearised_dnl_variance(0.0), "step"),
+    (lambda: unit_cap_margin(0.0, 1.0, 9.0), "worst_sigma_per_sigma_unit"),
+    (lambda: unit_cap_margin(8.0, math.nan, 9.0), "k_sigma_pct_sqrt_ff"),
+    (lambda: unit_cap_margin(8.0, 1.0, -9.0), "cu_ff"),
 ])
 def test_bad_input_names_the_argument(call, name):
     with pytest.raises(ValueError, match=rf"^{name} "):
         call()
 
 
-# --- sar8 Monte Carlo --------------------------------------------------------------
+# ---- sar8 Monte Carlo ------------------------------------------------------
 
 def test_sar8_mc_repeatable():
     a = sar8_dnl_sigma_lsb(0.01, 40, 5)
@@ -197,3 +200,48 @@ def test_sar8_unit_cap_min(mc_1pct):
     assert math.isclose(3 * r * sigma0_over_c0(1.0, c0_ff), 0.5, rel_tol=1e-12)
     # Between eq. (6) at TC = 3 (0.1728 fF) and at TC = 1, fully binary (0.6912 fF).
     assert unit_cap_min_ff(1.0, 8, 3) < c0_ff < unit_cap_min_ff(1.0, 8, 1)
+
+
+def test_sar8_linearised_variance_against_hand():
+    # the hand variances, 63.99 and 47.49 sigma_unit**2, without sampling
+    variance = sar8_linearised_dnl_variance()
+    assert variance.shape == (254,)
+    hand_mid = 16 + 16 + 63 * 65 / 128
+    hand_64 = 18 + 6 + 31 * 97 / 128
+    for code, hand in ((127, hand_mid), (128, hand_mid), (64, hand_64), (192, hand_64)):
+        assert abs(variance[code - 1] - hand) < 1e-3
+    assert np.argmax(variance) + 1 in (127, 128)
+
+
+# ---- margin of the unit capacitor ------------------------------------------
+
+def test_unit_cap_margin_by_hand():
+    # r = 8, K_sigma = 1 % sqrt(fF), Cu = 9 fF: sigma_0/C_0 = 1 % / 3,
+    # 3 sigma DNL = 3 x 8 x 0.01 / 3 = 0.08 LSB, C_0 >= (3 x 8 / 0.5)**2 x 1e-4 = 0.2304 fF
+    margin = unit_cap_margin(8.0, 1.0, 9.0)
+    assert margin.sigma_unit == pytest.approx(0.01 / 3, rel=1e-12)
+    assert margin.dnl_3sigma_lsb == pytest.approx(0.08, rel=1e-12)
+    assert margin.c0_min_ff == pytest.approx(0.2304, rel=1e-12)
+    assert margin.margin == pytest.approx(9.0 / 0.2304, rel=1e-12)
+
+
+@pytest.mark.parametrize("k_pct", [0.652, 3.883])
+def test_unit_cap_margin_just_past_the_limit(k_pct):
+    c0_ff = unit_cap_margin(7.72, k_pct, 9.245).c0_min_ff
+    assert unit_cap_margin(7.72, k_pct, c0_ff).dnl_3sigma_lsb == pytest.approx(0.5, rel=1e-12)
+    assert unit_cap_margin(7.72, k_pct, c0_ff * 0.999).dnl_3sigma_lsb > 0.5
+    assert unit_cap_margin(7.72, k_pct, c0_ff * 1.001).dnl_3sigma_lsb < 0.5
+
+
+def test_unit_cap_margin_scales_with_the_coefficient():
+    # a coefficient 2.8 / 0.47 times larger: the smallest unit by its square, the DNL by itself
+    ratio = 2.8 / 0.47
+    low, high = unit_cap_margin(7.72, 0.652, 9.245), unit_cap_margin(7.72, 0.652 * ratio, 9.245)
+    assert high.c0_min_ff / low.c0_min_ff == pytest.approx(ratio ** 2, rel=1e-12)
+    assert high.dnl_3sigma_lsb / low.dnl_3sigma_lsb == pytest.approx(ratio, rel=1e-12)
+    assert low.margin / high.margin == pytest.approx(ratio ** 2, rel=1e-12)
+
+
+def test_sar8_unit_cap_min_is_the_margin_smallest_unit(mc_1pct):
+    r = mc_1pct.worst_code_sigma_lsb / 0.01
+    assert sar8_unit_cap_min_ff(0.652, SAMPLES, SEED) == unit_cap_margin(r, 0.652, 9.245).c0_min_ff

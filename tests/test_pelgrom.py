@@ -1,25 +1,26 @@
-"""Pelgrom fits from the kit's Monte Carlo (gimcap.pelgrom), at a count CI can afford.
+# ----------------------------------------------------------------------------
+# test_pelgrom.py: mismatch fits from the PDK's Monte Carlo, reduced
+# ----------------------------------------------------------------------------
 
-The full study is `make mismatch` (200 pairs a size, seven MOS sizes). Here one
-reduced run, 100 pairs at three MOS sizes and three MIM sizes, holds every
-Monte Carlo sigma within 25 % of the hand figure from the model files: a
-standard deviation from 100 pairs carries about 7 % of relative error (1 /
-sqrt(2 x 99)), so 25 % is 3.5 of those, and a pair taken for one device
-(a factor sqrt 2: -29 % or +41 %) or a factor of 2 falls outside it.
-"""
-
+import copy
 import math
+import shutil
 
 import numpy as np
 import pytest
 
 from gimcap import pdk, pelgrom, spice
 
-CI_PAIRS = 100
+CI_PAIRS  = 100
 CI_MOS_UM = ((1.0, 0.15), (1.0, 0.5), (4.0, 4.0))
 CI_MIM_UM = ((2.0, 2.0), (4.0, 4.0), (8.0, 8.0))
+
+# A sigma from 100 pairs carries about 7 % of relative error, 1 / sqrt(2 x 99); 25 % is
+# 3.5 of those, and a pair taken for one device (-29 % or +41 %) or a factor of 2 falls outside.
 TOLERANCE = 0.25
 
+
+# ---- Monte Carlo against hand figures --------------------------------------
 
 @pytest.fixture(scope="module")
 def fits(tmp_path_factory):
@@ -28,9 +29,9 @@ def fits(tmp_path_factory):
 
 @pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
 def test_mos_sigma_against_hand(fits, device):
-    got, hand = fits[device]["sigma_dvt_mv"], fits[device]["hand_sigma_dvt_mv"]
-    for (w, l), g, h in zip(CI_MOS_UM, got, hand):
-        assert abs(g / h - 1) < TOLERANCE, f"{device} {w}x{l}: {g:.3f} mV against hand {h:.3f} mV"
+    got_mv, hand_mv = fits[device]["sigma_dvt_mv"], fits[device]["hand_sigma_dvt_mv"]
+    for (w, l), got, hand in zip(CI_MOS_UM, got_mv, hand_mv):
+        assert abs(got / hand - 1) < TOLERANCE, f"{device} {w}x{l}: {got:.3f} mV against hand {hand:.3f} mV"
 
 
 @pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
@@ -39,17 +40,17 @@ def test_kit_form_fit_against_hand(fits, device):
 
 
 def test_mim_sigma_against_hand(fits):
-    c = fits["cap_mim_m3_1"]
-    for g, h in zip(c["sigma_dc_pct"], c["hand_pair_pct"]):
-        assert abs(g / h - 1) < TOLERANCE
-    # the capacitance itself: the model's nominal value, the mean of 200 draws
-    assert c["c_ff"][0] == pytest.approx(pdk.mim_cap_ff(2.0, 2.0), rel=0.002)
+    mim = fits["cap_mim_m3_1"]
+    for got, hand in zip(mim["sigma_dc_pct"], mim["hand_pair_pct"]):
+        assert abs(got / hand - 1) < TOLERANCE
+    # capacitance: the model's nominal value, the mean of 200 draws
+    assert mim["c_ff"][0] == pytest.approx(pdk.mim_cap_ff(2.0, 2.0), rel=0.002)
 
 
 def test_hand_figures_by_hand():
     # MIM: sqrt(2) x 0.47 % / (2 + 0.15) um for a 2 x 2 um pair
     assert pelgrom.hand_mim_pair_pct(2.0, 2.0) == pytest.approx(math.sqrt(2) * 0.47 / 2.15, rel=1e-9)
-    # nfet_01v8 at 0.5 x 0.15 um: the kit's three factors, written out
+    # nfet_01v8 at 0.5 x 0.15 um, the PDK's three factors written out
     factor = (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 0.5 + 0.965) * (0.001 * 56 / 0.075 + 0.999)
     assert pelgrom.vth_geometry_factor("nfet_01v8", 0.5, 0.15) == pytest.approx(factor, rel=1e-9)
     assert factor == pytest.approx(3.604, abs=0.001)
@@ -57,6 +58,8 @@ def test_hand_figures_by_hand():
     assert pelgrom.hand_sigma_dvt_mv("nfet_01v8", 0.5, 0.15) == pytest.approx(
         1e3 * math.sqrt(2) * 3.356e-3 * factor / math.sqrt(0.075), rel=1e-9)
 
+
+# ---- fits ------------------------------------------------------------------
 
 def test_fit_exact_data_and_shape():
     x = [0.1, 1.0, 10.0]
@@ -84,13 +87,15 @@ def test_fit_refuses_bad_input(x, sigma):
         pelgrom.fit_inverse_sqrt(x, sigma)
 
 
+# ---- failures --------------------------------------------------------------
+
 def test_pair_sigmas_by_hand_and_missing_figure():
-    figs = {"vth_n_0_0": 0.50, "vth_n_0_1": 0.49, "vth_n_0_2": 0.47, "vth_n_0_3": 0.50}
+    figures = {"vth_n_0_0": 0.50, "vth_n_0_1": 0.49, "vth_n_0_2": 0.47, "vth_n_0_3": 0.50}
     # differences 0.01 and -0.03: sample sigma = |0.01 - (-0.03)| / sqrt(2)
-    assert pelgrom.pair_sigmas(figs, "vth_n", 1, 2)[0] == pytest.approx(0.04 / math.sqrt(2), rel=1e-12)
-    del figs["vth_n_0_3"]
+    assert pelgrom.pair_sigmas(figures, "vth_n", 1, 2)[0] == pytest.approx(0.04 / math.sqrt(2), rel=1e-12)
+    del figures["vth_n_0_3"]
     with pytest.raises(spice.SpiceError, match="vth_n_0_3"):
-        pelgrom.pair_sigmas(figs, "vth_n", 1, 2)
+        pelgrom.pair_sigmas(figures, "vth_n", 1, 2)
 
 
 def test_garbled_model_text_fails(monkeypatch):
@@ -114,3 +119,94 @@ def test_failed_ngspice_run_fails(tmp_path, monkeypatch):
                         + "x1 a 0 nokit_device\n.control\nop\n.endc\n.end\n")
     with pytest.raises(spice.SpiceError):
         pelgrom.run_fits(2, 1, tmp_path, CI_MOS_UM, CI_MIM_UM)
+
+
+# ---- MIM mismatch of the two model libraries -------------------------------
+
+def test_mim_mismatch_of_both_libraries():
+    # sw_mm_cmim = 4.700e-03 in combined; 0.01*2.8 in czero of the libs.ref model
+    combined = pelgrom.mim_mismatch_pct_um("combined")
+    ngspice = pelgrom.mim_mismatch_pct_um("ngspice")
+    assert combined == pytest.approx(0.47, rel=1e-12)
+    assert ngspice == pytest.approx(2.8, rel=1e-12)
+    assert combined == pytest.approx(pdk.mim_model()["mm_pct_um"], rel=1e-12)
+    assert ngspice / combined == pytest.approx(5.96, abs=0.01)
+
+
+@pytest.fixture
+def fake_kit(tmp_path, monkeypatch):
+    """A copy of the four MIM model files in a PDK folder of their own."""
+    names = {
+        "combined_global": ("libs.tech", "combined", "continuous", "models_global.spice"),
+        "combined_capacitors": ("libs.tech", "combined", "continuous", "models_capacitors.spice"),
+        "ngspice_wrapper": pelgrom.NGSPICE_MIM_WRAPPER,
+        "ngspice_model": ("libs.ref", "sky130_fd_pr", "spice", "sky130_fd_pr__cap_mim_m3_1.model.spice"),
+    }
+    paths = {}
+    for key, parts in names.items():
+        path = tmp_path / "sky130A" / "/".join(parts)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(pdk.kit_file(*parts), path)
+        paths[key] = path
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+    return paths
+
+
+def test_mim_mismatch_reads_a_copied_kit(fake_kit):
+    assert pelgrom.mim_mismatch_pct_um("combined") == pytest.approx(0.47, rel=1e-12)
+    assert pelgrom.mim_mismatch_pct_um("ngspice") == pytest.approx(2.8, rel=1e-12)
+
+
+@pytest.mark.parametrize("key, library", [("combined_global", "combined"), ("combined_capacitors", "combined"),
+                                          ("ngspice_wrapper", "ngspice"), ("ngspice_model", "ngspice")])
+def test_mim_mismatch_missing_file_fails(fake_kit, key, library):
+    fake_kit[key].unlink()
+    with pytest.raises(pdk.PdkError):
+        pelgrom.mim_mismatch_pct_um(library)
+
+
+@pytest.mark.parametrize("key, library, old, new", [
+    ("combined_global", "combined", "sw_mm_cmim", "sw_mm_cmom"),
+    ("combined_capacitors", "combined", "sw_mm_cmim/sqrt", "sw_mm_cmim*sqrt"),
+    ("ngspice_wrapper", "ngspice", "sky130_fd_pr__cap_mim_m3_1.model.spice", "nokit.spice"),
+    ("ngspice_model", "ngspice", "0.01*2.8*", "0.01*x*"),
+    ("ngspice_model", "ngspice", "/sqrt(wc*lc*mf)", "/(wc*lc*mf)"),
+])
+def test_mim_mismatch_garbled_file_fails(fake_kit, key, library, old, new):
+    text = fake_kit[key].read_text()
+    assert old in text
+    fake_kit[key].write_text(text.replace(old, new))
+    with pytest.raises(pdk.PdkError):
+        pelgrom.mim_mismatch_pct_um(library)
+
+
+def test_mim_mismatch_refuses_an_unknown_library():
+    with pytest.raises(ValueError):
+        pelgrom.mim_mismatch_pct_um("nokit")
+
+
+# ---- the study -------------------------------------------------------------
+
+def test_study_states_the_model_and_both_margins(fits):
+    text = pelgrom.study_markdown(fits, "python -m gimcap.pelgrom --pairs 100 --seed 1 --report study.md")
+    assert "generated by `python -m gimcap.pelgrom --pairs 100 --seed 1 --report study.md`" in text
+    assert "## 7. MIM mismatch models" in text
+    assert "The study uses the combined library." in text
+    section = text[text.index("## 7. MIM mismatch models"):]
+    rows = [line for line in section.splitlines() if line.startswith("| libs.tech/")]
+    assert [row.split(" | ")[0] for row in rows] == ["| libs.tech/combined", "| libs.tech/ngspice"] * 2
+
+
+@pytest.mark.parametrize("k_sigma, coefficients, missing", [
+    (None, {"combined": 0.47, "ngspice": 20.0}, "libs.tech/ngspice"),  # ngspice past the limit
+    (10.0, {"combined": 0.47, "ngspice": 0.047}, "libs.tech/combined"),  # combined past the limit
+])
+def test_study_names_the_library_that_misses(fits, monkeypatch, k_sigma, coefficients, missing):
+    changed = copy.deepcopy(fits)
+    if k_sigma is not None:
+        changed["cap_mim_m3_1"]["k_sigma_pct_sqrt_ff"] = k_sigma
+    monkeypatch.setattr(pelgrom, "mim_mismatch_pct_um", lambda library: coefficients[library])
+    text = pelgrom.study_markdown(changed, "study", sar8_samples=40)
+    assert f"Under the coefficient of {missing} the worst code misses 3 sigma DNL <= 1/2 LSB at Cu." in text
+    assert "Matching does not set Cu." not in text

@@ -1,4 +1,6 @@
-"""Transition levels, DNL and INL of the sar8 monotonic-switching loop."""
+# ----------------------------------------------------------------------------
+# test_transitions.py: transition levels, DNL and INL of sar8's loop
+# ----------------------------------------------------------------------------
 
 import math
 
@@ -6,8 +8,8 @@ import numpy as np
 import pytest
 
 from gimcap.adc.transitions import (
-    SAR8_DECISION_GROUPS as G,
-    SAR8_WEIGHTS_CU as W,
+    SAR8_DECISION_GROUPS as GROUPS,
+    SAR8_WEIGHTS_CU as WEIGHTS,
     codes,
     dnl_inl,
     largest_dnl,
@@ -18,12 +20,14 @@ from gimcap.adc.transitions import (
 IDEAL_V_VDD = (np.arange(1, 256) - 128) / 128
 
 
-def dnl_of(wp, wn, **kw):
-    return dnl_inl(transitions(wp, wn, G, **kw))[0]
+def dnl_of(weights_p, weights_n, **options):
+    return dnl_inl(transitions(weights_p, weights_n, GROUPS, **options))[0]
 
+
+# ---- ideal weights ---------------------------------------------------------
 
 def test_ideal_weights():
-    t_v_vdd = transitions(W, W, G)
+    t_v_vdd = transitions(WEIGHTS, WEIGHTS, GROUPS)
     assert np.max(np.abs(t_v_vdd - IDEAL_V_VDD)) < 1e-9
     dnl_lsb, inl_lsb = dnl_inl(t_v_vdd)
     assert dnl_lsb.shape == (254,) and inl_lsb.shape == (255,)
@@ -32,30 +36,32 @@ def test_ideal_weights():
 
 
 def test_equal_top_plate_parasitic_is_gain_only():
-    t_v_vdd = transitions(W, W, G, c_top_p=10.0, c_top_n=10.0)
+    t_v_vdd = transitions(WEIGHTS, WEIGHTS, GROUPS, c_top_p=10.0, c_top_n=10.0)
     assert np.max(np.abs(t_v_vdd - IDEAL_V_VDD * 128 / 138)) < 1e-9
     dnl_lsb, inl_lsb = dnl_inl(t_v_vdd)
     assert largest_dnl(dnl_lsb)[0] < 1e-9 and largest_inl(inl_lsb)[0] < 1e-9
 
 
-@pytest.mark.parametrize("group, c_cu, dnl_table_lsb, tol", [
+# ---- faults ----------------------------------------------------------------
+
+@pytest.mark.parametrize("group, c_cu, dnl_table_lsb, tolerance", [
     ("U1", 15.5, 0.251, 0.0005),  # 1 Cu at half area, 64-Cu set
     ("U5", 15.5, 0.376, 0.0005),  # 32-Cu set
     ("U7", 15.5, 0.439, 0.0005),  # 16-Cu set
     ("U7", 8.0, 6.47, 0.005),     # 16-Cu element at half area
 ])
 @pytest.mark.parametrize("side", ["p", "n"])
-def test_table_f1(side, group, c_cu, dnl_table_lsb, tol):
-    faulty = dict(W, **{group: c_cu})
-    wp, wn = (faulty, W) if side == "p" else (W, faulty)
-    assert abs(largest_dnl(dnl_of(wp, wn))[0] - dnl_table_lsb) < tol
+def test_table_f1(side, group, c_cu, dnl_table_lsb, tolerance):
+    faulty = dict(WEIGHTS, **{group: c_cu})
+    weights_p, weights_n = (faulty, WEIGHTS) if side == "p" else (WEIGHTS, faulty)
+    assert abs(largest_dnl(dnl_of(weights_p, weights_n))[0] - dnl_table_lsb) < tolerance
 
 
 def test_p_and_n_faults_mirror():
     # Swapping the sides maps vd to -vd: code c's width goes to code 255 - c.
-    faulty = dict(W, U7=15.5)
-    t_p = transitions(faulty, W, G)
-    t_n = transitions(W, faulty, G)
+    faulty = dict(WEIGHTS, U7=15.5)
+    t_p = transitions(faulty, WEIGHTS, GROUPS)
+    t_n = transitions(WEIGHTS, faulty, GROUPS)
     assert np.max(np.abs(t_n + t_p[::-1])) < 1e-12
     dnl_p, inl_p = dnl_inl(t_p)
     dnl_n, inl_n = dnl_inl(t_n)
@@ -71,12 +77,14 @@ def test_dnl_limit_half_lsb():
     # -0.5 when 508*(113/128*x - 112) = 255/128*x - 1.
     x_cu = (508 * 112 - 1) * 128 / (508 * 113 - 255)
     e_cu = 128 - x_cu
-    at = dnl_of(dict(W, U7=16 - e_cu), W)
+    at = dnl_of(dict(WEIGHTS, U7=16 - e_cu), WEIGHTS)
     assert abs(at[31] + 0.5) < 1e-9 and largest_dnl(at) == pytest.approx((0.5, 32), abs=1e-9)
-    under = largest_dnl(dnl_of(dict(W, U7=16 - e_cu + 0.001), W))[0]
-    over = largest_dnl(dnl_of(dict(W, U7=16 - e_cu - 0.001), W))[0]
+    under = largest_dnl(dnl_of(dict(WEIGHTS, U7=16 - e_cu + 0.001), WEIGHTS))[0]
+    over = largest_dnl(dnl_of(dict(WEIGHTS, U7=16 - e_cu - 0.001), WEIGHTS))[0]
     assert 0.498 < under < 0.5 < over < 0.502
 
+
+# ---- largest values --------------------------------------------------------
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_picks_largest_magnitude_in_either_order(order):
@@ -92,27 +100,29 @@ def test_largest_picks_largest_magnitude_in_either_order(order):
 
 def test_two_faults_different_size_either_order():
     # 0.25-Cu deficit on B1 (small) and 0.5-Cu deficit on U7 (larger), on P and N in both orders.
-    small, large = dict(W, B1=0.75), dict(W, U7=15.5)
-    for wp, wn in [(small, large), (large, small)]:
-        dnl_lsb = dnl_of(wp, wn)
+    small, large = dict(WEIGHTS, B1=0.75), dict(WEIGHTS, U7=15.5)
+    for weights_p, weights_n in [(small, large), (large, small)]:
+        dnl_lsb = dnl_of(weights_p, weights_n)
         value, code = largest_dnl(dnl_lsb)
         assert abs(value - 0.4430) < 1e-4 and abs(dnl_lsb[code - 1]) == value
         assert max(abs(dnl_lsb[0]), abs(dnl_lsb[-1])) < 0.25
 
 
+# ---- offsets and full scale ------------------------------------------------
+
 @pytest.mark.parametrize("x_v_vdd", [0.3 / 128, -0.3 / 128])
 def test_offsets_sense_and_decision(x_v_vdd):
     # bit = vd - shifts + offset > 0: an offset of +x flips bits as vd + x would.
-    t_all = transitions(W, W, G, offsets=[x_v_vdd] * 8)
+    t_all = transitions(WEIGHTS, WEIGHTS, GROUPS, offsets=[x_v_vdd] * 8)
     assert np.max(np.abs(t_all - (IDEAL_V_VDD - x_v_vdd))) < 1e-12
-    t_first = transitions(W, W, G, offsets=[x_v_vdd] + [0.0] * 7)
+    t_first = transitions(WEIGHTS, WEIGHTS, GROUPS, offsets=[x_v_vdd] + [0.0] * 7)
     assert abs(t_first[127] - (0.0 - x_v_vdd)) < 1e-12
     others = np.delete(np.arange(255), 127)
     assert np.max(np.abs(t_first[others] - IDEAL_V_VDD[others])) < 1e-12
 
 
 def test_level_outside_full_scale_is_inf_and_refused():
-    t_v_vdd = transitions(W, W, G, offsets=[-1.5 / 128] * 8)  # moves T up by 1.5/128
+    t_v_vdd = transitions(WEIGHTS, WEIGHTS, GROUPS, offsets=[-1.5 / 128] * 8)  # moves T up by 1.5/128
     assert t_v_vdd[254] == math.inf and np.all(np.isfinite(t_v_vdd[:254]))
     with pytest.raises(ValueError, match="T must"):
         dnl_inl(t_v_vdd)
@@ -120,22 +130,24 @@ def test_level_outside_full_scale_is_inf_and_refused():
 
 def test_transitions_agree_with_codes():
     rng = np.random.default_rng(7)
-    wp = {g: c * (1 + 0.05 * rng.standard_normal()) for g, c in W.items()}
-    wn = {g: c * (1 + 0.05 * rng.standard_normal()) for g, c in W.items()}
-    t_v_vdd = transitions(wp, wn, G)
+    weights_p = {g: c * (1 + 0.05 * rng.standard_normal()) for g, c in WEIGHTS.items()}
+    weights_n = {g: c * (1 + 0.05 * rng.standard_normal()) for g, c in WEIGHTS.items()}
+    t_v_vdd = transitions(weights_p, weights_n, GROUPS)
     assert np.all(np.diff(t_v_vdd) >= 0)
     vd_v_vdd = rng.uniform(-1, 1, 2000)
     expected = np.searchsorted(t_v_vdd, vd_v_vdd, side="right")
-    assert np.array_equal(codes(vd_v_vdd, wp, wn, G), expected)
+    assert np.array_equal(codes(vd_v_vdd, weights_p, weights_n, GROUPS), expected)
 
+
+# ---- bad inputs ------------------------------------------------------------
 
 @pytest.mark.parametrize("call, name", [
-    (lambda: transitions({k: v for k, v in W.items() if k != "U3"}, W, G), "weights_p"),
-    (lambda: transitions(W, dict(W, B2=math.nan), G), "weights_n"),
-    (lambda: transitions(dict(W, B4=-1.0), W, G), "weights_p"),
-    (lambda: transitions(W, W, G[:6]), "decision_groups"),
-    (lambda: transitions(W, W, G, offsets=[0.0] * 7 + [math.nan]), "offsets"),
-    (lambda: transitions({g: 0.0 for g in W}, W, G), "weights_p"),
+    (lambda: transitions({k: v for k, v in WEIGHTS.items() if k != "U3"}, WEIGHTS, GROUPS), "weights_p"),
+    (lambda: transitions(WEIGHTS, dict(WEIGHTS, B2=math.nan), GROUPS), "weights_n"),
+    (lambda: transitions(dict(WEIGHTS, B4=-1.0), WEIGHTS, GROUPS), "weights_p"),
+    (lambda: transitions(WEIGHTS, WEIGHTS, GROUPS[:6]), "decision_groups"),
+    (lambda: transitions(WEIGHTS, WEIGHTS, GROUPS, offsets=[0.0] * 7 + [math.nan]), "offsets"),
+    (lambda: transitions({g: 0.0 for g in WEIGHTS}, WEIGHTS, GROUPS), "weights_p"),
     (lambda: dnl_inl(IDEAL_V_VDD[:254]), "T"),
     (lambda: dnl_inl(np.where(np.arange(255) == 40, math.nan, IDEAL_V_VDD)), "T"),
 ], ids=["missing_group", "nan_weight", "negative_weight", "six_sets", "nan_offset",
