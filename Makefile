@@ -1,62 +1,77 @@
-# gimcap: build every layout and netlist of sar8 from source and sign them off.
-#   make        the main job: install, build, signoff run signoff/sar8.toml
-#   make test   pytest, then the same build and sign-off (what .ci/run calls)
-#   make mismatch  the mismatch study, docs/mismatch.md (outside CI)
-#   make lock   copy ../shared/lock into the project (by hand; never in CI)
+# ----------------------------------------------------------------------------
+# Makefile: build and sign off sar8 from source
+# ----------------------------------------------------------------------------
 
-SHELL := bash
-.SHELLFLAGS := -eu -o pipefail -c
+SHELL         := bash
+.SHELLFLAGS   := -eu -o pipefail -c
 .DEFAULT_GOAL := all
+MAKEFLAGS     += --no-print-directory
 
-ROOT := $(CURDIR)
-# The Python that runs gimcap. Exported, so that a fault's build in signoff's
-# copy of the project uses this venv and not a new one; gimcap itself always
-# comes from the folder that make runs in (PYTHONPATH), never from the venv.
-export GIMCAP_PYTHON ?= $(ROOT)/.venv/bin/python
-PY := PYTHONPATH=$(CURDIR) $(GIMCAP_PYTHON)
-STAGE := bash $(CURDIR)/.ci/stage
-CELLS := cdac cdac4
+ROOT  := $(CURDIR)
+VENV  := $(ROOT)/.venv/bin/python
+STAGE := bash $(ROOT)/.ci/stage
 
-.PHONY: all test install pytest layout extract weights signoff mismatch lock clean
+# Exported, so that a fault's build in signoff's copy of the project runs on
+# this Python, not a new venv. gimcap itself comes from PYTHONPATH.
+export GIMCAP_PYTHON ?= $(VENV)
+PY := PYTHONPATH=$(ROOT) $(GIMCAP_PYTHON)
+
+# capacitor arrays of the sign-off list
+CAPARRAYS = cells=$$($(PY) -m gimcap.build --list caparray)
+
+.PHONY: all test install pytest layout extract weights signoff views mismatch lock clean
 
 all: install layout weights signoff
 
-test: install
-	$(STAGE) pytest $(MAKE) --no-print-directory pytest
-	$(STAGE) layouts $(MAKE) --no-print-directory layout
-	$(STAGE) weights $(MAKE) --no-print-directory weights
-	$(STAGE) signoff $(MAKE) --no-print-directory signoff
+# ---- make test -------------------------------------------------------------
 
-# A venv of the pinned packages (requirements.lock) beside the project.
-install: .venv/.installed
+# stage times in build/ci-times.txt; layouts built once
+test: install
+	$(STAGE) pytest  $(MAKE) pytest
+	$(STAGE) layouts $(MAKE) layout
+	$(STAGE) weights $(MAKE) -o layout weights
+	$(STAGE) signoff $(MAKE) -o layout signoff
+
+# ---- install ---------------------------------------------------------------
+
+# a given GIMCAP_PYTHON is used as it is
+install: $(if $(filter $(VENV),$(GIMCAP_PYTHON)),.venv/.installed)
+
 .venv/.installed: requirements.lock
 	python3 -m venv .venv
 	.venv/bin/python -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.lock
 	touch $@
 
+# ---- build and sign-off ----------------------------------------------------
+
 pytest:
 	$(PY) -m pytest -p no:cacheprovider tests
 
-# Layouts, netlists and symbols of every signed-off cell, from source.
 layout:
-	$(PY) -m gimcap.sar.cdac build
+	$(PY) -m gimcap.build build
 
-# Magic's extraction (signoff extract), then the weight-prediction proof.
 extract: layout
-	signoff extract signoff/sar8.toml $(CELLS)
+	$(CAPARRAYS); signoff extract signoff/sar8.toml $$cells
 
 weights: extract
-	$(PY) -m gimcap.adc.weights $(CELLS) --report docs/weight-prediction.md
+	$(CAPARRAYS); $(PY) -m gimcap.adc.weights $$cells --report build/reports/weight-prediction.md
 
 signoff: layout
 	signoff run signoff/sar8.toml
 
-# The mismatch study: the paper's equations, the kit's Pelgrom coefficients
-# (200 pairs a size, seed 1; about a minute), docs/mismatch.md. Not run by CI,
-# which runs tests/test_pelgrom.py at a reduced count.
-mismatch: install
-	$(PY) -m gimcap.pelgrom --pairs 200 --seed 1 --report docs/mismatch.md
+# ---- outside CI ------------------------------------------------------------
 
+# committed views from the last build, after a change meant to alter them
+views:
+	cp build/spice/*.spice spice/
+	cp build/xschem/*.sym xschem/
+	cp build/reports/weight-prediction.md doc/
+
+# 200 pairs a size, seed 1: about a minute
+mismatch: install
+	$(PY) -m gimcap.pelgrom --pairs 200 --seed 1 --report doc/mismatch.md
+
+# by hand, never in CI
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

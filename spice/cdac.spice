@@ -8,7 +8,7 @@ XC4 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC5 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC6 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC7 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC8 TOPP BP_T sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC8 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC9 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC10 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC11 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -23,7 +23,7 @@ XC19 TOPN BN_U4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC20 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC21 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC22 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC23 TOPN BN_T sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC23 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC24 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC25 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC26 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -40,7 +40,7 @@ XC36 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC37 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC38 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC39 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC40 TOPP BP_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC40 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC41 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC42 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC43 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -55,7 +55,7 @@ XC51 TOPN BN_U4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC52 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC53 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC54 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC55 TOPN BN_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC55 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC56 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC57 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC58 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -71,7 +71,7 @@ XC67 TOPP BP_U4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC68 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC69 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC70 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC71 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC71 TOPP BP_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC72 TOPP BP_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC73 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC74 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -88,7 +88,7 @@ XC84 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC85 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC86 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC87 TOPN BN_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC88 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC88 TOPN BN_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC89 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC90 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC91 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -103,8 +103,8 @@ XC99 TOPP BP_U4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC100 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC101 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC102 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC103 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC104 TOPP BP_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC103 TOPP BP_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC104 TOPP BP_T sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC105 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC106 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC107 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -119,8 +119,8 @@ XC115 TOPN BN_U4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC116 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC117 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC118 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC119 TOPN BN_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC120 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC119 TOPN BN_T sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC120 TOPN BN_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC121 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC122 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC123 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -135,8 +135,8 @@ XC131 TOPP BP_U4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC132 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC133 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC134 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC135 TOPP BP_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC136 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC135 TOPP BP_B1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC136 TOPP BP_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC137 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC138 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC139 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -151,8 +151,8 @@ XC147 TOPN BN_U4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC148 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC149 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC150 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC151 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC152 TOPN BN_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC151 TOPN BN_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC152 TOPN BN_B1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC153 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC154 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC155 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -168,7 +168,7 @@ XC164 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC165 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC166 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC167 TOPP BP_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC168 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC168 TOPP BP_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC169 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC170 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC171 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -183,7 +183,7 @@ XC179 TOPN BN_U4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC180 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC181 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC182 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC183 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC183 TOPN BN_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC184 TOPN BN_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC185 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC186 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -199,7 +199,7 @@ XC195 TOPP BP_U4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC196 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC197 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC198 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC199 TOPP BP_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC199 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC200 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC201 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC202 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -216,7 +216,7 @@ XC212 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC213 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC214 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC215 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC216 TOPN BN_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC216 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC217 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC218 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC219 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -231,7 +231,7 @@ XC227 TOPP BP_U4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC228 TOPP BP_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC229 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC230 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC231 TOPP BP_B1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC231 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC232 TOPP BP_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC233 TOPP BP_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC234 TOPP BP_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -248,7 +248,7 @@ XC244 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC245 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC246 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC247 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC248 TOPN BN_B1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC248 TOPN BN_B8 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC249 TOPN BN_U7 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC250 TOPN BN_U6 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC251 TOPN BN_U5 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0

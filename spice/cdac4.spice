@@ -2,18 +2,18 @@
 .subckt cdac4 TOP B_U1 B_B4 B_B2 B_B1 B_T VSS
 XC0 TOP B_U1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC1 TOP B_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC2 TOP B_T sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC2 TOP B_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC3 TOP B_U1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC4 TOP B_U1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC5 TOP B_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC6 TOP B_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC5 TOP B_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC6 TOP B_T sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC7 TOP B_U1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC8 TOP B_U1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC9 TOP B_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC10 TOP B_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC9 TOP B_B1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC10 TOP B_B2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC11 TOP B_U1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC12 TOP B_U1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XC13 TOP B_B1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XC13 TOP B_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC14 TOP B_B4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XC15 TOP B_U1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XD16 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0

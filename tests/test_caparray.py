@@ -1,4 +1,6 @@
-"""The capacitor-array primitive (gimcap.primitives.caparray): arguments, placement, drawing."""
+# ----------------------------------------------------------------------------
+# test_caparray.py: capacitor-array arguments, placement and drawing
+# ----------------------------------------------------------------------------
 
 import json
 import re
@@ -48,9 +50,22 @@ def test_sar8_placement():
     for g, n in counts.items():
         if n % 2 == 0:
             assert err[g] == (0.0, 0.0), g
-    # The two 1-Cu groups take one point-symmetric pair: opposite, non-zero errors.
+    # the two 1-Cu groups share the pair next to the centre: half a pitch each way
     assert err["B1"] == (-err["T"][0], -err["T"][1])
-    assert err["B1"] != (0.0, 0.0)
+    assert [abs(v) for v in err["B1"]] == [0.5, 0.5]
+
+
+def test_outside_in_order():
+    assert caparray.outside_in(8) == [0, 7, 1, 6, 2, 5, 3, 4]
+    assert caparray.outside_in(5) == [0, 4, 1, 3, 2]
+    assert caparray.outside_in(1) == [0]
+
+
+def test_centroid_offset_hand_value():
+    # C alone at column 0 of a 1 x 2 grid: half a 3.6 um pitch west; 2 x 2 grid with
+    # A on the southern row: half a 3.95 um pitch south
+    assert caparray.centroid_offset_um([["C", "D"]], (3.6, 3.95)) == {"C": 1.8, "D": 1.8}
+    assert caparray.centroid_offset_um([["A", "A"], ["B", "B"]], (3.6, 3.95)) == {"A": 1.975, "B": 1.975}
 
 
 def test_centroid_error_hand_value():
@@ -137,3 +152,75 @@ def test_small_prediction_hand_check(small):
     assert 0 < bt["routing_ff"] < 0.1 * bt["mim_ff"]
     assert bt["total_ff"] == pytest.approx(bt["mim_ff"] + bt["routing_ff"], abs=1e-4)
     assert arr.meta["unit_cap_ff"] == pytest.approx(9.245, rel=1e-9)
+
+
+# ---- two halves -------------------------------------------------------------
+
+PAIR = dict(SMALL, sides=2)
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    out = tmp_path_factory.mktemp("pair")
+    return out, caparray.draw("pair", out, **PAIR)
+
+
+def drawn_layers(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return layout, top, {(info.layer, info.datatype): db.Region(top.begin_shapes_rec(index)).merged()
+                         for index, info in ((i, layout.get_info(i)) for i in layout.layer_indexes())}
+
+
+def labels(layout, top):
+    found = {}
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = shape.text.trans.disp
+    return found
+
+
+def test_pair_halves_are_mirror_images(pair):
+    out, _ = pair
+    layout, top, layers = drawn_layers(out / "pair.gds")
+    box = top.bbox()
+    mirror = db.Trans(db.Trans.M90, box.left + box.right, 0)
+    for key, region in layers.items():
+        assert not region.is_empty() or key[1] == 5, key
+        assert (region ^ region.transformed(mirror)).is_empty(), f"layer {key} is not mirrored"
+
+
+def test_pair_pins_mirrored(pair):
+    out, _ = pair
+    layout, top, _ = drawn_layers(out / "pair.gds")
+    found = labels(layout, top)
+    box = top.bbox()
+    centre = (box.left + box.right) / 2
+    west = [n for n, _ in sorted(((n, p.x) for n, p in found.items() if n.startswith("BP_")), key=lambda t: t[1])]
+    east = [n for n, _ in sorted(((n, p.x) for n, p in found.items() if n.startswith("BN_")), key=lambda t: -t[1])]
+    assert [n[3:] for n in west] == [n[3:] for n in east]
+    assert len(west) == 5
+    for n in west:
+        assert found[n].x - centre == -(found["BN_" + n[3:]].x - centre), n
+        assert found[n].y == found["BN_" + n[3:]].y, n
+
+
+def test_pair_top_pins_face_each_other(pair):
+    # both top-plate pins within the gap between the halves, on its north side
+    out, arr = pair
+    layout, top, _ = drawn_layers(out / "pair.gds")
+    found = labels(layout, top)
+    box = top.bbox()
+    centre = (box.left + box.right) / 2
+    gap_dbu = caparray.INNER_GAP_UM / pdk.DBU_UM
+    assert -gap_dbu / 2 < found["TOPP"].x - centre < 0 < found["TOPN"].x - centre < gap_dbu / 2
+    assert found["TOPP"].y == found["TOPN"].y > box.top - 1000
+
+
+def test_pair_prediction_equal_on_both_halves(pair):
+    _, arr = pair
+    predicted = arr.meta["predicted_group_cap_ff"]
+    for g in SMALL_CU:
+        assert predicted[f"BP_{g[2:]}"] == predicted[f"BN_{g[2:]}"], g

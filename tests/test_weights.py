@@ -1,4 +1,6 @@
-"""Group weights (gimcap.adc.weights): ports read, ngspice measurement, comparison."""
+# ----------------------------------------------------------------------------
+# test_weights.py: group weights, extracted wiring and the report
+# ----------------------------------------------------------------------------
 
 from pathlib import Path
 
@@ -8,7 +10,7 @@ from gimcap import spice
 from gimcap.adc import weights
 
 CASES = Path(__file__).parent / "cases"
-UNIT_FF = 2.0 * (2 + 0.15) * (2 + 0.15)  # model card by hand: ca 2 fF/um2, dw 0.15 um -> 9.245 fF
+UNIT_FF = 2.0 * (2 + 0.15) * (2 + 0.15)  # model card: ca 2 fF/um2, dw 0.15 um, 9.245 fF
 
 
 def test_subckt_ports_joins_continuations():
@@ -107,3 +109,75 @@ def test_garbled_model_name_fails(tmp_path):
     path.write_text(garbled)
     with pytest.raises(spice.SpiceError):
         weights.measure_group_cap_ff(path, "one_mim", [("G", "TOP")], tmp_path / "run")
+
+
+# ---- extracted wiring -------------------------------------------------------
+
+EXTRACTED = """* arr, extracted by Magic
+.subckt arr TOP B_A B_B VSS
+X0 TOP B_A sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+Cw0 B_A TOP 1.5e-15
+Cw1 B_A B_B 2e-15
+Cw2 B_B VSS 0.5e-15
+Cw3 B_A untied_substrate 0.25e-15
+Cw4 TOP
++ B_B 1e-15
+Rsubstrate untied_substrate 0 1m
+.ends arr
+"""
+
+
+def test_wiring_sums_each_net_and_pair():
+    per_net, per_pair = weights.wiring_ff(EXTRACTED, "arr")
+    assert per_net["B_A"] == pytest.approx(3.75, rel=1e-12)
+    assert per_net["TOP"] == pytest.approx(2.5, rel=1e-12)
+    assert per_net["B_B"] == pytest.approx(3.5, rel=1e-12)
+    assert per_pair[frozenset(("TOP", "B_A"))] == pytest.approx(1.5, rel=1e-12)
+    assert frozenset(("TOP", "VSS")) not in per_pair
+
+
+@pytest.mark.parametrize("line", ["Cw9 B_A TOP abc", "Cw9 B_A TOP", "L1 B_A TOP 1n", "Cw9 B_A TOP -1e-15"])
+def test_wiring_garbled_line_fails(line):
+    with pytest.raises(ValueError):
+        weights.wiring_ff(EXTRACTED.replace(".ends arr", f"{line}\n.ends arr"), "arr")
+
+
+def test_wiring_missing_cell_fails():
+    with pytest.raises(ValueError, match="nocell"):
+        weights.wiring_ff(EXTRACTED, "nocell")
+
+
+def test_mirror_pairs_keep_order_and_skip_lone_groups():
+    groups = ["BP_U1", "BN_U1", "BP_T", "BN_T", "BP_X"]
+    assert weights.mirror_pairs(groups) == [("BP_U1", "BN_U1"), ("BP_T", "BN_T")]
+    assert weights.mirror_pairs(["B_U1", "B_T"]) == []
+
+
+def test_coupling_may_be_zero_a_group_may_not(tmp_path):
+    # G and K have no capacitor between them: a coupling of zero, no group weight
+    c_ff = weights.measure_group_cap_ff(CASES / "three_mim.spice", "three_mim", [("G", "H")],
+                                        tmp_path / "coupling", positive=False)
+    assert abs(c_ff["G"]) < 1e-6
+    with pytest.raises(spice.SpiceError, match="positive"):
+        weights.measure_group_cap_ff(CASES / "three_mim.spice", "three_mim", [("G", "H")], tmp_path / "group")
+
+
+# ---- crossings --------------------------------------------------------------
+
+def test_weight_shift_hand_value():
+    # reference 96 + 32 fF; the 32 fF group grows to 36: 36/132 - 32/128 of 128 LSB
+    shift = weights.weight_shift_lsb({"A": 96.0, "B": 36.0}, {"A": 96.0, "B": 32.0}, 128)
+    assert shift["B"] == pytest.approx(128 * (36 / 132 - 0.25), rel=1e-12)
+    assert shift["A"] == pytest.approx(-shift["B"], rel=1e-12)
+
+
+def test_weight_shift_scaled_array_is_zero():
+    shift = weights.weight_shift_lsb({"A": 120.0, "B": 40.0}, {"A": 96.0, "B": 32.0}, 128)
+    assert all(abs(v) < 1e-12 for v in shift.values())
+
+
+def test_weight_shift_groups_must_match():
+    with pytest.raises(ValueError, match="C"):
+        weights.weight_shift_lsb({"A": 1.0, "C": 1.0}, {"A": 1.0, "B": 1.0}, 2)
+    with pytest.raises(ValueError):
+        weights.weight_shift_lsb({}, {}, 2)

@@ -1,32 +1,6 @@
-"""Common-centroid array of cap_mim_m3_1 units: the capacitor DAC primitive.
-
-`draw` lays out one or two DAC sides in one array and returns its layout, its
-SPICE subcircuit, its xschem symbol and its metadata (placement, predicted
-group capacitances). The unit is one MIM (capm) of unit_w_um x unit_l_um on
-its own metal3 bottom plate, painted by Magic (gimcap.magic).
-
-Layers drawn: met1 (collector tracks), via1, met2 (bottom-plate buses and
-ports), via2, met3 (bottom plates; the dummy ring is one plate), via3, capm
-(89/44) with its via3 top contact, met4 (top-plate straps, spines, dummy
-ties), and labels on 68/5, 69/5, 70/5 and 71/5.
-
-Arrangement (one side; the second is its mirror image, to the east):
-- units on a grid of `rows` x C; every group but the two 1-Cu groups takes
-  point-symmetric pairs of places about the side's centre, filled column by
-  column from the outside in, so that each group's centroid is the centre;
-  the two 1-Cu groups (the LSB and the termination) take one such pair;
-- a ring of dummy units around the whole array, top and bottom plates tied
-  to VSS (one met3 ring, a via3 tie each);
-- top plates: a met4 strap along each row over the units' contacts, ending at
-  the plate edges, joined by a met4 spine in the outer gap of the side and
-  taken north through the ring to the TOP port;
-- bottom plates: a met2 bus under each column for each group present in it,
-  via2 to the plate's south strip, via1 down to one met1 track a group south
-  of the array; each group's port is its first bus taken south to the edge.
-
-Ports: TOPP TOPN BP_<g>... BN_<g>... VSS for two sides, TOP B_<g>... VSS for
-one, with groups U1..Un (unary), B<cu> (binary) and T (termination).
-"""
+# ----------------------------------------------------------------------------
+# caparray.py: common-centroid MIM capacitor array
+# ----------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -40,33 +14,42 @@ import klayout.db as db
 from .. import geometry as geo
 from .. import magic, parasitics, pdk
 
-MIM_MIN_UM = 2.0          # the kit's Magic generator: wmin = lmin = 2.00 um (sky130A.tcl defaults)
-CONTACT_INSET_UM = 0.2    # capm to mimcc, as the kit's generator draws it (cap_surround)
-PLATE_MARGIN_UM = 0.2     # met3 beyond capm, west, east and north (capm.3 asks 0.14)
-PLATE_STRIP_UM = 0.55     # met3 south of capm: holds via2 0.24 um from capm (Magic measures capm.8, 0.1 um, from its via2 contact, 0.04 um wider than the cut)
-PLATE_SPACE_UM = 1.2      # capm.2b: spacing of met3 bottom plates
-BUS_W_UM = 0.28           # met2 bus: via2 (0.2) + 2 x 0.04 (via2.4)
-BUS_PITCH_UM = 0.5        # leaves 0.14 (m2.2) beside a 0.37 um via pad
-TRACK_W_UM = 0.32         # met1 track: via (0.15) + 2 x 0.085 (via.5a)
-TRACK_PITCH_UM = 0.6
-STRAP_W_UM = 0.8          # met4 top-plate strap along a row
-SPINE_W_UM = 0.5          # met4 spine in the outer gap
-TIE_W_UM = 0.4            # met4 dummy tie
-VIA2_Y_UM = -0.34         # centre of the bottom-plate via2, from the capm's south edge
-TIE_VIA_Y_UM = -0.24      # centre of a dummy's via3 tie (cut 0.14 um below capm, capm.5)
-SOUTH_GAP_UM = 1.0        # plate ring to the first collector track
-PORT_STUB_UM = 1.0        # last track to the port labels
+# ---- dimensions -------------------------------------------------------------
+
+MIM_MIN_UM        = 2.0    # PDK generator's wmin and lmin (sky130A.tcl)
+CONTACT_INSET_UM  = 0.2    # capm to mimcc, as the PDK's generator draws it
+PLATE_MARGIN_UM   = 0.2    # met3 beyond capm, west, east and north (capm.3 asks 0.14)
+PLATE_STRIP_UM    = 0.55   # met3 south of capm, for the bottom-plate via2
+PLATE_SPACE_UM    = 1.2    # capm.2b
+BUS_W_UM          = 0.28   # met2 bus: via2 0.2 + 2 x 0.04 (via2.4)
+BUS_PITCH_UM      = 0.5    # 0.14 (m2.2) beside a 0.37 um via pad
+TRACK_W_UM        = 0.32   # met1 track: via 0.15 + 2 x 0.085 (via.5a)
+TRACK_PITCH_UM    = 0.6
+STRAP_W_UM        = 0.8    # met4 top-plate strap along a row
+SPINE_W_UM        = 0.5    # met4 top-plate spine
+SPINE_INSET_UM    = 0.1    # plate edge to the spine's near edge
+SHIELD_W_UM       = 0.4    # met4 VSS shield between the two spines
+TIE_W_UM          = 0.4    # met4 dummy tie
+VIA2_Y_UM         = -0.34  # bottom-plate via2 centre, below the capm's south edge
+TIE_VIA_Y_UM      = -0.24  # dummy tie via3 centre, 0.14 um below capm (capm.5)
+SOUTH_GAP_UM      = 1.0    # dummy ring to the first collector track
+PORT_STUB_UM      = 1.0    # last track to the port labels
+NORTH_STUB_UM     = 0.6    # dummy ring to the top-plate port labels
+
+# Spine, m4.2 space, shield, space, spine: the gap between the two halves.
+INNER_GAP_UM = pdk.snap_um(2 * (SPINE_INSET_UM + SPINE_W_UM + pdk.RULES_UM["m4.2"]) + SHIELD_W_UM)
 
 
 @dataclass
 class CapArray:
-    """What `draw` returns: layout file, netlist, symbol and metadata."""
     name: str
     gds: Path
     spice: str
     symbol: str
     meta: dict = field(default_factory=dict)
 
+
+# ---- arguments --------------------------------------------------------------
 
 def group_names(n_unary: int, binary: tuple[int, ...], termination: bool) -> list[tuple[str, int]]:
     groups = [(f"U{i + 1}", None) for i in range(n_unary)]
@@ -94,16 +77,15 @@ def check_arguments(n_unary: int, unary_cu: int, binary: tuple[int, ...], termin
         raise ValueError(f"binary and termination: the 1-Cu groups must come as a pair (got {len(odd)})")
     if sides not in (1, 2):
         raise ValueError(f"sides must be 1 or 2 (got {sides!r})")
-    for name, v in (("unit_w_um", unit_w_um), ("unit_l_um", unit_l_um)):
-        if not (isinstance(v, (int, float)) and math.isfinite(v)) or v < MIM_MIN_UM:
-            raise ValueError(f"{name} must be at least the kit's {MIM_MIN_UM} um (got {v!r})")
+    for name, value in (("unit_w_um", unit_w_um), ("unit_l_um", unit_l_um)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)) or value < MIM_MIN_UM:
+            raise ValueError(f"{name} must be at least the PDK's {MIM_MIN_UM} um (got {value!r})")
     if rows is not None and (not isinstance(rows, int) or rows < 1):
         raise ValueError(f"rows must be a whole number of at least 1 (got {rows!r})")
 
 
 def choose_rows(total_cu: int, unary_cu: int) -> int:
-    """Rows of one side: unary_cu / 2 where that gives an even column count, else
-    the divisor of total_cu nearest sqrt(total_cu / 2) with an even column count."""
+    """Rows of one side: unary_cu / 2 if the column count is even, else the nearest square."""
     if total_cu % (unary_cu // 2) == 0 and (total_cu // (unary_cu // 2)) % 2 == 0:
         return unary_cu // 2
     best = None
@@ -117,23 +99,34 @@ def choose_rows(total_cu: int, unary_cu: int) -> int:
     return best[1]
 
 
+# ---- placement --------------------------------------------------------------
+
+def outside_in(count: int) -> list[int]:
+    """0, count-1, 1, count-2, ...: indices from both ends toward the middle."""
+    order = []
+    low, high = 0, count - 1
+    while low <= high:
+        order.append(low)
+        if high != low:
+            order.append(high)
+        low, high = low + 1, high - 1
+    return order
+
+
 def place(n_unary: int = 7, unary_cu: int = 16, binary: tuple[int, ...] = (8, 4, 2, 1),
           termination: bool = True, rows: int | None = None) -> list[list[str]]:
-    """The group of each unit of one side: grid[r][c], r = 0 the southern row.
-
-    Each group with an even count takes count/2 point-symmetric pairs
-    (r, c) and (R-1-r, C-1-c), filled over the western half column by column
-    from the outside in; the two 1-Cu groups take one pair between them.
-    """
+    """Group of each unit of one side, grid[row][column], row 0 the southern row."""
     groups = group_names(n_unary, tuple(binary), termination)
     counts = [(g, unary_cu if cu is None else cu) for g, cu in groups]
     total = sum(n for _, n in counts)
-    r_n = rows if rows is not None else choose_rows(total, unary_cu)
-    if total % r_n or (total // r_n) % 2:
-        raise ValueError(f"rows: {r_n} rows do not give an even column count for {total} Cu")
-    c_n = total // r_n
-    slots = [(r, c) for c in range(c_n // 2) for r in range(r_n)]
-    grid = [[""] * c_n for _ in range(r_n)]
+    row_count = rows if rows is not None else choose_rows(total, unary_cu)
+    if total % row_count or (total // row_count) % 2:
+        raise ValueError(f"rows: {row_count} rows do not give an even column count for {total} Cu")
+    column_count = total // row_count
+
+    # point-symmetric pairs, western half, outer columns and rows first
+    slots = [(r, c) for c in range(column_count // 2) for r in outside_in(row_count)]
+    grid = [[""] * column_count for _ in range(row_count)]
     k = 0
     singles = [g for g, n in counts if n == 1]
     for g, n in counts:
@@ -142,63 +135,67 @@ def place(n_unary: int = 7, unary_cu: int = 16, binary: tuple[int, ...] = (8, 4,
         for _ in range(n // 2):
             r, c = slots[k]
             grid[r][c] = g
-            grid[r_n - 1 - r][c_n - 1 - c] = g
+            grid[row_count - 1 - r][column_count - 1 - c] = g
             k += 1
+
+    # the two 1-Cu groups share the last pair, next to the centre
     if singles:
         r, c = slots[k]
         grid[r][c] = singles[0]
-        grid[r_n - 1 - r][c_n - 1 - c] = singles[1]
+        grid[row_count - 1 - r][column_count - 1 - c] = singles[1]
         k += 1
     assert k == len(slots)
     return grid
 
 
 def centroid_error(grid: list[list[str]]) -> dict[str, tuple[float, float]]:
-    """Each group's centroid less the side's centre, in unit pitches (0 for common centroid)."""
-    r_n, c_n = len(grid), len(grid[0])
-    out: dict[str, list[float]] = {}
-    for r in range(r_n):
-        for c in range(c_n):
-            s = out.setdefault(grid[r][c], [0.0, 0.0, 0])
-            s[0] += c - (c_n - 1) / 2
-            s[1] += r - (r_n - 1) / 2
+    """Each group's centroid less the side's centre, in unit pitches."""
+    row_count, column_count = len(grid), len(grid[0])
+    sums: dict[str, list[float]] = {}
+    for r in range(row_count):
+        for c in range(column_count):
+            s = sums.setdefault(grid[r][c], [0.0, 0.0, 0])
+            s[0] += c - (column_count - 1) / 2
+            s[1] += r - (row_count - 1) / 2
             s[2] += 1
-    return {g: (s[0] / s[2], s[1] / s[2]) for g, s in out.items()}
+    return {g: (s[0] / s[2], s[1] / s[2]) for g, s in sums.items()}
 
+
+def centroid_offset_um(grid: list[list[str]], pitch_um: tuple[float, float]) -> dict[str, float]:
+    """Distance of each group's centroid from the side's centre, in um."""
+    return {g: round(math.hypot(dx * pitch_um[0], dy * pitch_um[1]), 3)
+            for g, (dx, dy) in centroid_error(grid).items()}
+
+
+# ---- drawing ----------------------------------------------------------------
 
 def draw(name: str, out_dir: Path | str, *, n_unary: int = 7, unary_cu: int = 16,
          binary: tuple[int, ...] = (8, 4, 2, 1), termination: bool = True, sides: int = 2,
          unit_w_um: float = 2.0, unit_l_um: float = 2.0, rows: int | None = None) -> CapArray:
-    """Draw the array `name` into out_dir (NAME.gds, NAME.spice, NAME.sym, NAME.json).
-
-    Arguments: n_unary unary elements of unary_cu Cu each; the binary list in
-    Cu; a 1-Cu termination; one or two sides; the MIM unit's w and l in um
-    (the kit's minimum, 2 um, by default); rows of one side (chosen when
-    None). Impossible arguments raise ValueError naming the argument.
-    """
+    """Draw array `name` into out_dir: NAME.gds, NAME.spice, NAME.sym and NAME.json."""
     binary = tuple(binary)
     check_arguments(n_unary, unary_cu, binary, termination, sides, unit_w_um, unit_l_um, rows)
     grid = place(n_unary, unary_cu, binary, termination, rows)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     w, l = pdk.snap_um(unit_w_um), pdk.snap_um(unit_l_um)
-    r_n, c_n = len(grid), len(grid[0])
+    row_count, column_count = len(grid), len(grid[0])
     groups = [g for g, _ in group_names(n_unary, binary, termination)]
 
-    # Buses of each column: the groups present, in group order.
-    col_groups = [[g for g in groups if any(grid[r][c] == g for r in range(r_n))] for c in range(c_n)]
-    n_bus = max(len(x) for x in col_groups)
-    pad2 = geo.via_min_um("met2", "met3")   # via2 pad side, 0.37 um
-    pad1 = geo.via_min_um("met1", "met2")   # via1 pad side, 0.32 um
-    margin = max(PLATE_MARGIN_UM, pdk.snap_um(((n_bus - 1) * BUS_PITCH_UM + pad2 - w) / 2 + 0.05))
+    # buses of each column, in group order
+    column_groups = [[g for g in groups if any(grid[r][c] == g for r in range(row_count))]
+                     for c in range(column_count)]
+    bus_count = max(len(x) for x in column_groups)
+    pad2 = geo.via_min_um("met2", "met3")
+    pad1 = geo.via_min_um("met1", "met2")
+    margin = max(PLATE_MARGIN_UM, pdk.snap_um(((bus_count - 1) * BUS_PITCH_UM + pad2 - w) / 2 + 0.05))
     plate = (-margin, -PLATE_STRIP_UM, w + margin, l + PLATE_MARGIN_UM)
-    px = pdk.snap_um(plate[2] - plate[0] + PLATE_SPACE_UM)
-    py = pdk.snap_um(plate[3] - plate[1] + PLATE_SPACE_UM)
+    pitch_x = pdk.snap_um(plate[2] - plate[0] + PLATE_SPACE_UM)
+    pitch_y = pdk.snap_um(plate[3] - plate[1] + PLATE_SPACE_UM)
 
-    # The unit, painted by Magic.
+    # unit cell, painted by Magic
     unit_name = f"{name}_mim_{int(w * 1000)}x{int(l * 1000)}"
     unit_gds = magic.draw_mim_unit(unit_name, w, l, plate, CONTACT_INSET_UM, out_dir / "magic" / unit_name)
-
     layout = db.Layout()
     layout.dbu = pdk.DBU_UM
     layout.read(str(unit_gds))
@@ -207,16 +204,17 @@ def draw(name: str, out_dir: Path | str, *, n_unary: int = 7, unary_cu: int = 16
         raise magic.MagicError(f"{unit_gds} holds no cell {unit_name}")
     top = layout.create_cell(name)
 
-    # Full grid: column 0 and the last are dummies, row 0 and the last are dummies.
-    ncols = sides * c_n + 2
-    nrows = r_n + 2
+    # full grid: a ring of dummy columns and rows around the active units
+    full_columns = sides * column_count + 2
+    full_rows = row_count + 2
+    extra_x = INNER_GAP_UM - PLATE_SPACE_UM if sides == 2 else 0.0
 
     def origin(i: int, j: int) -> tuple[float, float]:
-        return (pdk.snap_um(i * px), pdk.snap_um(j * py))
+        shift = extra_x if i > column_count else 0.0
+        return (pdk.snap_um(i * pitch_x + shift), pdk.snap_um(j * pitch_y))
 
-    # side s, active column c -> full column i (side 1, the N side, mirrors side 0)
-    def full_col(s: int, c: int) -> int:
-        return 1 + c if s == 0 else 1 + c_n + (c_n - 1 - c)
+    def full_column(s: int, c: int) -> int:
+        return 1 + c if s == 0 else 1 + column_count + (column_count - 1 - c)
 
     side_names = ["P", "N"] if sides == 2 else [""]
     top_names = ["TOPP", "TOPN"] if sides == 2 else ["TOP"]
@@ -224,39 +222,38 @@ def draw(name: str, out_dir: Path | str, *, n_unary: int = 7, unary_cu: int = 16
     def port(s: int, g: str) -> str:
         return f"B{side_names[s]}_{g}"
 
-    # Net regions for the prediction (dbu).
-    top_m4 = [db.Region() for _ in range(sides)]
+    top_metal4 = [db.Region() for _ in range(sides)]
     plates: dict[str, db.Region] = {}
 
-    # Units and their placement record.
+    # units
     units = []
-    for j in range(nrows):
-        for i in range(ncols):
+    for j in range(full_rows):
+        for i in range(full_columns):
             x, y = origin(i, j)
             top.insert(db.CellInstArray(unit.cell_index(), db.Trans(geo.um(x), geo.um(y))))
-            dummy = j in (0, nrows - 1) or i in (0, ncols - 1)
-            if dummy:
+            if j in (0, full_rows - 1) or i in (0, full_columns - 1):
                 units.append({"col": i, "row": j, "net": "VSS", "top": "VSS"})
                 continue
-            s = 0 if i <= c_n else 1
-            c = (i - 1) if s == 0 else (c_n - 1 - (i - 1 - c_n))
+            s = 0 if i <= column_count else 1
+            c = (i - 1) if s == 0 else (column_count - 1 - (i - 1 - column_count))
             g = grid[j - 1][c]
             units.append({"col": i, "row": j, "net": port(s, g), "top": top_names[s], "group": g, "side": s})
             plates.setdefault(port(s, g), db.Region()).insert(
                 db.Box(geo.um(x + plate[0]), geo.um(y + plate[1]), geo.um(x + plate[2]), geo.um(y + plate[3])))
 
-    # Dummy ring: one met3 plate over the ring's plate area, gaps between dummies included.
-    x_lo, y_lo = origin(0, 0)
-    x_hi, y_hi = origin(ncols - 1, nrows - 1)
-    ring_outer = (x_lo + plate[0], y_lo + plate[1], x_hi + plate[2], y_hi + plate[3])
+    # dummy ring: one met3 plate, gaps between dummies included
+    x_low, y_low = origin(0, 0)
+    x_high, y_high = origin(full_columns - 1, full_rows - 1)
+    ring_outer = (x_low + plate[0], y_low + plate[1], x_high + plate[2], y_high + plate[3])
     inner_x1 = origin(1, 0)[0] + plate[0] - PLATE_SPACE_UM
-    inner_x2 = origin(ncols - 2, 0)[0] + plate[2] + PLATE_SPACE_UM
+    inner_x2 = origin(full_columns - 2, 0)[0] + plate[2] + PLATE_SPACE_UM
     inner_y1 = origin(0, 1)[1] + plate[1] - PLATE_SPACE_UM
-    inner_y2 = origin(0, nrows - 2)[1] + plate[3] + PLATE_SPACE_UM
+    inner_y2 = origin(0, full_rows - 2)[1] + plate[3] + PLATE_SPACE_UM
     ring = db.Region(db.Box(*(geo.um(v) for v in ring_outer))) - db.Region(
         db.Box(geo.um(inner_x1), geo.um(inner_y1), geo.um(inner_x2), geo.um(inner_y2)))
     top.shapes(geo.layer(layout, "met3")).insert(ring)
-    # Dummy ties: each dummy's top contact to the ring through via3 south of its capm.
+
+    # dummy ties: top contact to the ring through via3 south of the capm
     for u in units:
         if u["net"] != "VSS":
             continue
@@ -268,79 +265,107 @@ def draw(name: str, out_dir: Path | str, *, n_unary: int = 7, unary_cu: int = 16
                 y + CONTACT_INSET_UM + 0.1)
     geo.label(top, "met3", "VSS", ring_outer[0] + 0.2, (ring_outer[1] + ring_outer[3]) / 2)
 
-    # Top plates: straps along rows, spines in the outer gap, north to the port.
-    y_north = ring_outer[3] + 0.6
+    # top plates: straps along rows, spines on the inner edge
+    y_north = ring_outer[3] + NORTH_STUB_UM
+    spine_x = []
     for s in range(sides):
-        cols = [full_col(s, c) for c in range(c_n)]
-        west, east = min(cols), max(cols)
-        if s == 0:
-            spine_x = origin(west, 0)[0] + plate[0] - PLATE_SPACE_UM / 2
-        else:
-            spine_x = origin(east, 0)[0] + plate[2] + PLATE_SPACE_UM / 2
+        columns = [full_column(s, c) for c in range(column_count)]
+        west, east = min(columns), max(columns)
         x1 = origin(west, 0)[0] + plate[0]
         x2 = origin(east, 0)[0] + plate[2]
-        ys = []
-        for j in range(1, nrows - 1):
+        if s == 0:
+            x_spine = x2 + SPINE_INSET_UM + SPINE_W_UM / 2
+            strap_x = (x1, x_spine + SPINE_W_UM / 2)
+        else:
+            x_spine = x1 - SPINE_INSET_UM - SPINE_W_UM / 2
+            strap_x = (x_spine - SPINE_W_UM / 2, x2)
+        spine_x.append(x_spine)
+        rows_y = []
+        for j in range(1, full_rows - 1):
             yc = origin(0, j)[1] + l / 2
-            ys.append(yc)
-            xa, xb = (min(spine_x, x1), x2) if s == 0 else (x1, max(spine_x, x2))
-            b = geo.hwire(top, "met4", xa, xb, yc, STRAP_W_UM)
-            top_m4[s].insert(b)
-        b = geo.vwire(top, "met4", spine_x, min(ys) - STRAP_W_UM / 2, y_north, SPINE_W_UM)
-        top_m4[s].insert(b)
-        geo.label(top, "met4", top_names[s], spine_x, y_north - 0.2)
-        # the contacts' own met4 is part of the top net too
+            rows_y.append(yc)
+            top_metal4[s].insert(geo.hwire(top, "met4", strap_x[0], strap_x[1], yc, STRAP_W_UM))
+        top_metal4[s].insert(geo.vwire(top, "met4", x_spine, min(rows_y) - STRAP_W_UM / 2, y_north, SPINE_W_UM))
+        geo.label(top, "met4", top_names[s], x_spine, y_north - 0.2)
+
+        # unit contacts belong to the top net too
         for u in units:
             if u.get("side") == s:
                 x, y = origin(u["col"], u["row"])
-                top_m4[s].insert(db.Box(geo.um(x + CONTACT_INSET_UM - 0.005), geo.um(y + CONTACT_INSET_UM - 0.005),
-                                        geo.um(x + w - CONTACT_INSET_UM + 0.005), geo.um(y + l - CONTACT_INSET_UM + 0.005)))
+                top_metal4[s].insert(db.Box(
+                    geo.um(x + CONTACT_INSET_UM - 0.005), geo.um(y + CONTACT_INSET_UM - 0.005),
+                    geo.um(x + w - CONTACT_INSET_UM + 0.005), geo.um(y + l - CONTACT_INSET_UM + 0.005)))
 
-    # Bottom plates: buses, vias, tracks, ports.
-    net_order = [port(s, g) for s in range(sides) for g in groups]
-    track_y = {n: ring_outer[1] - SOUTH_GAP_UM - k * TRACK_PITCH_UM for k, n in enumerate(net_order)}
+    # VSS shield between the spines, tied to the ring's north and south rows
+    if sides == 2:
+        x_shield = (spine_x[0] + spine_x[1]) / 2
+        y_south_tie = (ring_outer[1] + inner_y1) / 2
+        y_north_tie = (inner_y2 + ring_outer[3]) / 2
+        geo.vwire(top, "met4", x_shield, y_south_tie - SHIELD_W_UM / 2, y_north, SHIELD_W_UM)
+        for y_tie in (y_south_tie, y_north_tie):
+            geo.via(top, "met3", "met4", x_shield - SHIELD_W_UM / 2, y_tie - SHIELD_W_UM / 2,
+                    x_shield + SHIELD_W_UM / 2, y_tie + SHIELD_W_UM / 2)
+
+    # bottom plates: buses, vias, one track a group, mirrored between halves
+    track_y = {g: ring_outer[1] - SOUTH_GAP_UM - k * TRACK_PITCH_UM for k, g in enumerate(groups)}
     y_port = min(track_y.values()) - PORT_STUB_UM
     buses: dict[str, list[float]] = {}
+    wires: dict[str, dict[str, db.Region]] = {}
+
+    def square(x_um: float, y_um: float, side_um: float) -> db.Box:
+        return db.Box(geo.um(x_um - side_um / 2), geo.um(y_um - side_um / 2),
+                      geo.um(x_um + side_um / 2), geo.um(y_um + side_um / 2))
+
     for s in range(sides):
-        for c in range(c_n):
-            i = full_col(s, c)
-            xc = origin(i, 0)[0] + w / 2
-            present = col_groups[c]
+        sense = 1 if s == 0 else -1
+        for c in range(column_count):
+            xc = origin(full_column(s, c), 0)[0] + w / 2
+            present = column_groups[c]
             for k, g in enumerate(present):
-                bx = pdk.snap_um(xc + (k - (len(present) - 1) / 2) * BUS_PITCH_UM * (1 if s == 0 else -1))
-                net = port(s, g)
-                rows_here = [j + 1 for j in range(r_n) if grid[j][c] == g]
+                bx = pdk.snap_um(xc + (k - (len(present) - 1) / 2) * BUS_PITCH_UM * sense)
+                rows_here = [j + 1 for j in range(row_count) if grid[j][c] == g]
                 y_top = origin(0, max(rows_here))[1] + VIA2_Y_UM + pad2 / 2
+                wire = wires.setdefault(port(s, g), {"met1": db.Region(), "met2": db.Region()})
                 for j in rows_here:
-                    geo.via_stack(top, "met2", "met3", bx, origin(0, j)[1] + VIA2_Y_UM)
-                geo.vwire(top, "met2", bx, track_y[net] - pad1 / 2, y_top, BUS_W_UM)
-                geo.via_stack(top, "met1", "met2", bx, track_y[net])
-                buses.setdefault(net, []).append(bx)
-    for net, xs in buses.items():
-        geo.hwire(top, "met1", min(xs) - pad1 / 2, max(xs) + pad1 / 2, track_y[net], TRACK_W_UM)
-        xp = min(xs)
-        geo.vwire(top, "met2", xp, y_port, track_y[net], BUS_W_UM)
-        geo.label(top, "met2", net, xp, y_port + 0.1)
+                    y_via = origin(0, j)[1] + VIA2_Y_UM
+                    geo.via_stack(top, "met2", "met3", bx, y_via)
+                    wire["met2"].insert(square(bx, y_via, pad2))
+                wire["met2"].insert(geo.vwire(top, "met2", bx, track_y[g] - pad1 / 2, y_top, BUS_W_UM))
+                geo.via_stack(top, "met1", "met2", bx, track_y[g])
+                wire["met1"].insert(square(bx, track_y[g], pad1))
+                buses.setdefault(port(s, g), []).append(bx)
+    for s in range(sides):
+        for g in groups:
+            xs = buses[port(s, g)]
+            wire = wires[port(s, g)]
+            wire["met1"].insert(geo.hwire(top, "met1", min(xs) - pad1 / 2, max(xs) + pad1 / 2, track_y[g], TRACK_W_UM))
+            x_port = min(xs) if s == 0 else max(xs)
+            wire["met2"].insert(geo.vwire(top, "met2", x_port, y_port, track_y[g], BUS_W_UM))
+            geo.label(top, "met2", port(s, g), x_port, y_port + 0.1)
 
     gds = out_dir / f"{name}.gds"
     layout.write(str(gds))
 
-    # Prediction and metadata.
+    # prediction and metadata
+    net_order = [port(s, g) for s in range(sides) for g in groups]
     ports = top_names + net_order + ["VSS"]
-    predicted = predict_group_cap_ff(units, w, l, plates, top_m4, sides)
+    drawn = {m: db.Region(top.begin_shapes_rec(geo.layer(layout, m))).merged()
+             for m in ("met1", "met2", "met3", "met4")}
+    predicted = predict_group_cap_ff(units, w, l, plates, wires, top_metal4, drawn)
     bbox = top.dbbox()
     meta = {
         "generated_by": "gimcap.primitives.caparray.draw",
         "cell": name,
         "arguments": {"n_unary": n_unary, "unary_cu": unary_cu, "binary": list(binary),
                       "termination": termination, "sides": sides, "unit_w_um": w, "unit_l_um": l,
-                      "rows": r_n},
+                      "rows": row_count},
         "ports": ports,
         "top_nets": top_names,
         "groups": {port(s, g): {"top": top_names[s], "cu": sum(1 for r in grid for x in r if x == g)}
                    for s in range(sides) for g in groups},
         "grid_side0": grid,
-        "pitch_um": [px, py],
+        "pitch_um": [pitch_x, pitch_y],
+        "centroid_offset_um": centroid_offset_um(grid, (pitch_x, pitch_y)),
         "unit_cap_ff": pdk.mim_cap_ff(w, l),
         "predicted_group_cap_ff": predicted,
         "width_um": round(bbox.width(), 3),
@@ -355,26 +380,35 @@ def draw(name: str, out_dir: Path | str, *, n_unary: int = 7, unary_cu: int = 16
     return CapArray(name, gds, spice, symbol, meta)
 
 
-def predict_group_cap_ff(units, w_um, l_um, plates, top_m4, sides) -> dict[str, dict]:
-    """Each group's capacitance to its top plate, predicted from the drawing.
+# ---- prediction -------------------------------------------------------------
 
-    The kit's MIM model for each unit (pdk.mim_cap_ff) plus the top net's
-    metal4 over the group's metal3 plates (gimcap.parasitics: Magic's
-    coefficients, a half-plane fringe model).
-    """
+def predict_group_cap_ff(units, w_um, l_um, plates, wires, top_metal4, drawn) -> dict[str, dict]:
+    """Each group's capacitance to its top plate: MIM model plus wiring, by metal."""
     out: dict[str, dict] = {}
-    for net, reg in plates.items():
+    for net, region in plates.items():
         s = next(u["side"] for u in units if u["net"] == net)
         n = sum(1 for u in units if u["net"] == net)
-        mim = n * pdk.mim_cap_ff(w_um, l_um)
-        route = parasitics.coupling_ff(top_m4[s], reg, "met4", "met3", pdk.DBU_UM)
-        out[net] = {"mim_ff": round(mim, 5), "routing_ff": round(route["total_ff"], 5),
-                    "total_ff": round(mim + route["total_ff"], 5)}
+        mim_ff = n * pdk.mim_cap_ff(w_um, l_um)
+        lower = {"met3": region, "met2": wires[net]["met2"], "met1": wires[net]["met1"]}
+        wiring = {}
+        for k, metal in enumerate(("met3", "met2", "met1")):
+            between = db.Region()
+            for inner in ("met3", "met2")[:k]:
+                between += drawn[inner]
+            wiring[metal] = parasitics.coupling_ff(
+                top_metal4[s], lower[metal], "met4", metal, pdk.DBU_UM,
+                upper_all=drawn["met4"], lower_all=drawn[metal], between=between)["total_ff"]
+        routing_ff = sum(wiring.values())
+        out[net] = {"mim_ff": round(mim_ff, 5), "routing_ff": round(routing_ff, 5),
+                    "routing_by_metal_ff": {m: round(v, 5) for m, v in wiring.items()},
+                    "total_ff": round(mim_ff + routing_ff, 5)}
     return out
 
 
+# ---- views ------------------------------------------------------------------
+
 def netlist(name: str, ports: list[str], units: list[dict], w_um: float, l_um: float) -> str:
-    """The array's SPICE subcircuit: one cap_mim_m3_1 a unit, top plate first; dummies on VSS."""
+    """SPICE subcircuit: one cap_mim_m3_1 a unit, top plate first, dummies on VSS."""
     lines = [f"* {name}: capacitor array written by gimcap.primitives.caparray.draw (generated; do not edit)",
              f".subckt {name} {' '.join(ports)}"]
     k = 0
@@ -387,15 +421,10 @@ def netlist(name: str, ports: list[str], units: list[dict], w_um: float, l_um: f
 
 
 def xschem_symbol(name: str, ports: list[str]) -> str:
-    """A box symbol: top plates and VSS on the west, bottom-plate groups on the east.
-
-    Pins are written in the subcircuit's port order, which is the order xschem
-    netlists them in; the symbol is a primitive whose subcircuit is the
-    netlist written beside it (NAME.spice), so xschem expands nothing.
-    """
+    """Box symbol, pins in port order (the order xschem netlists them in)."""
     west = [p for p in ports if p.startswith("TOP")] + ["VSS"]
     east = [p for p in ports if p not in west]
-    h = 20 * max(len(west), len(east)) + 20
+    height = 20 * max(len(west), len(east)) + 20
     out = ["v {xschem version=3.4.5 file_version=1.2}",
            "G {}",
            "K {type=primitive",
@@ -404,8 +433,8 @@ def xschem_symbol(name: str, ports: list[str]) -> str:
            f"* generated by gimcap.primitives.caparray.draw for {name}; do not edit",
            "}",
            "V {}", "S {}", "E {}",
-           f"B 4 -80 -20 80 {h - 20} {{}}",
-           f"T {{@symname}} -60 {h - 15} 0 0 0.25 0.25 {{}}",
+           f"B 4 -80 -20 80 {height - 20} {{}}",
+           f"T {{@symname}} -60 {height - 15} 0 0 0.25 0.25 {{}}",
            "T {@name} -60 -40 0 0 0.25 0.25 {}"]
     for p in ports:
         if p in west:

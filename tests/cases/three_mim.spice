@@ -1,4 +1,7 @@
 * three cap_mim_m3_1 of 2 x 2 um to TOP, for tests/test_weights.py:
+*------------------------------------------------------------------------------
+* three_mim.spice: three MIM units, extra caps
+*------------------------------------------------------------------------------
 * G alone, H with 1 fF more to VSS, K with 1 fF more to TOP.
 .subckt three_mim TOP G H
 + K VSS
