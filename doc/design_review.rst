@@ -1,0 +1,492 @@
+=============
+Design review
+=============
+
+1. Scope and severity scale
+===========================
+
+This document lists every case found by four reviews of gimcap, with its
+severity, its fix and the test or run that covers it. The plan is the document
+"gimcap: architecture". The reviews are the design review of the plan
+(F1 to F11), the second reading of the plan (R1 to R5), the first review of
+the built cells (G1 to G7) and the review of the changed plan (H1 to H5).
+Where a part that covers a case is not built yet, the last column reads
+"Owed:" with the name of that part, and that part of the case has no test
+yet. A figure names the run that made it.
+
+Each case has one of three severities.
+
+high
+   Left alone, the case would make a sign-off row, proof or fault give a
+   wrong verdict, or make the converter miss its specification.
+medium
+   Left alone, the case would leave a check weaker than stated, or keep the
+   work from being signed off within the CI budget or at all, with no wrong
+   verdict.
+low
+   The case is a point of cost, clarity or completeness that changes no
+   verdict.
+
+2. Review table
+===============
+
+Table 1 gives every case with its fix and its cover.
+
+.. list-table:: Table 1. Cases of the four reviews
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - A half-area MSB unit cannot fail DNL.
+     - high
+     - The fault half_area_msb_unit is planted on one unit of the unary MSB
+       segment (16 Cu). The 1-Cu case is written with its computed expectation
+       and stays a listed miss. The array is not resegmented to make a fault
+       catch.
+     - ``tests/test_transitions.py``, the loop on hand-set weights (pytest in
+       ``make test``). The largest DNL magnitude is 0.251, 0.376 and 0.439 LSB
+       for one 1-Cu unit at half area in the 64-, 32- and 16-Cu decision sets,
+       and 6.47 LSB for one 16-Cu unary element at half area. Owed: the fault
+       through ``signoff run`` and the 1-Cu listed miss, with the adc
+       testbench.
+   * - F2
+     - The comparator input common mode falls to about 0 V.
+     - high
+     - The comparator study chooses the switching scheme and the input stage
+       together, by measurement. The comparator is characterised at every
+       decision common mode, and the loop applies decision k's offset at
+       decision k.
+     - Owed: comparator study (comparator testbench at the eight decision
+       common modes at ss_cold and ff_hot) and conversion testbench (top-plate
+       common mode at each decision).
+   * - F3
+     - The offset budget stacks past both offset rows.
+     - high
+     - The optimiser holds the predicted sigma to 2.2 mV at the worst corner,
+       latch included. A sizing is accepted only when a 200-sample Monte Carlo
+       at ss_cold and ff_hot gives sigma of 2.6 mV or less and a mean of 1 mV
+       or less. The offset model uses the PDK's own mismatch form for
+       nfet_01v8.
+     - The Mismatch study (``make mismatch``, 200 pairs a size, seed 1), with
+       ``tests/test_pelgrom.py`` at a reduced count. A_VT of pfet_01v8 is 8.50
+       mV um (Pelgrom fit, residual 5.2 %). The nfet_01v8 pair sigma at 0.5 x
+       0.15 um is 63.8 mV where a Pelgrom fit (6.90 mV um) predicts 25.2 mV.
+       The PDK's form fits with 4.85 mV um (residual 3.2 %). At 2.2 mV a
+       pfet_01v8 pair needs a W L of at least (8.5 / 2.2)\ :sup:`2` =
+       15 um\ :sup:`2`. Owed: comparator study (the acceptance run) and
+       ``make mc500``.
+   * - F4
+     - CI cannot end within 60 minutes on 2 cores.
+     - medium
+     - A time ledger is held on 2 cores (the plan, section 7). Models load as
+       the corner section's include lines, one adc sample costs 3 s or less, a
+       fault's build remakes only what its patch touches, and the
+       transistor-level testbenches share one run per corner.
+     - ``.ci/run``, which prints each stage's time (section 4). The ledger
+       grows with each testbench.
+   * - F5
+     - Slow decisions and metastability decide the decisions row by luck.
+     - high
+     - A timeout forces completion a fixed margin before the next CLK edge with
+       1 LSB of error at most. For each decision k the conversion testbench
+       adds an input 0.1 mV from the transition it resolves, and one at exactly
+       zero. R3 to R5 refine the fix.
+     - Owed: SAR logic and conversion testbench.
+   * - F6
+     - The asynchronous loop has no DAC settling time.
+     - high
+     - An explicit settling delay is placed in the loop, sized at the slowest
+       RC against the fastest logic. The decision-2 step settles to 0.25 LSB in
+       5.5 tau, about 1.8 ns at 1 kOhm and 0.32 pF (hand calculation of the
+       design review). The transistor-level run is made once per release at ff
+       with high R and C and at ss with low R and C.
+     - Owed: switches and conversion testbench (a sweep of the delay at ff with
+       high C).
+   * - F7
+     - No power allocation, so valid-clocked logic can take most of 500 uW.
+     - high
+     - The power is allocated as logic 120 uW (each bit register clocked once),
+       comparator 100 uW, CDAC and reference drivers 100 uW, sampling switches
+       50 uW and a margin of at least 100 uW.
+     - Owed: SAR logic (logic power at ff_cold beside conversion power).
+   * - F8
+     - LVS of the OpenROAD logic block cannot match the Yosys netlist.
+     - medium
+     - The schematic of the block is OpenROAD's final netlist in SPICE with the
+       PDK's cell subcircuits. A Yosys equivalence run of the RTL against that
+       netlist is the second description.
+     - Owed: SAR logic (cell counts, ``signoff run --only lvs`` and the
+       equivalence run).
+   * - F9
+     - The adc testbench cannot reach the inner nets it measures.
+     - medium
+     - Every net that a testbench drives or probes is labelled in the top cell
+       of sar8, and the testbench fails, naming the net, when one is missing.
+     - Every group and top plate of cdac is a port with one label on metal
+       (``tests/test_caparray.py``), and LVS of cdac and cdac4 passes in
+       ``make test``. Owed: the labels of sar8 and the adc testbench.
+   * - F10
+     - Overstress in the bootstrapped switch is checked by nothing.
+     - high
+     - The sampling switch is a protected bootstrapped switch, and the
+       project's overstress proof runs on the extracted switch (with R2 and
+       G7).
+     - Owed: switches (a planted unprotected switch must fail the proof).
+   * - F11
+     - Lesser points: noise source, .noise of a latch, first conversion, offset
+       search window.
+     - low
+     - Noise from a trnoise source sized from .noise, .noise on a stated static
+       equivalent of the latch, the first conversion discarded with a start-up
+       case, and an offset search of at least +-200 mV.
+     - Owed: comparator study and adc testbench.
+   * - R1
+     - The sndr row never tests the sampling switch with a moving input.
+     - high
+     - The loop takes the held voltages from a transistor-level run of the
+       extracted switches and CDAC tracking the sine.
+     - The numpy model of ``tests/test_review_cases.py`` (64-point coherent
+       sine at 31/64 of 20 MS/s, tracking delay 0.5 ns times the square of the
+       distance from mid-supply over 0.9 V, ideal 8-bit quantiser) gives 49.4
+       dB with no delay, 47.7 dB at 0.25 ns and 41.7 dB at 0.5 ns (third
+       harmonic, folded to bin 29). The case holds for the plan. Owed: switches
+       and adc testbench.
+   * - R2
+     - The overstress proof holds VIN still.
+     - medium
+     - VIN alternates between 0 and 1.8 V from sample to sample, with the CDAC
+       as load and turn-on included.
+     - Owed: switches.
+   * - R3
+     - The timeout makes the decisions row pass however slow the converter is.
+     - high
+     - The figure is measured to the eighth valid of the comparator, as the
+       specification's decisions row reads, and the testbench fails if a
+       timeout fires.
+     - Owed: SAR logic and conversion testbench.
+   * - R4
+     - One timeout at the end of the period gives errors of up to 31 LSB (codes
+       10010000 and 01100000 against 127 or 128, arithmetic of the case), and
+       no fixed fill avoids them.
+     - high
+     - A time limit for each decision forces that decision alone. A test
+       withholds valid at each decision.
+     - Owed: SAR logic.
+   * - R5
+     - The CLK high time is not stated.
+     - medium
+     - The CLK high time is stated with its tolerance, the timeout is sized for
+       the shortest low time, and the conversion testbench runs at both limits.
+     - Owed: SAR logic, conversion testbench and the datasheet of sar8.
+   * - G1
+     - TOPP and TOPN leave the CDAC at its outer corners, 115 um apart, with
+       about 60 um of route on each comparator input.
+     - medium
+     - The top-plate spines and pins sit on the inner edge, facing the
+       comparator (the plan, section 1), with a VSS shield between the two
+       spines.
+     - Section 3: the pins are 1.5 um apart and the TOPP to TOPN coupling
+       falls from 0.578 fF to none. ``tests/test_caparray.py`` holds the pins
+       within the gap between the halves.
+   * - G2
+     - The weight proof restates the MIM model, so about 94 % of a group agrees
+       by construction. The routing part alone is off by +7 % (U2 to U7) and
+       +11 % (T).
+     - medium
+     - The routing part is reported apart from the total, and its model is
+       improved. The 2 % bar on totals stands. The wiring model now gives an
+       edge's fringe to a net beside it, cuts the field at metal of the same
+       layer, and adds the met2 buses and met1 tracks where no met3 shields
+       them, in Magic's fringe form. Because both parts now follow Magic's own
+       models, the proof shows that gimcap knows its drawn nets, not that the
+       models are right.
+     - Section 3 (the wiring part of every group, before and after), the
+       weight-prediction report (``make weights``, held by ``signoff run``),
+       and five test structures extracted by Magic in
+       ``tests/test_parasitics.py``.
+   * - G3
+     - ``.lib`` of the combined models' tt section costs 6 s a run against 0.3
+       s for the include form. An earlier run took 3.7 to 4.1 s through
+       ``.lib`` in a deck with one resistor (ngspice-45, 2026-12-22).
+     - medium
+     - gimcap writes the corner section's include lines (the plan, section 7),
+       with the passive corner swapped into the section.
+     - ``tests/test_spice.py`` gives the same nfet_01v8 drain current and MIM
+       capacitance through both forms. A one-resistor deck loads in 0.14 s
+       against 3.27 s (``ngspice -b``, one core, median of 3). Section 4 gives
+       the pytest stage before and after.
+   * - G4
+     - At ss, -40 C a 32/0.5 um pfet_01v8 pair does not decide at 0.9 V
+       (threshold magnitude 1.10 V), and a 16/0.5 um nfet_01v8 pair does not
+       decide at 0.45 V or below (scouting run, schematic, ideal inputs).
+     - high
+     - The comparator study chooses the switching scheme by measurement,
+       closest to plain monotonic switching first (the plan, section 1).
+     - Owed: comparator study.
+   * - G5
+     - Bottom-plate routing and pin order differ between the halves (21.5 fF of
+       wiring on BP_B8 against 22.6 fF on BN_B8).
+     - medium
+     - The bottom-plate routing and pin order are mirrored between the halves
+       (the plan, section 1). Both halves share the track rows, one row a
+       group.
+     - Section 3: every bottom-plate net has the same wiring on both halves.
+       ``tests/test_caparray.py`` holds every drawn layer of a two-half array
+       equal to its mirror image and the pins in mirrored order.
+   * - G6
+     - The combined models and libs.tech/ngspice disagree six times on MIM
+       mismatch (0.47 against 2.8 % um).
+     - low
+     - The mismatch study states which model it uses (the combined models,
+       which the sign-off simulates) and why. Cu is 101 times the smallest
+       unit that the grouping needs under the combined models and 2.86 times
+       under libs.tech/ngspice, where the worst code's 3 sigma DNL at Cu is
+       0.296 LSB. The libs.tech/ngspice plate edge (-0.025 um against +0.15 um)
+       raises that to 0.328 LSB (hand calculation, not in the study).
+     - Mismatch study, section 7 "MIM mismatch models" (``make mismatch``,
+       seed 1).
+   * - G7
+     - The protection nfet of the classic bootstrapped switch holds about 2.6 V
+       for the whole track at VIN = 1.8 V, and the fix that clears it cost 9.7
+       dB of SNDR at ff, 125 C (scouting transients).
+     - high
+     - The overstress proof holds 1.95 V, the operating limit of the PDK for
+       1.8 V devices (PDK documentation, "Device Details", sections "1.8V NMOS
+       FET" and "1.8V PMOS FET"), and states its position on gate-to-body
+       voltage. The switch is sized for linearity at ff_hot with the protection
+       in place.
+     - Owed: switches.
+   * - H1
+     - DNL is set by the offset difference between decisions, which nothing
+       budgets. With 2.2 mV at 0.9 and 1.79 V and a correlation of 0.43, 48 %
+       of CI runs would see a DNL past 0.5 LSB (98 % with 1 mV means).
+     - high
+     - The optimiser and the acceptance run hold sigma(os_k - os_8) to 1.5 mV
+       and its mean within 1 mV for every k. The study picks the scheme closest
+       to plain monotonic switching that meets it.
+     - Owed: comparator study.
+   * - H2
+     - The specification's offset rows were to be judged at 0.9 V, the easiest
+       common mode (stand-in StrongARM: 1.8 mV there, 13.5 mV or more at 1.79
+       V).
+     - high
+     - comparator.offset_mv is judged at the decision common mode with the
+       largest sigma of the chosen scheme. The project's own offset rows hold
+       the last decision's common mode and the step difference.
+     - Owed: comparator study and comparator layout.
+   * - H3
+     - CI does not fit 60 minutes on 2 cores with two offset searches a
+       comparator sample and eight an adc sample (10 to 12 s a sample).
+     - medium
+     - One adc sample and one comparator sample take 3 s or less of one core
+       each, measured on the extracted netlists. The fault stage has its own
+       core-minutes (the plan, section 7).
+     - Owed: comparator study and comparator layout (time of a comparator
+       sample), then the adc testbench.
+   * - H4
+     - At 1.79 V the offset depends on the previous decision (3 of 30 slow
+       ramps flipped more than once at ss_cold, stand-in StrongARM).
+     - high
+     - The study measures the offset at each common mode after both previous
+       outcomes and sizes the reset for full recovery.
+     - Owed: comparator study.
+   * - H5
+     - Comparator energy doubles from 0.9 to 1.79 V (193 to 404 fJ at ss_cold,
+       stand-in StrongARM), so a sizing for 2.2 mV at 1.79 V may cost 230 uW or
+       more.
+     - high
+     - The study shows the chosen sizing within 100 uW at ff_hot, or shortens
+       the common-mode path.
+     - Owed: comparator study and comparator layout.
+
+3. CDAC floorplan report
+========================
+
+The floorplan of the two CDAC halves was changed for G1 and G5, and the
+weight prediction's wiring model for G2. The figures before come from the
+build of the previous revision (commit 25240bb, ``bash .ci/run`` on a clean
+clone, 2 cores). The figures after come from ``make weights`` on this
+revision and are listed in full in the generated report "Capacitor DAC:
+weight prediction and floorplan figures", which ``signoff run`` holds equal
+to the build.
+
+Table 2 gives the figures of the whole array.
+
+.. list-table:: Table 2. Floorplan of cdac, before and after
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before
+     - After
+   * - TOPP and TOPN pins
+     - outer corners, 115.2 um apart
+     - inner edge, north, 1.5 um apart
+   * - TOPP to TOPN coupling (extracted)
+     - 0.578 fF
+     - none (0.0000 fF by AC)
+   * - largest centroid offset of a group (B1 and T)
+     - 13.942 um
+     - 2.672 um
+   * - size
+     - 121.2 x 54.7 um, 6629.6 um\ :sup:`2`
+     - 122.2 x 47.5 um, 5804.5 um\ :sup:`2`
+   * - largest error of a group's total
+     - +0.61 % (T)
+     - 0.00 %
+   * - largest error of a group's wiring part
+     - +10.6 % (T); +6.5 to +7.1 % on U2 to U7 and B8; -4.2 % (B1)
+     - 0.00 % on every group
+
+Table 3 gives the extracted wiring capacitance of each bottom-plate net, the
+sum of every parasitic capacitor on it.
+
+.. list-table:: Table 3. Bottom-plate wiring of cdac (fF), before and after
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Group
+     - BP before
+     - BN before
+     - N less P before
+     - BP after
+     - BN after
+     - N less P after
+   * - U1
+     - 32.926
+     - 32.584
+     - -0.342
+     - 32.541
+     - 32.541
+     - +0.000
+   * - U2
+     - 32.757
+     - 33.107
+     - +0.349
+     - 32.237
+     - 32.237
+     - +0.000
+   * - U3
+     - 31.365
+     - 31.786
+     - +0.421
+     - 30.834
+     - 30.834
+     - +0.000
+   * - U4
+     - 30.025
+     - 30.491
+     - +0.466
+     - 29.493
+     - 29.493
+     - +0.000
+   * - U5
+     - 28.702
+     - 29.197
+     - +0.496
+     - 28.170
+     - 28.170
+     - +0.000
+   * - U6
+     - 27.393
+     - 27.904
+     - +0.511
+     - 26.861
+     - 26.861
+     - +0.000
+   * - U7
+     - 26.144
+     - 26.667
+     - +0.523
+     - 25.632
+     - 25.632
+     - +0.000
+   * - B8
+     - 21.517
+     - 22.613
+     - +1.096
+     - 22.637
+     - 22.637
+     - +0.000
+   * - B4
+     - 19.642
+     - 21.166
+     - +1.524
+     - 20.706
+     - 20.706
+     - +0.000
+   * - B2
+     - 17.047
+     - 18.587
+     - +1.539
+     - 16.079
+     - 16.079
+     - +0.000
+   * - B1
+     - 9.695
+     - 9.595
+     - -0.101
+     - 6.924
+     - 6.924
+     - +0.000
+   * - T
+     - 4.534
+     - 5.095
+     - +0.561
+     - 6.163
+     - 6.163
+     - +0.000
+
+4. CI time ledger
+=================
+
+The time ledger is measured with ``bash .ci/run`` on a clean clone
+(``git clone . /tmp/x``), which prints the wall time of each stage. Table 4
+gives the times that it printed, and the targets on 2 cores of the plan,
+section 7. The 2-core runs were made under
+``env HOME= taskset -c 0,1``.
+
+.. list-table:: Table 4. Wall time of each CI stage
+   :header-rows: 1
+   :widths: 30 18 26 26
+
+   * - Stage
+     - 8 cores, first build of the CDAC
+     - 2 cores, with the mismatch tests
+     - Target, 2 cores
+   * - install (venv of requirements.lock)
+     - 27 s
+     - 25 s
+     - 4 min with pytest
+   * - pytest
+     - 1 s (tests of the loop only)
+     - 36 s (220 tests, of which the Monte Carlo of ``tests/test_pelgrom.py``
+       takes about 18 s)
+     - with install
+   * - layouts (cdac, cdac4)
+     - 2 s
+     - 2 s
+     - 6 min (every layout and netlist, logic block included)
+   * - weights (``signoff extract``, 2 ngspice runs of 24 and 5 AC analyses)
+     - 10 s
+     - 11 s
+     - not budgeted
+   * - signoff run (drc, lvs, pex of 2 cells, rebuilt views, 2 faults)
+     - 12 s
+     - 14 s
+     - 6 min (drc, lvs, pex of every cell) and 17 min (faults)
+   * - adc, comparator and conversion testbenches
+     - not built
+     - not built
+     - 18 min
+   * - total
+     - 52 s
+     - 88 s
+     - 51 min
+
+``make mismatch``, which CI does not run, took 52 s on the same machine.
