@@ -453,40 +453,55 @@ section 7. The 2-core runs were made under
 
 .. list-table:: Table 4. Wall time of each CI stage
    :header-rows: 1
-   :widths: 30 18 26 26
+   :widths: 28 15 19 19 19
 
    * - Stage
      - 8 cores, first build of the CDAC
-     - 2 cores, with the mismatch tests
+     - 2 cores, with the mismatch tests (commit 25240bb)
+     - 2 cores, this revision
      - Target, 2 cores
    * - install (venv of requirements.lock)
      - 27 s
      - 25 s
+     - 23 s
      - 4 min with pytest
    * - pytest
      - 1 s (tests of the loop only)
      - 36 s (220 tests, of which the Monte Carlo of ``tests/test_pelgrom.py``
        takes about 18 s)
+     - 33 s (320 tests)
      - with install
    * - layouts (cdac, cdac4)
      - 2 s
      - 2 s
+     - 5 s (the wiring prediction takes about 3 s)
      - 6 min (every layout and netlist, logic block included)
-   * - weights (``signoff extract``, 2 ngspice runs of 24 and 5 AC analyses)
+   * - weights (``signoff extract``, 2 ngspice runs of 24 and 5 AC analyses, and
+       the TOPP to TOPN coupling)
      - 10 s
-     - 11 s
+     - 11 s (the layouts built a second time included)
+     - 3 s
      - not budgeted
    * - signoff run (drc, lvs, pex of 2 cells, rebuilt views, 2 faults)
      - 12 s
      - 14 s
+     - 16 s
      - 6 min (drc, lvs, pex of every cell) and 17 min (faults)
    * - adc, comparator and conversion testbenches
+     - not built
      - not built
      - not built
      - 18 min
    * - total
      - 52 s
      - 88 s
+     - 80 s
      - 51 min
 
-``make mismatch``, which CI does not run, took 52 s on the same machine.
+The saving of the include form of the models (G3) was measured apart, since
+this revision adds 100 tests. The same 275 tests (the suite less
+``tests/test_spice.py``, whose tests hold the header itself) took 55.2 s with
+the header of the previous revision, which writes ``.lib`` of the combined
+models, and 28.2 s with the include form, each run once under
+``taskset -c 2,3`` on this revision. ``make mismatch``, which CI does not run,
+took 52 s on the same machine before this revision.
