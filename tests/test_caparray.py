@@ -192,12 +192,16 @@ def test_pair_halves_are_mirror_images(pair):
         assert (region ^ region.transformed(mirror)).is_empty(), f"layer {key} is not mirrored"
 
 
-def test_pair_pins_mirrored(pair):
+@pytest.fixture(scope="module")
+def pair_pins(pair):
     out, _ = pair
     layout, top, _ = drawn_layers(out / "pair.gds")
-    found = labels(layout, top)
     box = top.bbox()
-    centre = (box.left + box.right) / 2
+    return labels(layout, top), (box.left + box.right) / 2, box
+
+
+def test_pair_pins_mirrored(pair_pins):
+    found, centre, _ = pair_pins
     west = [n for n, _ in sorted(((n, p.x) for n, p in found.items() if n.startswith("BP_")), key=lambda t: t[1])]
     east = [n for n, _ in sorted(((n, p.x) for n, p in found.items() if n.startswith("BN_")), key=lambda t: -t[1])]
     assert [n[3:] for n in west] == [n[3:] for n in east]
@@ -207,13 +211,9 @@ def test_pair_pins_mirrored(pair):
         assert found[n].y == found["BN_" + n[3:]].y, n
 
 
-def test_pair_top_pins_face_each_other(pair):
+def test_pair_top_pins_face_each_other(pair_pins):
     # both top-plate pins within the gap between the halves, on its north side
-    out, arr = pair
-    layout, top, _ = drawn_layers(out / "pair.gds")
-    found = labels(layout, top)
-    box = top.bbox()
-    centre = (box.left + box.right) / 2
+    found, centre, box = pair_pins
     gap_dbu = caparray.INNER_GAP_UM / pdk.DBU_UM
     assert -gap_dbu / 2 < found["TOPP"].x - centre < 0 < found["TOPN"].x - centre < gap_dbu / 2
     assert found["TOPP"].y == found["TOPN"].y > box.top - 1000
