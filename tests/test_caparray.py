@@ -82,21 +82,21 @@ def small(tmp_path_factory):
 
 
 def test_small_writes_its_files(small):
-    out, arr = small
+    out, array = small
     for ext in ("gds", "spice", "sym", "json"):
         assert (out / f"small.{ext}").is_file(), ext
-    assert arr.gds == out / "small.gds"
-    assert json.loads((out / "small.json").read_text()) == arr.meta
-    assert (out / "small.spice").read_text() == arr.spice
+    assert array.gds == out / "small.gds"
+    assert json.loads((out / "small.json").read_text()) == array.meta
+    assert (out / "small.spice").read_text() == array.spice
 
 
 def test_small_netlist(small):
-    _, arr = small
-    lines = arr.spice.splitlines()
+    _, array = small
+    lines = array.spice.splitlines()
     assert f".subckt small {' '.join(SMALL_PORTS)}" in lines
     devices = [ln.split() for ln in lines if "sky130_fd_pr__cap_mim_m3_1" in ln]
-    assert arr.meta["dummies"] > 0
-    assert len(devices) == 16 + arr.meta["dummies"]
+    assert array.meta["dummies"] > 0
+    assert len(devices) == 16 + array.meta["dummies"]
     for d in devices:
         assert d[3:] == ["sky130_fd_pr__cap_mim_m3_1", "w=2.0", "l=2.0"]
     bottoms = [d[2] for d in devices if d[1] == "TOP"]
@@ -105,12 +105,12 @@ def test_small_netlist(small):
 
 
 def test_small_symbol_pins(small):
-    _, arr = small
-    pins = re.findall(r"\{name=(\S+) dir=inout\}", arr.symbol)
+    _, array = small
+    pins = re.findall(r"\{name=(\S+) dir=inout\}", array.symbol)
     # xschem netlists a symbol's pins in the order they are written: it must be
     # the subcircuit's port order, or the instance line connects the wrong nets
     assert pins == SMALL_PORTS
-    assert "type=primitive" in arr.symbol
+    assert "type=primitive" in array.symbol
 
 
 def test_small_one_label_per_port_on_its_metal(small):
@@ -135,23 +135,23 @@ def test_small_one_label_per_port_on_its_metal(small):
 
 
 def test_small_prediction_scales_with_cu(small):
-    _, arr = small
-    pred = arr.meta["predicted_group_cap_ff"]
-    assert set(pred) == set(SMALL_CU)
+    _, array = small
+    predicted = array.meta["predicted_group_cap_ff"]
+    assert set(predicted) == set(SMALL_CU)
     for g, cu in SMALL_CU.items():
-        assert pred[g]["mim_ff"] == pytest.approx(cu * 9.245, rel=1e-9), g
-        ratio = pred[g]["total_ff"] / pred["B_T"]["total_ff"]
+        assert predicted[g]["mim_ff"] == pytest.approx(cu * 9.245, rel=1e-9), g
+        ratio = predicted[g]["total_ff"] / predicted["B_T"]["total_ff"]
         assert ratio == pytest.approx(cu, rel=0.03), g
 
 
 def test_small_prediction_hand_check(small):
     # Hand: one 2 x 2 um unit, 2.0 fF/um2 x 2.15 um x 2.15 um = 9.245 fF.
-    _, arr = small
-    bt = arr.meta["predicted_group_cap_ff"]["B_T"]
+    _, array = small
+    bt = array.meta["predicted_group_cap_ff"]["B_T"]
     assert bt["mim_ff"] == pytest.approx(9.245, abs=1e-5)
     assert 0 < bt["routing_ff"] < 0.1 * bt["mim_ff"]
     assert bt["total_ff"] == pytest.approx(bt["mim_ff"] + bt["routing_ff"], abs=1e-4)
-    assert arr.meta["unit_cap_ff"] == pytest.approx(9.245, rel=1e-9)
+    assert array.meta["unit_cap_ff"] == pytest.approx(9.245, rel=1e-9)
 
 
 # ---- two halves -------------------------------------------------------------
@@ -220,7 +220,7 @@ def test_pair_top_pins_face_each_other(pair_pins):
 
 
 def test_pair_prediction_equal_on_both_halves(pair):
-    _, arr = pair
-    predicted = arr.meta["predicted_group_cap_ff"]
+    _, array = pair
+    predicted = array.meta["predicted_group_cap_ff"]
     for g in SMALL_CU:
         assert predicted[f"BP_{g[2:]}"] == predicted[f"BN_{g[2:]}"], g

@@ -113,8 +113,8 @@ def test_garbled_model_name_fails(tmp_path):
 
 # ---- extracted wiring -------------------------------------------------------
 
-EXTRACTED = """* arr, extracted by Magic
-.subckt arr TOP B_A B_B VSS
+EXTRACTED = """* cells, extracted by Magic
+.subckt cells TOP B_A B_B VSS
 X0 TOP B_A sky130_fd_pr__cap_mim_m3_1 l=2 w=2
 Cw0 B_A TOP 1.5e-15
 Cw1 B_A B_B 2e-15
@@ -123,12 +123,12 @@ Cw3 B_A untied_substrate 0.25e-15
 Cw4 TOP
 + B_B 1e-15
 Rsubstrate untied_substrate 0 1m
-.ends arr
+.ends cells
 """
 
 
 def test_wiring_sums_each_net_and_pair():
-    per_net, per_pair = weights.wiring_ff(EXTRACTED, "arr")
+    per_net, per_pair = weights.wiring_ff(EXTRACTED, "cells")
     assert per_net["B_A"] == pytest.approx(3.75, rel=1e-12)
     assert per_net["TOP"] == pytest.approx(2.5, rel=1e-12)
     assert per_net["B_B"] == pytest.approx(3.5, rel=1e-12)
@@ -139,7 +139,7 @@ def test_wiring_sums_each_net_and_pair():
 @pytest.mark.parametrize("line", ["Cw9 B_A TOP abc", "Cw9 B_A TOP", "L1 B_A TOP 1n", "Cw9 B_A TOP -1e-15"])
 def test_wiring_garbled_line_fails(line):
     with pytest.raises(ValueError):
-        weights.wiring_ff(EXTRACTED.replace(".ends arr", f"{line}\n.ends arr"), "arr")
+        weights.wiring_ff(EXTRACTED.replace(".ends cells", f"{line}\n.ends cells"), "cells")
 
 
 def test_wiring_missing_cell_fails():
