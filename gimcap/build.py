@@ -10,12 +10,14 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .primitives import library
 from .sar import cdac
 
 CONFIG = Path("signoff/sar8.toml")
 
 # cell -> (kind, generator); each generator's module holds its cells' arguments
 GENERATORS = {name: ("caparray", cdac.draw) for name in cdac.ARRAYS}
+GENERATORS.update({name: (kind, library.draw) for name, (kind, _) in library.CELLS.items()})
 
 
 class BuildError(RuntimeError):
@@ -68,7 +70,7 @@ def cells_of_kind(kind: str | None, config: Path | str = CONFIG, generators: dic
 # ---- build -----------------------------------------------------------------
 
 def build(out: Path | str, config: Path | str = CONFIG, generators: dict = GENERATORS) -> dict:
-    """Every listed cell into out/gds, out/spice, out/xschem and out/cells/CELL."""
+    """Every listed cell into out/gds, out/spice, out/xschem, out/meta and out/cells/CELL."""
     out = Path(out)
     made = {}
     for name in cells_of_kind(None, config, generators):
@@ -76,7 +78,7 @@ def build(out: Path | str, config: Path | str = CONFIG, generators: dict = GENER
         cell_dir = out / "cells" / name
         layout = generator(name, cell_dir)
         for view, source in (("gds", layout.gds), ("spice", cell_dir / f"{name}.spice"),
-                             ("xschem", cell_dir / f"{name}.sym")):
+                             ("xschem", cell_dir / f"{name}.sym"), ("meta", cell_dir / f"{name}.json")):
             (out / view).mkdir(parents=True, exist_ok=True)
             shutil.copy(source, out / view / Path(source).name)
         made[name] = layout
@@ -99,8 +101,7 @@ def main(argv: list[str] | None = None) -> int:
             parser.error("a build folder or --list is needed")
         for name, layout in build(args.out, args.config).items():
             meta = layout.meta
-            print(f"{name}: {meta['width_um']} x {meta['height_um']} um, "
-                  f"{len(meta['groups'])} groups, {meta['dummies']} dummies")
+            print(f"{name}: {meta['width_um']} x {meta['height_um']} um, {meta['dummies']} dummies")
     except BuildError as error:
         print(f"gimcap.build: {error}", file=sys.stderr)
         return 1

@@ -22,10 +22,10 @@ def config(tmp_path, text: str) -> Path:
 
 
 def fake_generator(name, out_dir):
-    """Writes the three views a generator leaves, as text."""
+    """Writes the four views a generator leaves, as text."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True)
-    for suffix in ("gds", "spice", "sym"):
+    for suffix in ("gds", "spice", "sym", "json"):
         (out_dir / f"{name}.{suffix}").write_text(f"{name} {suffix}\n")
     return SimpleNamespace(gds=out_dir / f"{name}.gds")
 
@@ -54,8 +54,10 @@ def test_sar8_list_has_a_generator_each():
     assert set(cells) == set(build.GENERATORS)
 
 
-def test_sar8_capacitor_arrays():
+def test_sar8_kinds():
     assert build.cells_of_kind("caparray", SAR8) == ["cdac", "cdac4"]
+    assert build.cells_of_kind("diffpair", SAR8) == ["diffpair_n16", "diffpair_p6"]
+    assert build.cells_of_kind("mirror", SAR8) == ["mirror_p16", "mirror_n4"]
 
 
 # ---- list against generators -----------------------------------------------
@@ -68,7 +70,7 @@ def test_listed_cell_without_generator_fails(tmp_path):
 
 def test_generator_cell_not_listed_fails(tmp_path):
     path = config(tmp_path, '[library]\ncells = ["cdac"]\n')
-    with pytest.raises(build.BuildError, match="generator's cell cdac4 not in"):
+    with pytest.raises(build.BuildError, match="generator's cell cdac4, .* not in"):
         build.cells_of_kind("caparray", path)
 
 
@@ -132,7 +134,7 @@ def test_build_copies_views(tmp_path):
     made = build.build(tmp_path / "out", path, generators)
     assert list(made) == ["two", "one"]
     for name in ("one", "two"):
-        for view, suffix in (("gds", "gds"), ("spice", "spice"), ("xschem", "sym")):
+        for view, suffix in (("gds", "gds"), ("spice", "spice"), ("xschem", "sym"), ("meta", "json")):
             assert (tmp_path / "out" / view / f"{name}.{suffix}").read_text() == f"{name} {suffix}\n"
 
 
