@@ -19,9 +19,9 @@ PY := PYTHONPATH=$(ROOT) $(GIMCAP_PYTHON)
 # capacitor arrays of the sign-off list
 CAPARRAYS = cells=$$($(PY) -m gimcap.build --list caparray)
 
-.PHONY: all test install pytest layout extract weights signoff views mismatch lock clean
+.PHONY: all test install pytest layout rules extract weights signoff views mismatch lock clean
 
-all: install layout weights signoff
+all: install layout rules weights signoff
 
 # ---- make test -------------------------------------------------------------
 
@@ -29,6 +29,7 @@ all: install layout weights signoff
 test: install
 	$(STAGE) pytest  $(MAKE) pytest
 	$(STAGE) layouts $(MAKE) layout
+	$(STAGE) rules   $(MAKE) -o layout rules
 	$(STAGE) weights $(MAKE) -o layout weights
 	$(STAGE) signoff $(MAKE) -o layout signoff
 
@@ -49,6 +50,10 @@ pytest:
 
 layout:
 	$(PY) -m gimcap.build build
+
+# the dummy and guard-ring rule on every listed cell
+rules: layout
+	$(PY) -m gimcap.rules
 
 extract: layout
 	$(CAPARRAYS); signoff extract signoff/sar8.toml $$cells

@@ -371,6 +371,12 @@ def draw(name: str, out_dir: Path | str, *, n_unary: int = 7, unary_cu: int = 16
         "width_um": round(bbox.width(), 3),
         "height_um": round(bbox.height(), 3),
         "dummies": sum(1 for u in units if u["net"] == "VSS"),
+        "layout_rule": {
+            "mos_rows": [],
+            "mim_arrays": [{"name": "array", "matched_um": [
+                origin(1, 1)[0], origin(1, 1)[1],
+                pdk.snap_um(origin(full_columns - 2, 0)[0] + w), pdk.snap_um(origin(0, full_rows - 2)[1] + l)]}],
+        },
     }
     spice = netlist(name, ports, units, w, l)
     symbol = xschem_symbol(name, ports)
