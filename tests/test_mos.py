@@ -131,8 +131,8 @@ def test_pair_netlist_lists_every_finger_and_dummy(pair):
 
 def test_pair_meta(pair):
     meta = pair.meta
-    assert meta["rows"][1]["units"] == "DABBAD" and meta["rows"][2]["units"] == "DBAABD"
-    assert meta["rows"][0]["units"] == meta["rows"][3]["units"] == "DDDDDD"
+    assert meta["rows"][1]["units"] == "D A B B A D" and meta["rows"][2]["units"] == "D B A A B D"
+    assert meta["rows"][0]["units"] == meta["rows"][3]["units"] == "D D D D D D"
     assert meta["centroid_offset_um"] == {"A": 0.0, "B": 0.0}
     assert meta["dummies"] == 16 and meta["units"] == 8
     rule = meta["layout_rule"]
@@ -188,7 +188,8 @@ def test_mirror_netlist(current_mirror):
     assert len(kinds[("IOUT", "VCAS", "X2", "VSS")]) == 8
     assert kinds[("X1", "IREF", "VSS", "VSS")][0] == ["w=2", "l=1"]
     assert kinds[("IOUT", "VCAS", "X2", "VSS")][0] == ["w=2", "l=0.5"]
-    assert current_mirror.meta["rows"][1]["units"] == "DOOROOD"
+    assert current_mirror.meta["rows"][1]["units"] == "D O O R O O D"
+    assert current_mirror.meta["rows"][2]["units"] == "D CO CO CR CO CO D"
     assert current_mirror.meta["centroid_offset_um"]["R"] == 0.0
     assert current_mirror.meta["centroid_offset_um"]["O"] == 0.0
 
@@ -248,3 +249,11 @@ def test_symbol_netlists_in_xschem(tmp_path, which, request):
     netlist = (tmp_path / "out" / "example.spice").read_text()
     instance = [line.split() for line in netlist.splitlines() if line.startswith("x1 ")]
     assert instance == [["x1"] + [f"net_{p}" for p in ports] + [cell.name]]
+
+
+def test_centroid_offset_hand_value():
+    # A at x 0 and 2, B at x 4 and 6, one row: the centre is x 3; A's centroid lies
+    # 2 um west of it and B's 2 um east
+    placed = [(0, c, mos.Unit(role, "nfet_01v8", 2.0, 0.5), None, x, 0.0)
+              for c, (role, x) in enumerate((("A", 0.0), ("A", 2.0), ("B", 4.0), ("B", 6.0), ("D", 8.0)))]
+    assert mos.centroid_offset_um(placed, ["A", "B"]) == {"A": 2.0, "B": 2.0}

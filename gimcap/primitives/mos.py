@@ -424,7 +424,7 @@ def draw_array(name: str, out_dir: Path | str, device: str, rows: list[Row], wes
         "cell": name,
         "arguments": arguments,
         "ports": ports,
-        "rows": [{"name": row.name, "units": "".join(u.role for u in row.units)} for row in rows],
+        "rows": [{"name": row.name, "units": " ".join(u.role for u in row.units)} for row in rows],
         "pitch_um": [pitch_x, [round(b - a, 3) for a, b in zip(row_y, row_y[1:])]],
         "centroid_offset_um": centroid_offset_um(placed, roles),
         "units": sum(1 for p in placed if not p[2].dummy),

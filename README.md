@@ -16,9 +16,10 @@ are given in the following table.
 
 | Command | Does |
 |---|---|
-| `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the weight-prediction proof and `signoff run signoff/sar8.toml`. |
-| `make test` | Runs pytest, then the same build, proof and sign-off, each layout built once. `.ci/run` calls it. |
+| `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction proof and `signoff run signoff/sar8.toml`. |
+| `make test` | Runs pytest, then the same build, layout rule, proof and sign-off, each layout built once. `.ci/run` calls it. |
 | `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`). |
+| `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell: a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make views` | Copies the netlists, symbols and weight report of the last build over the committed ones, after a change meant to alter them. |
 | `make mismatch` | Writes the mismatch study (doc/mismatch.md). It recomputes the flash-SAR paper's equations and fits the PDK's Pelgrom coefficients from its Monte Carlo models, 200 pairs a size. CI runs a reduced count. |
@@ -58,6 +59,9 @@ The following table gives each part, where it is and its state.
 | capacitor-array primitive | gimcap/primitives/caparray.py | common-centroid MIM array, dummy ring, matched top-plate straps; DRC and LVS clean in signoff |
 | `cdac`: both sides of sar8's DAC | gimcap/sar/cdac.py, spice/cdac.spice, xschem/cdac.sym, doc/cdac.md | 7 x 16 Cu unary + 8, 4, 2, 1 + 1 Cu per side; DRC, LVS and extraction pass |
 | `cdac4`: a 4-bit DAC from the same primitive | same | DRC, LVS and extraction pass |
+| MOS primitives: common-centroid differential pair, cascoded current mirror, guard rings | gimcap/primitives/mos.py, diffpair.py, mirror.py, guardring.py, doc/primitives.md | devices from the PDK's Magic generator, end dummies, dummy rows, p+ or n-well guard ring |
+| `diffpair_n16`, `diffpair_p6`, `mirror_p16`, `mirror_n4` | gimcap/primitives/library.py, spice/, xschem/ | DRC, LVS and extraction pass; the layout rule passes |
+| layout rule | gimcap/rules/layout.py | passes on every listed cell; the faults no_guard_ring and no_dummy_row fail it |
 | weight-prediction proof | gimcap/adc/weights.py, doc/weight-prediction.md | every group within 2% of Magic's extraction |
 | transition levels, DNL and INL of the monotonic loop | gimcap/adc/transitions.py | numpy, on given weights |
 | mismatch maths: the paper's equations, the PDK's coefficients | gimcap/mismatch.py, gimcap/pelgrom.py, doc/mismatch.md | the paper's five figures reproduced; A_VT of nfet_01v8 and pfet_01v8 and the MIM coefficient fitted |
@@ -69,9 +73,10 @@ with its fix and its test in "Design review", section 2.
 ## 4. Layout
 
 ```
-gimcap/      pdk.py spice.py magic.py geometry.py parasitics.py mismatch.py pelgrom.py build.py, primitives/, sar/, adc/
+gimcap/      pdk.py spice.py magic.py geometry.py parasitics.py mismatch.py pelgrom.py build.py, primitives/, rules/, sar/, adc/
+benches/     testbenches of the primitives, run by signoff on the extracted netlists
 signoff/     sar8.toml (the one list of cells, views, faults), sar8.limits.toml (locked copy), pending
 spice/ xschem/  generated subcircuits and symbols of the signed-off cells (checked against the build)
 tests/       pytest; cases/ (written here), fixtures/ (from elsewhere), faults/ (planted bugs)
-doc/         design review, CDAC datasheet, weight-prediction report, mismatch study
+doc/         design review, CDAC and primitives datasheets, weight-prediction report, mismatch study
 ```
