@@ -74,7 +74,8 @@ views:
 
 # 200 pairs a size, seed 1: about a minute
 mismatch: install
-	$(PY) -m gimcap.pelgrom --pairs 200 --seed 1 --report doc/mismatch.md
+	$(PY) -m gimcap.pelgrom --pairs 200 --seed 1 --report doc/mismatch.md \
+	  --coefficients doc/mismatch-coefficients.json
 
 # by hand, never in CI
 lock:

@@ -101,7 +101,7 @@ def main(argv: list[str] | None = None) -> int:
             parser.error("a build folder or --list is needed")
         for name, layout in build(args.out, args.config).items():
             meta = layout.meta
-            print(f"{name}: {meta['width_um']} x {meta['height_um']} um, {meta['dummies']} dummies")
+            print(f"{name}: {meta['width_um']} x {meta['height_um']} um, {meta['dummies']} dummy units")
     except BuildError as error:
         print(f"gimcap.build: {error}", file=sys.stderr)
         return 1

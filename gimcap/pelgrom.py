@@ -615,11 +615,24 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--runs", default="build/runs/pelgrom")
     parser.add_argument("--json", default="build/reports/pelgrom.json")
     parser.add_argument("--report", default="", help="write the study (doc/mismatch.md)")
+    parser.add_argument("--coefficients", default="",
+                        help="write the fitted A_VT of each device as JSON (doc/mismatch-coefficients.json)")
     args = parser.parse_args(argv)
     fits = run_fits(args.pairs, args.seed, args.runs)
+    command = f"python -m gimcap.pelgrom --pairs {args.pairs} --seed {args.seed}"
     if args.report:
-        command = f"python -m gimcap.pelgrom --pairs {args.pairs} --seed {args.seed} --report {args.report}"
-        Path(args.report).write_text(study_markdown(fits, command))
+        Path(args.report).write_text(study_markdown(fits, f"{command} --report {args.report}"))
+
+    # A_VT of each MOS device in the PDK's form, the view that gimcap.primitives.predict reads
+    if args.coefficients:
+        generator = command + (f" --report {args.report}" if args.report else "") + f" --coefficients {args.coefficients}"
+        view = {"generated": f"by `{generator}`; not edited by hand", "pairs": fits["pairs"], "seed": fits["seed"],
+                "form": "pair sigma(dVT) = avt_mv_um x vth_geometry_factor(device, W, L) / sqrt(W L)"}
+        for name in ("nfet_01v8", "pfet_01v8"):
+            view[name] = {"avt_mv_um": fits[name]["kit_form_avt_mv_um"],
+                          "residual_rms_pct": fits[name]["kit_form_residual_rms_pct"]}
+        Path(args.coefficients).write_text(json.dumps(view, indent=1) + "\n")
+
     Path(args.json).parent.mkdir(parents=True, exist_ok=True)
     Path(args.json).write_text(json.dumps(fits, indent=1) + "\n")
     for name in ("nfet_01v8", "pfet_01v8"):
