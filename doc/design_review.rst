@@ -505,3 +505,97 @@ the header of the previous revision, which writes ``.lib`` of the combined
 models, and 28.2 s with the include form, each run once under
 ``taskset -c 2,3`` on this revision. ``make mismatch``, which CI does not run,
 took 52 s on the same machine before this revision.
+
+5. Primitives and the layout rule
+=================================
+
+The MOS primitives (the differential pair, the cascoded mirror and the guard
+ring) and the layout rule are described in the datasheet "MOS primitives",
+sections 2 to 5. Table 5 names each part of the layout rule, the tests that
+hold it and the fault of the specification that plants its failure. The rule
+answers the plan's proof "layout rule" (the plan, section 4) and bears on F3:
+a primitive without its dummies or guard ring gains a systematic offset that
+spends the same budget as mismatch.
+
+.. list-table:: Table 5. The layout rule, its tests and its faults
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Part of the rule
+     - Tests (``tests/test_rules.py`` unless named)
+     - Fault
+   * - row-end dummies of the same length, width and pitch
+     - a dummy one grid step shorter, longer or narrower at each end; a
+       dummy one grid step farther than the row's pitch; a missing dummy at
+       each end; the nearest gate taken in both orders
+     - none: the general faults need no entry
+   * - declared dummy rows
+     - a dummy row missing below only and above only; a gate missing from
+       the row; a gate of another length; the nearest row taken in both
+       orders
+     - no_dummy_row (``make rules`` says "no dummy row")
+   * - closed guard ring of the right kind
+     - a ring with a 0.1 um gap; a notch that leaves it closed (passes); a p+
+       ring around a pfet and an n+ ring around an nfet; a pfet whose ring
+       lies in another n-well
+     - no_guard_ring (``make rules`` says "no closed guard ring")
+   * - contacts along the ring
+     - a point 1.05 um from the nearest cut fails and 0.95 um passes; the
+       worst point taken in both orders; a ring without cuts
+     - none
+   * - MIM dummy ring
+     - a corner unit and a side unit missing; a unit one grid step small;
+       the cdac and cdac4 cells pass
+     - none
+   * - inputs
+     - a missing or garbled GDS, a missing metadata file, metadata without
+       the rule's block, a malformed box; each fails naming the file
+     - none
+
+Both faults are caught by signoff's faults check in CI (``signoff run``,
+faults 4 of 4).
+
+The work on the primitives found the cases of Table 6.
+
+.. list-table:: Table 6. Cases found while building the primitives
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - The PDK's generator puts the gate contacts of neighbouring fingers at
+       opposite ends below a gate length of 0.26 um, which the primitives'
+       routing does not join. The comparator's latch may want 0.15 um.
+     - medium
+     - The primitives refuse a length under 0.26 um with a ValueError naming
+       it. A unit with contacts at alternate ends is owed where the latch
+       needs it.
+     - ``tests/test_mos.py`` (0.255 and 0.15 um refused). Owed: comparator
+       layout.
+   * - P2
+     - A pair in one row (ABBA) is not point-symmetric: side A holds the units
+       next to the end dummies, and GA carries 2.7 % more capacitance than GB
+       in diffpair_p6 (4.222 against 4.109 fF).
+     - low
+     - None in the primitive: the datasheet prefers an even row count where
+       the gate capacitance matters. Every track runs the whole row, which
+       keeps the drain nets equal within 0.001 fF.
+     - The datasheet "MOS primitives", table 2 (``signoff extract``).
+       ``tests/test_mos.py`` holds the two-row pair point-symmetric on every
+       drawn layer.
+   * - P3
+     - The pfet_01v8 cells hold no p+ tap, so their substrate is untied in
+       the cell (Magic names it untied_substrate).
+     - low
+     - None in the primitive: the block that places them ties the substrate.
+     - Owed: comparator layout.
+   * - P4
+     - The units' own implant boxes stand 0.02 um apart, closer than nsdm.1
+       and psdm.1 allow (0.38 um); the first build failed DRC on them.
+     - medium
+     - One implant box is drawn over all the units of a primitive.
+     - ``signoff run`` (drc of the four cells).
