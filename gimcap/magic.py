@@ -52,6 +52,20 @@ def run(script: str, run_dir: Path | str, *, writes: tuple[str, ...] = ()) -> st
     return output
 
 
+def drc_and_write_tcl(cell: str, gds_name: str | None = None) -> str:
+    """Tcl that checks the cell in Magic, prints DRC_COUNT and writes its .mag and GDS."""
+    return f"""
+# DRC and output
+select top cell
+drc check
+drc catchup
+puts "DRC_COUNT [drc list count total]"
+if {{[drc list count total] > 0}} {{puts "DRC_WHY [drc listall why]"}}
+save {cell}
+gds write {gds_name or cell + '.gds'}
+"""
+
+
 def drc_count(output: str) -> int:
     """The last 'DRC_COUNT N' that a script printed; fails when absent."""
     counts = _DRC_RE.findall(output)
@@ -85,14 +99,7 @@ paint mimcc
 box {inset - 0.005:.3f}um {inset - 0.005:.3f}um {w - inset + 0.005:.3f}um {l - inset + 0.005:.3f}um
 paint m4
 
-# DRC and output
-select top cell
-drc check
-drc catchup
-puts "DRC_COUNT [drc list count total]"
-save {cell}
-gds write {cell}.gds
-"""
+{drc_and_write_tcl(cell)}"""
 
 
 def draw_mim_unit(cell: str, w_um: float, l_um: float, plate_um: tuple[float, float, float, float],

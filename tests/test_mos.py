@@ -120,7 +120,7 @@ def devices(spice: str) -> list[list[str]]:
 
 def test_pair_netlist_lists_every_finger_and_dummy(pair):
     lines = devices(pair.spice)
-    assert pair.spice.splitlines()[1] == ".subckt pair DA DB GA GB S VSS"
+    assert pair.spice.splitlines()[3] == ".subckt pair DA DB GA GB S VSS"
     active = [x for x in lines if x[1] != "VSS"]
     dummies = [x for x in lines if x[1:5] == ["VSS"] * 4]
     assert len(active) == 16 and len(dummies) == 2 * pair.meta["dummies"]
@@ -178,7 +178,7 @@ def test_pair_is_point_symmetric(pair):
 
 def test_mirror_netlist(current_mirror):
     lines = devices(current_mirror.spice)
-    assert current_mirror.spice.splitlines()[1] == ".subckt mirror IREF IOUT VCAS VSS"
+    assert current_mirror.spice.splitlines()[3] == ".subckt mirror IREF IOUT VCAS VSS"
     kinds = {}
     for x in lines:
         kinds.setdefault(tuple(x[1:5]), []).append(x[6:])

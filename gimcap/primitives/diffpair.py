@@ -29,14 +29,7 @@ def check_arguments(device: str, w_um: float, l_um: float, fingers: int, rows: i
         raise ValueError(f"rows: {units // rows} units of each device a row need an even row count "
                          f"for common centroid (got {rows})")
     mos.check_size("l_um", l_um, mos.L_MIN_UM)
-    w_um = mos.check_size("w_um", w_um, mos.W_MIN_UM)
-    finger_um = w_um / fingers
-    lowest = max(mos.W_MIN_UM, mos.finger_w_min_um(len(TRACKS)))
-    if finger_um < lowest - 1e-9:
-        raise ValueError(f"w_um: {w_um} um in {fingers} fingers gives {finger_um:.3f} um a finger, "
-                         f"under the {lowest} um that holds the {len(TRACKS)} tracks")
-    if abs(mos.pdk.snap_um(finger_um) - finger_um) > 1e-9:
-        raise ValueError(f"w_um: {w_um} um in {fingers} fingers is off the 5 nm grid")
+    mos.check_fingers("w_um", w_um, fingers, len(TRACKS))
     guardring.check_arguments(mos.DEVICES[device]["ring"], ring_width_um)
 
 

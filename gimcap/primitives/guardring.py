@@ -52,16 +52,7 @@ MAGIC_TYPES = {
     "n": ("nsd",  "nsc",   "nwell"),
 }
 
-LAYERS = {
-    "tap":   (65, 44),
-    "licon": (66, 44),
-    "li1":   (67, 20),
-    "mcon":  (67, 44),
-    "met1":  (68, 20),
-    "nwell": (64, 20),
-    "psdm":  (94, 20),
-    "nsdm":  (93, 44),
-}
+LAYERS = {name: pdk.LAYERS[name] for name in ("tap", "licon", "li1", "mcon", "met1", "nwell", "psdm", "nsdm")}
 BOUNDARY = pdk.LAYERS["boundary"]
 
 
@@ -191,15 +182,7 @@ sky130::guard_ring {2 * cx:.3f} {2 * cy:.3f} $parameters
 {_paint(mcon_boxes, "mcon")}
 {_paint(_ring_boxes(ix + m1_in, iy + m1_in, ix + m1_out, iy + m1_out), "m1")}
 
-# DRC and output
-select top cell
-drc check
-drc catchup
-puts "DRC_COUNT [drc list count total]"
-if {{[drc list count total] > 0}} {{puts "DRC_WHY [drc listall why]"}}
-save {cell}
-gds write {cell}_magic.gds
-"""
+{magic.drc_and_write_tcl(cell, f"{cell}_magic.gds")}"""
 
 
 # ---- drawing ---------------------------------------------------------------

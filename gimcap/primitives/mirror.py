@@ -29,18 +29,10 @@ def check_arguments(device: str, w_um: float, l_um: float, ratio: int, fingers: 
         raise ValueError(f"ratio: {units} reference units and {units * ratio} output units, both odd, "
                          f"have no common-centroid row (make fingers a multiple of {2 * mos.FINGERS} "
                          f"or ratio even)")
-    for size_name, size, length_name, length, tracks in (
-            ("w_um", w_um, "l_um", l_um, len(MIRROR_TRACKS)),
-            ("cascode_w_um", cascode_w_um, "cascode_l_um", cascode_l_um, len(CASCODE_TRACKS))):
-        mos.check_size(length_name, length, mos.L_MIN_UM)
-        size = mos.check_size(size_name, size, mos.W_MIN_UM)
-        finger_um = size / fingers
-        lowest = max(mos.W_MIN_UM, mos.finger_w_min_um(tracks))
-        if finger_um < lowest - 1e-9:
-            raise ValueError(f"{size_name}: {size} um in {fingers} fingers gives {finger_um:.3f} um a finger, "
-                             f"under the {lowest} um that holds the {tracks} tracks")
-        if abs(mos.pdk.snap_um(finger_um) - finger_um) > 1e-9:
-            raise ValueError(f"{size_name}: {size} um in {fingers} fingers is off the 5 nm grid")
+    mos.check_size("l_um", l_um, mos.L_MIN_UM)
+    mos.check_fingers("w_um", w_um, fingers, len(MIRROR_TRACKS))
+    mos.check_size("cascode_l_um", cascode_l_um, mos.L_MIN_UM)
+    mos.check_fingers("cascode_w_um", cascode_w_um, fingers, len(CASCODE_TRACKS))
     guardring.check_arguments(mos.DEVICES[device]["ring"], ring_width_um)
 
 

@@ -14,20 +14,11 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from .. import build
+from .. import build, pdk
 
 # ---- layers and limits -----------------------------------------------------
 
-LAYERS = {
-    "nwell": (64, 20),
-    "diff":  (65, 20),
-    "tap":   (65, 44),
-    "poly":  (66, 20),
-    "licon": (66, 44),
-    "nsdm":  (93, 44),
-    "psdm":  (94, 20),
-    "capm":  (89, 44),
-}
+LAYERS = {name: pdk.LAYERS[name] for name in ("nwell", "diff", "tap", "poly", "licon", "nsdm", "psdm", "capm")}
 
 # Magic's own ring leaves about 0.6 um from a hole corner to its nearest cut.
 CONTACT_REACH_UM = 1.0

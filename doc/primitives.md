@@ -223,8 +223,16 @@ The bias of each testbench is given in the following table.
 | mirror_n4 | 10 uA reference (40 uA out), IOUT held at VDD/2, VCAS at 1.1 V |
 
 The offset of a pair is the differential input at which the two drain
-currents are equal, found by a secant search on operating points inside one
-ngspice run; a search that ends more than 1 uV from balance voids the run.
+currents are equal. It is found by bisection over +-200 mV on operating
+points inside one ngspice run (24 steps, to 24 nV), and gm is taken over
++-0.5 mV about it. The run is void when the currents do not balance within
++-200 mV, when either side carries more than 1 % of the tail current past its
+half, or when the point found lies more than 1 uV from balance. The tests in
+tests/test_benches.py run the deck on the schematic with a known source in
+series with one gate (+-3 mV and 190 mV are read back within 0.01 mV, 210 mV
+voids the run), with a drain left open, and with a leak from the common
+source just inside and just past the 1 % limit. They run the mirror deck with
+0.4 uA (1 %) added at the output and with 10 Mohm in parallel with it.
 The ratio error of a mirror is IOUT / (ratio x IREF) - 1, and its output
 resistance is taken between VDD/2 and a point 0.2 V toward the far rail.
 VCAS lies in the middle of the range that keeps the four devices saturated
@@ -275,14 +283,17 @@ temperature, supply and passives, defined in signoff/crossings.toml: ss at
 -40 C and 1.8 V with low resistance and capacitance (ss_cold_low_rc), and ff
 at 125 C and 1.62 V with high resistance and capacitance
 (ff_hot_low_vdd_high_rc). Each figure of table 6 comes from
-`signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 40`.
+`signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 40 -j 1`.
 
 | Testbench | ss_cold_low_rc | ff_hot_low_vdd_high_rc |
 |---|---|---|
-| diffpair_n16 | offset sigma 2.305 mV, mean 0.195 mV, gm 415 uS | offset sigma 2.298 mV, mean 0.191 mV, gm 306 uS |
-| diffpair_p6 | offset sigma 5.738 mV, mean 0.086 mV, gm 146 uS | offset sigma 5.709 mV, mean 0.081 mV, gm 106 uS |
-| mirror_p16 | ratio error sigma 4.06 %, mean -0.70 %, output resistance 34.7 Mohm | ratio error sigma 3.08 %, mean -0.52 %, output resistance 34.5 Mohm |
-| mirror_n4 | ratio error sigma 2.97 %, mean -0.18 %, output resistance 14.7 Mohm | ratio error sigma 2.21 %, mean -0.12 %, output resistance 13.7 Mohm |
+| diffpair_n16 | offset sigma 2.305 mV, mean 0.195 mV, gm 415.0 uS | offset sigma 2.298 mV, mean 0.191 mV, gm 306.3 uS |
+| diffpair_p6 | offset sigma 5.738 mV, mean 0.086 mV, gm 145.5 uS | offset sigma 5.709 mV, mean 0.081 mV, gm 106.4 uS |
+| mirror_p16 | ratio error sigma 4.06 %, mean -0.70 %, output resistance 35.0 Mohm | ratio error sigma 3.08 %, mean -0.52 %, output resistance 34.7 Mohm |
+| mirror_n4 | ratio error sigma 2.97 %, mean -0.18 %, output resistance 14.8 Mohm | ratio error sigma 2.21 %, mean -0.12 %, output resistance 13.8 Mohm |
+
+The means, gm and output resistances are averages over the 40 samples, read
+from the runs' logs.
 
 Every figure stays within its row's bound. The testbenches are DC and the
 extraction holds capacitance only, so the passives change nothing here:
