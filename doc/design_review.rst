@@ -453,41 +453,56 @@ section 7. The 2-core runs were made under
 
 .. list-table:: Table 4. Wall time of each CI stage
    :header-rows: 1
-   :widths: 28 15 19 19 19
+   :widths: 28 14 16 16 16 16
 
    * - Stage
      - 8 cores, first build of the CDAC
      - 2 cores, with the mismatch tests (commit 25240bb)
-     - 2 cores, this revision
+     - 2 cores, commit 4f7308d
+     - 2 cores, with the primitives (commit 3589505)
      - Target, 2 cores
    * - install (venv of requirements.lock)
      - 27 s
      - 25 s
      - 23 s
+     - 32 s
      - 4 min with pytest
    * - pytest
      - 1 s (tests of the loop only)
      - 36 s (220 tests, of which the Monte Carlo of ``tests/test_pelgrom.py``
        takes about 18 s)
      - 33 s (320 tests)
+     - 59 s (575 tests)
      - with install
-   * - layouts (cdac, cdac4)
+   * - layouts
      - 2 s
      - 2 s
      - 5 s (the wiring prediction takes about 3 s)
+     - 11 s (six cells; each MOS unit is drawn by two Magic runs and each
+       ring by one)
      - 6 min (every layout and netlist, logic block included)
+   * - rules (``make rules``)
+     - not built
+     - not built
+     - not built
+     - 1 s
+     - not budgeted
    * - weights (``signoff extract``, 2 ngspice runs of 24 and 5 AC analyses, and
        the TOPP to TOPN coupling)
      - 10 s
      - 11 s (the layouts built a second time included)
      - 3 s
+     - 2 s
      - not budgeted
-   * - signoff run (drc, lvs, pex of 2 cells, rebuilt views, 2 faults)
-     - 12 s
+   * - signoff run
+     - 12 s (drc, lvs, pex of 2 cells, rebuilt views, 2 faults)
      - 14 s
      - 16 s
+     - 122 s: drc, lvs and pex of 6 cells (12 s), the primitives' testbenches
+       (79 s, 480 runs with mismatch and 6 without), 4 faults (42 s)
      - 6 min (drc, lvs, pex of every cell) and 17 min (faults)
    * - adc, comparator and conversion testbenches
+     - not built
      - not built
      - not built
      - not built
@@ -496,6 +511,7 @@ section 7. The 2-core runs were made under
      - 52 s
      - 88 s
      - 80 s
+     - 227 s
      - 51 min
 
 The saving of the include form of the models (G3) was measured apart, since
@@ -552,8 +568,8 @@ spends the same budget as mismatch.
        the rule's block, a malformed box; each fails naming the file
      - none
 
-Both faults are caught by signoff's faults check in CI (``signoff run``,
-faults 4 of 4).
+Both faults are caught by signoff's faults check in CI: the run of commit
+3589505 in Table 4 passed 4 faults of 4.
 
 The work on the primitives found the cases of Table 6.
 

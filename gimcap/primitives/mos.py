@@ -37,6 +37,7 @@ VIA1_UM        = 0.15
 VIA1_END_UM    = 0.085  # via.5a and m2.5, on the long sides of a pad
 VIA1_SIDE_UM   = 0.055  # via.4a and m2.4
 BAR_H_UM       = 0.26   # met1 gate bar over the generator's gate pads
+STRIPE_HALF_UM = 0.115  # half the generator's 0.23 um met1 stripe
 TRUNK_W_UM     = 0.4    # met3 trunk that holds a via2 pad (0.37)
 TRUNK_PITCH_UM = 0.8    # 0.4 between trunks (m3.2 asks 0.3)
 TRUNK_GAP_UM   = 0.6    # unit box to the first trunk
@@ -337,7 +338,8 @@ def draw_array(name: str, out_dir: Path | str, device: str, rows: list[Row], wes
             nearest = min(abs(y - bar_y) for y in track_y.values())
             if nearest < TRACK_PITCH_UM - 1e-6:
                 raise ValueError(f"w_um: fingers of {unit.w_um} um in row {row.name} leave the gate track "
-                                 f"{nearest:.3f} um from a data track (at least {finger_w_min_um(len(row.tracks))} um)")
+                                 f"{nearest:.3f} um from a data track "
+                                 f"(at least {finger_w_min_um(len(row.tracks))} um)")
 
             # drain and source stripes
             for k, stripe_x in enumerate(shape.stripes_x_um):
@@ -356,7 +358,7 @@ def draw_array(name: str, out_dir: Path | str, device: str, rows: list[Row], wes
     for (r, net, y), xs in sorted(track_points.items()):
         ends = [min(row_span[r]), max(row_span[r])] + trunk_x.get(net, [])
         if net == rail:
-            rail_tracks.append((y, min(xs), max(xs)))
+            rail_tracks.append(y)
             continue
         geo.hwire(top, "met2", min(ends) - VIA1_UM / 2 - VIA1_END_UM, max(ends) + VIA1_UM / 2 + VIA1_END_UM,
                   y, TRACK_W_UM)
@@ -383,8 +385,8 @@ def draw_array(name: str, out_dir: Path | str, device: str, rows: list[Row], wes
             continue
         low = min(p[1] for p in shape.pads_um["bottom"])
         high = max(p[3] for p in shape.pads_um["top"])
-        x1 = min(shape.stripes_x_um) - 0.115
-        x2 = max(shape.stripes_x_um) + 0.115
+        x1 = min(shape.stripes_x_um) - STRIPE_HALF_UM
+        x2 = max(shape.stripes_x_um) + STRIPE_HALF_UM
         plates.append((r, c, geo.box(top, "met1", x + x1, y + low, x + x2, y + high)))
     for r, row in enumerate(rows):
         if row.dummy:
@@ -401,7 +403,7 @@ def draw_array(name: str, out_dir: Path | str, device: str, rows: list[Row], wes
             geo.box(top, "met1", ring_x1 - RING_GRIP_UM, b.bottom * dbu, b.left * dbu + dbu, b.top * dbu)
         if c == columns - 1 or rows[r].dummy:
             geo.box(top, "met1", b.right * dbu - dbu, b.bottom * dbu, ring_x2 + RING_GRIP_UM, b.top * dbu)
-    for y, _, _ in rail_tracks:
+    for y in rail_tracks:
         west_x = ring_x1 - RING_GRIP_UM + VIA1_UM / 2 + VIA1_SIDE_UM
         east_x = ring_x2 + RING_GRIP_UM - VIA1_UM / 2 - VIA1_SIDE_UM
         geo.hwire(top, "met2", west_x - VIA1_UM / 2 - VIA1_END_UM, east_x + VIA1_UM / 2 + VIA1_END_UM, y, TRACK_W_UM)
