@@ -10,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .primitives import library
+from .primitives import library, switches
 from .sar import cdac
 
 CONFIG = Path("signoff/sar8.toml")
@@ -18,6 +18,7 @@ CONFIG = Path("signoff/sar8.toml")
 # cell -> (kind, generator); each generator's module holds its cells' arguments
 GENERATORS = {name: ("caparray", cdac.draw) for name in cdac.ARRAYS}
 GENERATORS.update({name: (kind, library.draw) for name, (kind, _) in library.CELLS.items()})
+GENERATORS.update({"sampswitch": ("switch", switches.draw_sampling), "refswitch": ("switch", switches.draw_reference)})
 
 
 class BuildError(RuntimeError):

@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# switches.py: bootstrapped sampling switch and reference switch bank
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import devrow
+from .devrow import Device, Group, Mim
+
+# ---- sampling switch -------------------------------------------------------
+
+SAMPLING_PORTS = ["VIN", "VOUT", "CK", "VDD", "VSS"]
+
+# name: device, w_um, l_um, fingers, drain, gate, source
+SAMPLING_DEVICES = {
+    # clock inverter: fast rise, slow fall, loaded by a gate capacitor
+    "MCKN": ("nfet_01v8", 0.42, 1.0,  1, "CKB",  "CK",  "VSS"),
+    "MCKC": ("nfet_01v8", 3.0,  1.0,  2, "VSS",  "CKB", "VSS"),
+    "MCKP": ("pfet_01v8", 3.0,  0.15, 2, "CKB",  "CK",  "VDD"),
+    # bottom plate of the boot capacitor to VSS, then to the input
+    "MQ":   ("nfet_01v8", 6.0,  0.15, 4, "Q",    "CKB", "VSS"),
+    "MQI":  ("nfet_01v8", 0.42, 0.15, 1, "VIN",  "G",   "Q"),
+    # control node Z: follows Q in track, rises once Q has fallen in hold
+    "MZ":   ("nfet_01v8", 0.42, 0.15, 1, "Z",    "CK",  "Q"),
+    "MZQ":  ("nfet_01v8", 0.42, 2.0,  1, "Z",    "G",   "Q"),
+    "MZH":  ("pfet_01v8", 8.0,  0.15, 4, "Y",    "CK",  "VDD"),
+    "MZG":  ("pfet_01v8", 8.0,  0.15, 4, "Z",    "Q",   "Y"),
+    # gate discharge to the bottom plate, never to VSS
+    "MD":   ("nfet_01v8", 6.0,  0.15, 4, "G",    "Z",   "Q"),
+    # top plate charge and top plate to gate, both in the top plate's n-well
+    "MP":   ("pfet_01v8", 2.0,  0.15, 2, "VDD",  "G",   "P"),
+    "MT":   ("pfet_01v8", 20.0, 0.15, 8, "G",    "Z",   "P"),
+    # main switch, with an end dummy on each side
+    "MS":   ("nfet_01v8", 20.0, 0.15, 8, "VOUT", "G",   "VIN"),
+}
+BOOT_CAP_UM = 14.0
+SAMPLING_TRACKS = ["VSS", "CKB", "CK", "Q", "Z", "G", "VIN", "VOUT", "Y", "P", "VDD"]
+
+
+def _device(name: str, table: dict) -> Device:
+    kind, w, l, fingers, d, g, s = table[name]
+    return Device(name, kind, w, l, fingers, d, g, s, dummies=(name == "MS"))
+
+
+def draw_sampling(name: str, out_dir: Path | str) -> devrow.Cell:
+    """The bootstrapped sampling switch: VIN to VOUT while CK is high."""
+    table = SAMPLING_DEVICES
+    groups = [
+        Group("n", [_device(n, table) for n in ("MCKN", "MCKC", "MQ", "MZ", "MZQ", "MD", "MQI", "MS")],
+              ring="p", body="VSS"),
+        Group("pvdd", [_device(n, table) for n in ("MCKP", "MZH", "MZG")], ring="n", body="VDD"),
+        Group("pboot", [_device(n, table) for n in ("MP", "MT")], ring="n", body="P"),
+    ]
+    arguments = {"devices": {k: list(v) for k, v in table.items()}, "boot_cap_um": BOOT_CAP_UM}
+    return devrow.draw_cell(name, out_dir, groups, SAMPLING_TRACKS, SAMPLING_PORTS,
+                            generator="gimcap.primitives.switches.draw_sampling", arguments=arguments,
+                            mim=Mim("CB", BOOT_CAP_UM, BOOT_CAP_UM, top="P", bottom="Q"),
+                            west_ports=["VIN", "CK", "VDD", "VSS"], matched=("MS",))
+
+
+# ---- reference switches ----------------------------------------------------
+
+# bottom-plate groups of one CDAC half, with the level each starts from
+REFERENCE_GROUPS = [("U1", 16), ("U2", 16), ("U3", 16), ("U4", 16), ("U5", 16), ("U6", 16), ("U7", 16),
+                    ("B8", 8), ("B4", 4), ("B2", 2), ("B1", 1), ("T", 1)]
+DRIVE_UM_PER_CU = 0.25   # width of the device that moves the group, per Cu
+RESET_RATIO     = 0.5    # the other device, which resets the group while CLK is high
+
+
+def reference_sizes(cu: int, start: str) -> tuple[float, float, int]:
+    """Widths of the nfet and pfet of one group's inverter, and their finger count."""
+    if start not in ("VSS", "VDD"):
+        raise ValueError(f"start must be VSS or VDD (got {start!r})")
+    if isinstance(cu, bool) or not isinstance(cu, int) or cu < 1:
+        raise ValueError(f"cu must be a whole number of unit capacitors (got {cu!r})")
+    drive = max(0.42, DRIVE_UM_PER_CU * cu)
+    reset = max(0.42, RESET_RATIO * drive)
+    fingers = 2 if min(drive, reset) >= 0.84 else 1
+    drive = devrow.pdk.snap_um(round(drive / fingers / 0.01) * 0.01 * fingers)
+    reset = devrow.pdk.snap_um(round(reset / fingers / 0.01) * 0.01 * fingers)
+    return (reset, drive, fingers) if start == "VSS" else (drive, reset, fingers)
+
+
+def reference_ports(groups: list[tuple[str, int]]) -> list[str]:
+    return [f"D_{g}" for g, _ in groups] + [f"B_{g}" for g, _ in groups] + ["VDD", "VSS"]
+
+
+def draw_reference(name: str, out_dir: Path | str, groups: list[tuple[str, int]] | None = None,
+                   start: str | list[str] = "VSS") -> devrow.Cell:
+    """One inverter a bottom-plate group: B_g is the inverse of D_g, sized for the group's load."""
+    groups = list(REFERENCE_GROUPS if groups is None else groups)
+    starts = [start] * len(groups) if isinstance(start, str) else list(start)
+    if len(starts) != len(groups):
+        raise ValueError(f"start: {len(starts)} levels for {len(groups)} groups")
+    if not groups:
+        raise ValueError("groups: no bottom-plate group")
+    nfets, pfets = [], []
+    for (group, cu), level in zip(groups, starts):
+        wn, wp, fingers = reference_sizes(cu, level)
+        # the two-finger drivers carry end dummies; the one-finger ones have no room
+        dummies = fingers % 2 == 0
+        nfets.append(Device(f"MN_{group}", "nfet_01v8", wn, 0.15, fingers, f"B_{group}", f"D_{group}", "VSS",
+                            dummies=dummies))
+        pfets.append(Device(f"MP_{group}", "pfet_01v8", wp, 0.15, fingers, f"B_{group}", f"D_{group}", "VDD",
+                            dummies=dummies))
+    rows = [Group("n", nfets, ring="p", body="VSS"),
+            Group("p", pfets, ring="n", body="VDD", side="north", align_to="n")]
+    order = ["VSS"] + [net for g, _ in groups for net in (f"D_{g}", f"B_{g}")] + ["VDD"]
+    ports = reference_ports(groups)
+    arguments = {"groups": [list(g) for g in groups], "start": starts}
+    return devrow.draw_cell(name, out_dir, rows, order, ports,
+                            generator="gimcap.primitives.switches.draw_reference", arguments=arguments,
+                            west_ports=[p for p in ports if p.startswith("D_")] + ["VDD", "VSS"],
+                            matched=tuple(d.name for d in nfets + pfets if d.dummies))
