@@ -36,7 +36,8 @@ SAMPLING_DEVICES = {
     "MS":   ("nfet_01v8", 20.0, 0.15, 8, "VOUT", "G",   "VIN"),
 }
 BOOT_CAP_UM = 14.0
-SAMPLING_TRACKS = ["VSS", "CKB", "CK", "Q", "Z", "G", "VIN", "VOUT", "Y", "P", "VDD"]
+# CK and CKB kept apart: their coupling kicks CKB past the rails at each edge
+SAMPLING_TRACKS = ["VSS", "CKB", "Q", "Z", "G", "VIN", "VOUT", "Y", "P", "CK", "VDD"]
 
 
 def _device(name: str, table: dict) -> Device:
