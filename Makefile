@@ -19,9 +19,9 @@ PY := PYTHONPATH=$(ROOT) $(GIMCAP_PYTHON)
 # capacitor arrays of the sign-off list
 CAPARRAYS = cells=$$($(PY) -m gimcap.build --list caparray)
 
-.PHONY: all test install pytest layout rules extract weights signoff views mismatch lock clean
+.PHONY: all test install pytest layout rules extract weights overstress signoff views mismatch lock clean
 
-all: install layout rules weights signoff
+all: install layout rules weights overstress signoff
 
 # ---- make test -------------------------------------------------------------
 
@@ -31,6 +31,7 @@ test: install
 	$(STAGE) layouts $(MAKE) layout
 	$(STAGE) rules   $(MAKE) -o layout rules
 	$(STAGE) weights $(MAKE) -o layout weights
+	$(STAGE) overstress $(MAKE) -o layout overstress
 	$(STAGE) signoff $(MAKE) -o layout signoff
 
 # ---- install ---------------------------------------------------------------
@@ -61,6 +62,11 @@ extract: layout
 weights: extract
 	$(CAPARRAYS); $(PY) -m gimcap.adc.weights $$cells --report build/reports/weight-prediction.md
 
+# the sampling switch's device voltages at ss_cold, ff_hot and the crossings
+overstress: layout
+	signoff extract signoff/sar8.toml sampswitch cdac
+	$(PY) -m gimcap.overstress --report build/reports/overstress.md
+
 signoff: layout
 	signoff run signoff/sar8.toml
 
@@ -70,7 +76,7 @@ signoff: layout
 views:
 	cp build/spice/*.spice spice/
 	cp build/xschem/*.sym xschem/
-	cp build/reports/weight-prediction.md doc/
+	cp build/reports/weight-prediction.md build/reports/overstress.md doc/
 
 # 200 pairs a size, seed 1: about a minute
 mismatch: install

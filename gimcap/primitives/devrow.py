@@ -331,7 +331,7 @@ def assign_tracks(spans: dict[str, tuple[float, float]], order: list[str]) -> di
             continue
         lo, hi = track_extent(*spans[net])
         for i, taken in enumerate(levels):
-            if all(hi + TRACK_SPACE_UM <= a or lo >= b + TRACK_SPACE_UM for a, b in taken):
+            if all(hi + TRACK_SPACE_UM <= a + 1e-9 or lo >= b + TRACK_SPACE_UM - 1e-9 for a, b in taken):
                 taken.append((lo, hi))
                 out[net] = i
                 break
