@@ -105,8 +105,13 @@ Table 1 gives every case with its fix and its cover.
        5.5 tau, about 1.8 ns at 1 kOhm and 0.32 pF (hand calculation of the
        design review). The transistor-level run is made once per release at ff
        with high R and C and at ss with low R and C.
-     - Owed: switches and conversion testbench (a sweep of the delay at ff with
-       high C).
+     - The settling testbench (benches/refswitch/settling.sp) switches each
+       group of the extracted bank on the extracted cdac at every corner: the
+       largest time to a quarter LSB is 1.203 ns (B2, ss_cold) and 0.864 ns at
+       the ff crossing with high R and C, in the ``signoff run`` and the
+       crossing runs named in the datasheet "Sampling and reference switches",
+       section 5. The SAR logic's delay is the stretch row's 1.5 ns. Owed: the
+       sweep of the delay in the conversion testbench.
    * - F7
      - No power allocation, so valid-clocked logic can take most of 500 uW.
      - high
@@ -133,10 +138,15 @@ Table 1 gives every case with its fix and its cover.
    * - F10
      - Overstress in the bootstrapped switch is checked by nothing.
      - high
-     - The sampling switch is a protected bootstrapped switch, and the
-       project's overstress proof runs on the extracted switch (with R2 and
-       G7).
-     - Owed: switches (a planted unprotected switch must fail the proof).
+     - The gate of the main switch is discharged to the boot capacitor's
+       bottom plate, never to VSS, so that no device holds VIN + VDD. The
+       project's overstress proof (``make overstress``, a CI stage) runs on the
+       extracted switch (with R2 and G7).
+     - The proof passes at ss_cold, ff_hot and both crossings: the largest
+       value is 1.902 V against 1.95 V (doc/overstress.md). A planted switch
+       that discharges its gate to VSS fails it on the discharge device
+       (``tests/test_overstress.py``, tests/faults/unprotected_discharge.patch),
+       as do a value 1 mV past the rating and a missing node.
    * - F11
      - Lesser points: noise source, .noise of a latch, first conversion, offset
        search window.
@@ -154,14 +164,19 @@ Table 1 gives every case with its fix and its cover.
        sine at 31/64 of 20 MS/s, tracking delay 0.5 ns times the square of the
        distance from mid-supply over 0.9 V, ideal 8-bit quantiser) gives 49.4
        dB with no delay, 47.7 dB at 0.25 ns and 41.7 dB at 0.5 ns (third
-       harmonic, folded to bin 29). The case holds for the plan. Owed: switches
-       and adc testbench.
+       harmonic, folded to bin 29). The case holds for the plan. The tracking
+       testbench (benches/sampswitch/tracking.sp, through signoff on the
+       extracted switches, banks and cdac) writes the held voltages to
+       held.txt and gives 64.2 to 73.3 dB of SNDR at tt_cold, ss_cold and
+       ff_hot, CLK high 9 and 11 ns. Owed: the adc testbench that reads them.
    * - R2
      - The overstress proof holds VIN still.
      - medium
      - VIN alternates between 0 and 1.8 V from sample to sample, with the CDAC
        as load and turn-on included.
-     - Owed: switches.
+     - ``make overstress``: both switches from power-up on the extracted cdac,
+       each input stepping between VSS and VDD in mid-hold in opposite
+       directions; the proof passes at four corners (doc/overstress.md).
    * - R3
      - The timeout makes the decisions row pass however slow the converter is.
      - high
@@ -260,7 +275,13 @@ Table 1 gives every case with its fix and its cover.
        FET" and "1.8V PMOS FET"), and states its position on gate-to-body
        voltage. The switch is sized for linearity at ff_hot with the protection
        in place.
-     - Owed: switches.
+     - The proof (``make overstress``) reports |Vgb| of every device and
+       judges none, since the PDK's page gives no gate-to-body limit; the
+       largest is 3.29 V, the main switch's with its channel inverted
+       (doc/overstress.md). With the protection in place the tracking SNDR is
+       71.1 and 73.3 dB at ff_hot (CLK high 9 and 11 ns) and 64.2 dB at
+       tt_cold, the lowest, in the ``signoff run`` named in the datasheet
+       "Sampling and reference switches", section 5.
    * - H1
      - DNL is set by the offset difference between decisions, which nothing
        budgets. With 2.2 mV at 0.9 and 1.79 V and a correlation of 0.43, 48 %
@@ -615,3 +636,78 @@ The work on the primitives found the cases of Table 6.
      - medium
      - One implant box is drawn over all the units of a primitive.
      - ``signoff run`` (drc of the four cells).
+
+6. Switches
+===========
+
+The sampling switch and the reference switch bank are described in the
+datasheet "Sampling and reference switches". The work on them found the
+cases of Table 7.
+
+.. list-table:: Table 7. Cases found while building the switches
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - With the gate discharged to the bottom plate, the switch latched on in
+       hold at VIN = 1.8 V in the first schematic: G held MZQ on, MZQ held Z
+       low, Z held MT on, and MT held G at the boot voltage.
+     - high
+     - MZQ is a long, weak device (0.42/2 um) and Z is raised by two pfets of
+       8 um, the second gated by Q, so that Z rises once Q has fallen.
+     - The tracking testbench, whose held fundamental must lie within 0.9 to
+       1.02 of the ideal one or the run is void
+       (``tests/test_tracking.py``), and the overstress proof.
+   * - S2
+     - The bottom plate of the boot capacitor undershot VSS by 0.2 to 0.5 V
+       when CLK rose, since the gate took its charge from the capacitor
+       before MQ let go of Q, which put 2.0 to 2.3 V on MZ and MQI.
+     - high
+     - CKB falls slowly (an inverter with a 0.42/1 um nfet, loaded by a gate
+       capacitor) and MQ is 6 um wide, so that Q stays at VSS while G rises.
+     - The overstress proof at four corners.
+   * - S3
+     - In the first layout the tracks of CK and CKB were neighbours: 3.1 fF of
+       coupling kicked CKB 0.2 V past the rails at each clock edge, and the
+       proof failed on the clock inverter (2.009 V at ss_cold).
+     - high
+     - The tracks of CK and CKB lie apart; the coupling is 0.4 fF and the
+       largest value 1.902 V.
+     - The overstress proof on the extracted switch.
+   * - S4
+     - The switch opens at an instant that depends on the input, 120 ps after
+       the edge at VSS and 24 ps at VDD (schematic, tt, 27 C, fit of the held
+       error to the input slope).
+     - medium
+     - None beyond the sizing: a faster discharge of G raised the kick on G
+       past the rating. The tracking SNDR stays over the stretch row's 56 dB,
+       the lowest being 62.7 dB at the crossing ss_cold_low_rc.
+     - The tracking stretch rows and the crossing runs.
+   * - S5
+     - The reference drivers take 105.0 and 105.9 uW at ss_cold and ss_hot,
+       over the plan's allocation of 100 uW.
+     - low
+     - None: the energy is the CDAC's own (3.6 pJ by hand at typical
+       capacitance against 4.5 pJ measured at tt_cold), and the plan keeps 100
+       uW of margin under the specification's 500 uW. The stretch row stands
+       as a listed miss.
+     - The stretch row reference_power.
+   * - S6
+     - ngspice stopped with a too small time step at the T group's edge of
+       the settling testbench at every corner, with steps of 20 ps at most.
+     - low
+     - Steps of 10 ps at most; the run takes 12 s.
+     - The settling testbench in ``signoff run``.
+   * - S7
+     - The tracking testbench starts each track phase from the previous
+       sample, not from the top-plate level a conversion leaves, and the
+       settling testbench covers the step from VSS to VDD only.
+     - low
+     - None now: the conversion testbench of the whole ADC covers the first,
+       and a bank drawn for another switching scheme needs the second.
+     - Owed: conversion testbench.

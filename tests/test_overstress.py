@@ -2,6 +2,7 @@
 # test_overstress.py: the sampling switch's overstress proof
 # ----------------------------------------------------------------------------
 
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -88,3 +89,20 @@ def test_boot_voltage_against_a_hand_calculation(tmp_path):
     print(f"boot voltage {result['boot_v']:.4f} V, by hand {hand_v:.4f} V")
     assert result["boot_v"] == pytest.approx(hand_v, rel=0.05)
     assert not result["failures"]
+
+
+def test_a_planted_unprotected_switch_fails_the_proof(tmp_path):
+    # the patch moves the gate discharge from the bottom plate to VSS
+    copy = tmp_path / "copy"
+    (copy / "spice").mkdir(parents=True)
+    for name in ("sampswitch.spice", "cdac.spice"):
+        (copy / "spice" / name).write_text(Path("spice", name).read_text())
+    patch = Path("tests/faults/unprotected_discharge.patch").resolve()
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    corner = {"process": "tt", "temp": 27, "vdd": 1.8}
+    result = overstress.run_corner(copy / "spice/sampswitch.spice", copy / "spice/cdac.spice", corner,
+                                   tmp_path / "run")
+    assert result["failures"]
+    assert all("XMD_" in failure.device for failure in result["failures"])
+    assert max(f.value_v for f in result["failures"]) > overstress.RATING_V + 0.3

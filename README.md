@@ -16,12 +16,13 @@ are given in the following table.
 
 | Command | Does |
 |---|---|
-| `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction proof and `signoff run signoff/sar8.toml`. |
-| `make test` | Runs pytest, then the same build, layout rule, proof and sign-off, each layout built once. `.ci/run` calls it. |
+| `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction and overstress proofs and `signoff run signoff/sar8.toml`. |
+| `make test` | Runs pytest, then the same build, layout rule, proofs and sign-off, each layout built once. `.ci/run` calls it. |
 | `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`). |
 | `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell: a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
-| `make views` | Copies the netlists, symbols and weight report of the last build over the committed ones, after a change meant to alter them. |
+| `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
+| `make views` | Copies the netlists, symbols, weight report and overstress report of the last build over the committed ones, after a change meant to alter them. |
 | `make mismatch` | Writes the mismatch study (doc/mismatch.md). It recomputes the flash-SAR paper's equations and fits the PDK's Pelgrom coefficients from its Monte Carlo models, 200 pairs a size. CI runs a reduced count. |
 | `make lock` | Copies the locked files of the specification into the project, by hand and never in CI. |
 
@@ -65,7 +66,10 @@ The following table gives each part, where it is and its state.
 | weight-prediction proof | gimcap/adc/weights.py, doc/weight-prediction.md | every group within 2% of Magic's extraction |
 | transition levels, DNL and INL of the monotonic loop | gimcap/adc/transitions.py | numpy, on given weights |
 | mismatch maths: the paper's equations, the PDK's coefficients | gimcap/mismatch.py, gimcap/pelgrom.py, doc/mismatch.md | the paper's five figures reproduced; A_VT of nfet_01v8 and pfet_01v8 and the MIM coefficient fitted |
-| comparator, switches, SAR logic, the ADC laid out whole, its testbenches | not built | on signoff/pending |
+| `sampswitch`: bootstrapped sampling switch; `refswitch`: reference switch bank of one CDAC half | gimcap/primitives/switches.py, devrow.py, spice/, xschem/, doc/switches.md | DRC, LVS and extraction pass; the layout rule passes; tracking, settling and power testbenches in benches/sampswitch and benches/refswitch |
+| overstress proof | gimcap/overstress.py, doc/overstress.md | passes at ss_cold, ff_hot and both crossings (largest 1.902 V against 1.95 V) |
+| held samples, SNDR and SFDR; settling times | gimcap/adc/tracking.py, gimcap/adc/settling.py | run by signoff after the testbenches (`post`) |
+| comparator, SAR logic, the ADC laid out whole, its testbenches | not built | on signoff/pending |
 
 The open items are in `signoff/pending`. Each case of the reviews is given
 with its fix and its test in "Design review", section 2.
@@ -73,8 +77,8 @@ with its fix and its test in "Design review", section 2.
 ## 4. Layout
 
 ```
-gimcap/      pdk.py spice.py magic.py geometry.py parasitics.py mismatch.py pelgrom.py build.py, primitives/, rules/, sar/, adc/
-benches/     testbenches of the primitives, run by signoff on the extracted netlists
+gimcap/      pdk.py spice.py magic.py geometry.py parasitics.py mismatch.py pelgrom.py overstress.py build.py, primitives/, rules/, sar/, adc/
+benches/     testbenches of the primitives and switches, run by signoff on the extracted netlists
 signoff/     sar8.toml (the one list of cells, views, faults), sar8.limits.toml (locked copy), pending
 spice/ xschem/  generated subcircuits and symbols of the signed-off cells (checked against the build)
 tests/       pytest; cases/ (written here), fixtures/ (from elsewhere), faults/ (planted bugs)
