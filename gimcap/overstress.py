@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .adc import tracking
 
 # The PDK's "Device Details" page, sections "1.8V NMOS FET" and "1.8V PMOS FET":
 # VDS, VGS and VBS within 1.95 V (magnitudes) is where the models are valid.
@@ -114,26 +115,10 @@ def judge(time: np.ndarray, waves: dict[str, np.ndarray], devices: list[tuple[st
 
 def read_waves(path: Path | str, names: list[str]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Time and node voltages of a wrdata file written in the order of `names`."""
-    path = Path(path)
-    if not path.is_file():
-        raise OverstressError(f"waveform data missing: {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise OverstressError(f"{path}:{number}: unparsed line {line[:60]!r}") from None
-        if len(values) != 2 * len(names):
-            raise OverstressError(f"{path}:{number}: {len(values)} numbers, {2 * len(names)} expected")
-        rows.append(values)
-    if len(rows) < 2:
-        raise OverstressError(f"{path} holds no transient")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise OverstressError(f"{path} holds a value that is not a number")
-    return data[:, 0], {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+    try:
+        return tracking.read_wrdata(path, tuple(names))
+    except tracking.TrackingError as error:
+        raise OverstressError(str(error)) from None
 
 
 def boot_v(time: np.ndarray, waves: dict[str, np.ndarray], instance: str, at_ns: float) -> float:

@@ -122,43 +122,6 @@ def check_device(device: Device) -> None:
 
 # ---- devices ---------------------------------------------------------------
 
-def device_tcl(cell: str, device: str, w_um: float, l_um: float, fingers: int) -> str:
-    return f"""
-snap internal
-load {cell}
-box values 0 0 0 0
-
-# device, no guard ring
-set p [sky130::sky130_fd_pr__{device}_defaults]
-dict set p w {w_um}
-dict set p l {l_um}
-dict set p nf {fingers}
-dict set p guard 0
-sky130::sky130_fd_pr__{device}_draw $p
-save {cell}
-gds write {cell}_drawn.gds
-"""
-
-
-def metal_tcl(cell: str, drawn: Path, boxes_um: list[tuple[float, float, float, float]]) -> str:
-    """Tcl that adds the gate bars and dummy ties, then checks the device."""
-    # The generator's gate pads alone miss met1.6 (minimum area) at short gates.
-    paint = "\n".join(f"box {x1:.3f}um {y1:.3f}um {x2:.3f}um {y2:.3f}um\npaint m1" for x1, y1, x2, y2 in boxes_um)
-    return f"""
-snap internal
-load {drawn}
-
-# gate bars and dummy ties
-{paint}
-{magic.drc_and_write_tcl(cell)}"""
-
-
-def _boxes_um(cell: db.Cell, name: str) -> list[tuple[float, float, float, float]]:
-    region = db.Region(cell.begin_shapes_rec(geo.layer(cell.layout(), name))).merged()
-    return [(b.left * pdk.DBU_UM, b.bottom * pdk.DBU_UM, b.right * pdk.DBU_UM, b.top * pdk.DBU_UM)
-            for b in (polygon.bbox() for polygon in region.each())]
-
-
 def read_shape(gds: Path, cell: str, fingers: int) -> Shape:
     """Stripes and gate pads of one drawn device."""
     layout = db.Layout()
@@ -166,12 +129,12 @@ def read_shape(gds: Path, cell: str, fingers: int) -> Shape:
     top = layout.cell(cell)
     if top is None:
         raise magic.MagicError(f"{gds} holds no cell {cell}")
-    diffs = _boxes_um(top, "diff")
+    diffs = mos._boxes_um(top, "diff")
     if len(diffs) != 1:
         raise magic.MagicError(f"{cell}: {len(diffs)} diffusion shapes, one expected")
     diff = diffs[0]
     stripes, pads = [], {"top": {}, "bottom": {}}
-    metal = _boxes_um(top, "met1")
+    metal = mos._boxes_um(top, "met1")
     for b in metal:
         if b[3] <= diff[3] + 1e-6 and b[1] >= diff[1] - 1e-6 or (b[1] < diff[3] and b[3] > diff[1]):
             stripes.append(b)
@@ -199,11 +162,12 @@ def read_shape(gds: Path, cell: str, fingers: int) -> Shape:
 def draw_device(cell: str, device: Device, run_dir: Path) -> tuple[Path, Shape]:
     """The device with its end dummies, gate bars and ties, drawn by the PDK's generator and checked in Magic."""
     fingers = device.fingers + (2 if device.dummies else 0)
-    magic.run(device_tcl(cell, device.device, device.finger_um, device.l_um, fingers), run_dir / "draw",
+    magic.run(mos.unit_tcl(cell, device.device, device.finger_um, device.l_um, fingers), run_dir / "draw",
               writes=(f"{cell}_drawn.gds",))
     shape = read_shape(run_dir / "draw" / f"{cell}_drawn.gds", cell, fingers)
-    boxes = [b for b, _ in device_metal(device, shape)]
-    output = magic.run(metal_tcl(cell, (run_dir / "draw" / cell).resolve(), boxes), run_dir / "join",
+    boxes = [tuple(round(v, 3) for v in b) for b, _ in device_metal(device, shape)]
+    # The generator's gate pads alone miss met1.6 (minimum area) at short gates.
+    output = magic.run(mos.bars_tcl(cell, (run_dir / "draw" / cell).resolve(), boxes), run_dir / "join",
                        writes=(f"{cell}.gds",))
     errors = magic.drc_count(output)
     if errors:
@@ -576,9 +540,9 @@ sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
         raise magic.MagicError(f"Magic finds DRC errors in the MIM {cell} (see {run_dir}/magic.log)")
     layout.read(str(run_dir / f"{cell}.gds"))
     mim_cell = layout.cell(cell)
-    met3 = _boxes_um(mim_cell, "met3")
-    capm = _boxes_um(mim_cell, "capm")
-    met4 = _boxes_um(mim_cell, "met4")
+    met3 = mos._boxes_um(mim_cell, "met3")
+    capm = mos._boxes_um(mim_cell, "capm")
+    met4 = mos._boxes_um(mim_cell, "met4")
     if len(met3) != 1 or len(capm) != 1:
         raise magic.MagicError(f"{cell}: one met3 plate and one capm expected")
     over_capm = [b for b in met4 if b[0] >= capm[0][0] and b[2] <= capm[0][2]]

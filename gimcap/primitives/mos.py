@@ -104,17 +104,17 @@ class UnitShape:
     pads_um: dict[str, list[tuple[float, float, float, float]]]  # "top", "bottom"
 
 
-def unit_tcl(cell: str, device: str, w_um: float, l_um: float) -> str:
+def unit_tcl(cell: str, device: str, w_um: float, l_um: float, fingers: int = FINGERS) -> str:
     return f"""
 snap internal
 load {cell}
 box values 0 0 0 0
 
-# unit: {FINGERS} fingers, no guard ring
+# unit: {fingers} fingers, no guard ring
 set p [sky130::sky130_fd_pr__{device}_defaults]
 dict set p w {w_um}
 dict set p l {l_um}
-dict set p nf {FINGERS}
+dict set p nf {fingers}
 dict set p guard 0
 sky130::sky130_fd_pr__{device}_draw $p
 save {cell}
