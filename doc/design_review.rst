@@ -474,19 +474,21 @@ section 7. The 2-core runs were made under
 
 .. list-table:: Table 4. Wall time of each CI stage
    :header-rows: 1
-   :widths: 28 14 16 16 16 16
+   :widths: 28 12 14 14 14 14 14
 
    * - Stage
      - 8 cores, first build of the CDAC
      - 2 cores, with the mismatch tests (commit 25240bb)
      - 2 cores, commit 4f7308d
      - 2 cores, with the primitives (commit 3589505)
+     - 2 cores, with the switches (commit cbeb6f2)
      - Target, 2 cores
    * - install (venv of requirements.lock)
      - 27 s
      - 25 s
      - 23 s
      - 32 s
+     - 24 s
      - 4 min with pytest
    * - pytest
      - 1 s (tests of the loop only)
@@ -494,6 +496,8 @@ section 7. The 2-core runs were made under
        takes about 18 s)
      - 33 s (320 tests)
      - 59 s (575 tests)
+     - 83 s (614 tests; the two proof runs of ``tests/test_overstress.py``
+       take about 30 s)
      - with install
    * - layouts
      - 2 s
@@ -501,11 +505,14 @@ section 7. The 2-core runs were made under
      - 5 s (the wiring prediction takes about 3 s)
      - 11 s (six cells; each MOS unit is drawn by two Magic runs and each
        ring by one)
+     - 30 s (eight cells; the switches' devices, rings and MIM take 20 Magic
+       runs)
      - 6 min (every layout and netlist, logic block included)
    * - rules (``make rules``)
      - not built
      - not built
      - not built
+     - 1 s
      - 1 s
      - not budgeted
    * - weights (``signoff extract``, 2 ngspice runs of 24 and 5 AC analyses, and
@@ -514,6 +521,15 @@ section 7. The 2-core runs were made under
      - 11 s (the layouts built a second time included)
      - 3 s
      - 2 s
+     - 2 s
+     - not budgeted
+   * - overstress (``make overstress``: ``signoff extract`` of two cells and
+       four ngspice runs of 313 ns, two at a time)
+     - not built
+     - not built
+     - not built
+     - not built
+     - 34 s
      - not budgeted
    * - signoff run
      - 12 s (drc, lvs, pex of 2 cells, rebuilt views, 2 faults)
@@ -521,8 +537,11 @@ section 7. The 2-core runs were made under
      - 16 s
      - 122 s: drc, lvs and pex of 6 cells (12 s), the primitives' testbenches
        (79 s, 480 runs with mismatch and 6 without), 4 faults (42 s)
+     - 400 s: drc, lvs and pex of 8 cells, the testbenches (the tracking
+       testbench's 6 runs take about 55 s each), 4 faults (105 s)
      - 6 min (drc, lvs, pex of every cell) and 17 min (faults)
    * - adc, comparator and conversion testbenches
+     - not built
      - not built
      - not built
      - not built
@@ -533,6 +552,7 @@ section 7. The 2-core runs were made under
      - 88 s
      - 80 s
      - 227 s
+     - 574 s
      - 51 min
 
 The saving of the include form of the models (G3) was measured apart, since

@@ -125,7 +125,9 @@ tracks apart the coupling is 0.4 fF.
 ## 5. Figures
 
 The figures of this section come from the `signoff run signoff/sar8.toml` of
-2026-12-23 on the work tree at commit 3b1c3c4 and its extracted netlists. The
+the clean-clone CI run of commit cbeb6f2 (`bash .ci/run` under
+`env HOME= taskset -c 0,1`) and its extracted netlists; a run in the work
+tree before that commit printed the same values. The
 crossings come from `signoff sim signoff/crossings.toml BENCH --corner C`,
 run once outside CI on the same build. The testbenches are
 benches/sampswitch/tracking.sp and benches/refswitch/settling.sp.
@@ -220,7 +222,7 @@ channel is inverted while its gate is boosted. The report is
 doc/overstress.md, which `signoff run` holds equal to the build.
 
 Table 8 gives the largest judged value at each corner, from the `make
-overstress` run of 2026-12-23 on the build of section 5.
+overstress` stage of the CI run of section 5.
 
 | Corner | Largest (V) | Where | Boot voltage (V) |
 |---|---|---|---|
