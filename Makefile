@@ -19,7 +19,7 @@ PY := PYTHONPATH=$(ROOT) $(GIMCAP_PYTHON)
 # capacitor arrays of the sign-off list
 CAPARRAYS = cells=$$($(PY) -m gimcap.build --list caparray)
 
-.PHONY: all test install pytest layout rules extract weights overstress signoff views mismatch lock clean
+.PHONY: all test install pytest layout rules extract weights overstress signoff views mismatch size lock clean
 
 all: install layout rules weights overstress signoff
 
@@ -82,6 +82,14 @@ views:
 mismatch: install
 	$(PY) -m gimcap.pelgrom --pairs 200 --seed 1 --report doc/mismatch.md \
 	  --coefficients doc/mismatch-coefficients.json
+
+# the full comparator study: switching scheme, Optuna sizing, 200-sample Monte
+# Carlo at ss_cold and ff_hot, offset prediction proof, pymoo front; it writes
+# doc/comparator-study.md and the front, the trials and spice/strongarm.json and
+# .spice. About 20 minutes on 8 cores; CI runs a short study in pytest instead.
+size: install layout
+	signoff extract signoff/sar8.toml cdac sampswitch
+	$(PY) -m gimcap.comparator.study --jobs $$(nproc)
 
 # by hand, never in CI
 lock:

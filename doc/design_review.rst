@@ -61,9 +61,12 @@ Table 1 gives every case with its fix and its cover.
        together, by measurement. The comparator is characterised at every
        decision common mode, and the loop applies decision k's offset at
        decision k.
-     - Owed: comparator study (comparator testbench at the eight decision
-       common modes at ss_cold and ff_hot) and conversion testbench (top-plate
-       common mode at each decision).
+     - The comparator study (``make size``) computes each scheme's common
+       modes from the extracted CDAC and sampling switch and measures the
+       comparator at all eight at ss_cold and ff_hot. It chose the 64-Cu step
+       up and every later step down (0.900 to 1.317 V and back to 0.907 V).
+       Owed: the conversion testbench (top-plate common mode at each
+       decision).
    * - F3
      - The offset budget stacks past both offset rows.
      - high
@@ -78,8 +81,10 @@ Table 1 gives every case with its fix and its cover.
        0.15 um is 63.8 mV where a Pelgrom fit (6.90 mV um) predicts 25.2 mV.
        The PDK's form fits with 4.85 mV um (residual 3.2 %). At 2.2 mV a
        pfet_01v8 pair needs a W L of at least (8.5 / 2.2)\ :sup:`2` =
-       15 um\ :sup:`2`. Owed: comparator study (the acceptance run) and
-       ``make mc500``.
+       15 um\ :sup:`2`. The comparator study holds the predicted sigma to
+       2.2 mV at ss_cold and ff_hot. Its 200-sample acceptance run gives a
+       largest sigma of 1.607 mV (ss_cold) and 2.044 mV (ff_hot) and a largest
+       mean of 0.045 mV. Owed: ``make mc500``.
    * - F4
      - CI cannot end within 60 minutes on 2 cores.
      - medium
@@ -154,7 +159,11 @@ Table 1 gives every case with its fix and its cover.
      - Noise from a trnoise source sized from .noise, .noise on a stated static
        equivalent of the latch, the first conversion discarded with a start-up
        case, and an offset search of at least +-200 mV.
-     - Owed: comparator study and adc testbench.
+     - The comparator study's search reaches +-255.9 mV, and a search that
+       ends at its reach fails (``tests/test_comparator_bench.py``, planted
+       gate offsets of 5, -180 and 300 mV). It agrees with a slow ramp within
+       0.025 mV in the study. Owed: noise, the .noise equivalent and the
+       first conversion, with the adc testbench.
    * - R1
      - The sndr row never tests the sampling switch with a moving input.
      - high
@@ -242,7 +251,10 @@ Table 1 gives every case with its fix and its cover.
      - high
      - The comparator study chooses the switching scheme by measurement,
        closest to plain monotonic switching first (the plan, section 1).
-     - Owed: comparator study.
+     - The comparator study: plain monotonic switching (every step up, up to
+       1.727 V) has no feasible trial in 100. The 64-Cu step up with every
+       later step down is accepted. The PMOS and complementary stages were
+       not needed.
    * - G5
      - Bottom-plate routing and pin order differ between the halves (21.5 fF of
        wiring on BP_B8 against 22.6 fF on BN_B8).
@@ -290,7 +302,9 @@ Table 1 gives every case with its fix and its cover.
      - The optimiser and the acceptance run hold sigma(os_k - os_8) to 1.5 mV
        and its mean within 1 mV for every k. The study picks the scheme closest
        to plain monotonic switching that meets it.
-     - Owed: comparator study.
+     - The comparator study: sigma(os_k - os_8) of the chosen sizing is at
+       most 0.521 mV (ss_cold) and 0.977 mV (ff_hot) in 200 samples, with
+       means within 0.015 mV. The model predicts 0.550 and 1.040 mV.
    * - H2
      - The specification's offset rows were to be judged at 0.9 V, the easiest
        common mode (stand-in StrongARM: 1.8 mV there, 13.5 mV or more at 1.79
@@ -299,7 +313,9 @@ Table 1 gives every case with its fix and its cover.
      - comparator.offset_mv is judged at the decision common mode with the
        largest sigma of the chosen scheme. The project's own offset rows hold
        the last decision's common mode and the step difference.
-     - Owed: comparator study and comparator layout.
+     - The comparator study finds the largest sigma at decision 2 (1.317 V)
+       at both corners. Owed: the comparator's layout and its testbench in
+       signoff.
    * - H3
      - CI does not fit 60 minutes on 2 cores with two offset searches a
        comparator sample and eight an adc sample (10 to 12 s a sample).
@@ -307,15 +323,20 @@ Table 1 gives every case with its fix and its cover.
      - One adc sample and one comparator sample take 3 s or less of one core
        each, measured on the extracted netlists. The fault stage has its own
        core-minutes (the plan, section 7).
-     - Owed: comparator study and comparator layout (time of a comparator
-       sample), then the adc testbench.
+     - The comparator study: one search costs 0.46 s of one core at ss_cold
+       with mismatch and the model load, two searches 0.68 s (schematic).
+       Owed: the time of a sample of the extracted comparator, then the adc
+       testbench.
    * - H4
      - At 1.79 V the offset depends on the previous decision (3 of 30 slow
        ramps flipped more than once at ss_cold, stand-in StrongARM).
      - high
      - The study measures the offset at each common mode after both previous
        outcomes and sizes the reset for full recovery.
-     - Owed: comparator study.
+     - The comparator study: every trial bounds the shift without mismatch
+       to 0.5 mV, and no sample of the acceptance run shifts by more than
+       0.190 mV (ss_cold) or 0.062 mV (ff_hot). The best trial of plain
+       monotonic switching shifts by up to 3.06 mV at ss_cold.
    * - H5
      - Comparator energy doubles from 0.9 to 1.79 V (193 to 404 fJ at ss_cold,
        stand-in StrongARM), so a sizing for 2.2 mV at 1.79 V may cost 230 uW or
@@ -323,7 +344,9 @@ Table 1 gives every case with its fix and its cover.
      - high
      - The study shows the chosen sizing within 100 uW at ff_hot, or shortens
        the common-mode path.
-     - Owed: comparator study and comparator layout.
+     - The comparator study: 78.1 uW at ff_hot and 66.2 uW at ss_cold at 20
+       MS/s, the clock inverter included (energy 350 to 662 fJ a decision).
+       Owed: the extracted comparator's power.
 
 3. CDAC floorplan report
 ========================
@@ -555,6 +578,13 @@ section 7. The 2-core runs were made under
      - 574 s
      - 51 min
 
+The comparator study (``make size``, outside CI) measures the cost of its
+decks on one core, one run at a time, at ss_cold with mismatch on the
+schematic: 0.46 s for one 12-step search with its warm-up decision, 0.68 s
+for two, against the plan's 3 s for a comparator sample of two searches.
+Its full run took 39.1 minutes on 8 cores. The short study in pytest runs
+two trials on two decisions.
+
 The saving of the include form of the models (G3) was measured apart, since
 this revision adds 100 tests. The same 275 tests (the suite less
 ``tests/test_spice.py``, whose tests hold the header itself) took 55.2 s with
@@ -731,3 +761,60 @@ cases of Table 7.
      - None now: the conversion testbench of the whole ADC covers the first,
        and a bank drawn for another switching scheme needs the second.
      - Owed: conversion testbench.
+
+7. Comparator study
+===================
+
+The comparator study is described in "Comparator study: switching scheme,
+sizing, offset prediction and front" (generated by ``make size``) and in the
+datasheet "StrongARM comparator". The work on it found the cases of Table 8.
+The first two were seen in probe runs of the study's own testbench
+(``gimcap.comparator.bench``) on a stand-in sizing and in the first full run
+of ``make size``; the probe scripts are not committed.
+
+.. list-table:: Table 8. Cases found in the comparator study
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - At some common modes a StrongARM decides small inputs the wrong way
+       and large ones the right way. Probe, ss_cold, stand-in sizing (input
+       pair 8 fingers of 2/0.5 um, latch devices 2 fingers of 1/0.15 um): at
+       1.114 V the decisions at +-0.1 mV and +-3.5 mV went the wrong way and
+       those at +-20 mV the right way, and the plain search ended at -8.1 mV,
+       a false trip point of a symmetric circuit. With 3 um reset devices at
+       1.79 V, +10 mV and -5 mV went the wrong way, and the searches after a
+       positive and a negative previous outcome ended at -30.9 and +30.9 mV.
+       A binary search alone reports such a point as an offset.
+     - high
+     - Every trial decides at +-half an LSB and +-20 mV at every decision's
+       common mode and both corners, and is infeasible if one goes the wrong
+       way; its offset without mismatch must be within 0.5 mV. A search that
+       ends at its reach fails instead of giving a figure.
+     - The sign and nominal constraints of every trial
+       (``tests/test_comparator.py``, the worst corner in either order);
+       ``tests/test_comparator_bench.py``, a planted 300 mV offset past the
+       reach.
+   * - C2
+     - Weak latch pfets let both outputs fall, so that CMPP and CMPN both
+       rise: in the first full run of ``make size`` the split scheme's chosen
+       sizing (latch pfet 0.5/0.75 um) left the losing output near 0.9 V.
+       The decision time, taken at the first output through VDD/2, counted
+       that as a fast decision, and the ramp check then failed: every decision
+       from -0.85 to +0.85 mV around the trip point ended undecided. The
+       logic's valid (CMPP xor CMPN) would have shown a glitch.
+     - high
+     - A decision is timed when the outputs are VDD/2 apart, and every timed
+       decision of a trial, +-0.1 mV included, must be one-hot: the losing
+       output stays below VDD/2 for the whole evaluation. The study keeps each
+       finished step's results on disk, since that run's results were lost
+       when the ramp check stopped it. That run had found no feasible trial
+       of the second scheme in 100, the next run two: the choice of the
+       second scheme over the third rests on few trials.
+     - ``tests/test_comparator.py`` (two outputs rising in both orders, timed
+       by hand); the ramp check of ``make size``.
