@@ -85,8 +85,9 @@ mismatch: install
 
 # the full comparator study: switching scheme, Optuna sizing, 200-sample Monte
 # Carlo at ss_cold and ff_hot, offset prediction proof, pymoo front; it writes
-# doc/comparator-study.md and the front, the trials and spice/strongarm.json and
-# .spice. About 20 minutes on 8 cores; CI runs a short study in pytest instead.
+# doc/comparator-study.md, the front and the trials, and the sizing view and
+# schematic in gimcap/comparator. About 40 minutes on 8 cores; finished steps
+# are kept in build/size. CI runs a short study in pytest instead.
 size: install layout
 	signoff extract signoff/sar8.toml cdac sampswitch
 	$(PY) -m gimcap.comparator.study --jobs $$(nproc)

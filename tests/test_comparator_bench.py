@@ -112,7 +112,6 @@ def test_short_study_reaches_every_output(tmp_path, monkeypatch):
     rows, worst = out["proof"]
     assert len(rows) == 4 and worst in rows
     (tmp_path / "doc").mkdir()
-    (tmp_path / "spice").mkdir()
     study.write_outputs(out, None, counts, "short study", 1.0, tmp_path)
     report = (tmp_path / study.REPORT).read_text()
     for heading in ("## 4. Attempts", "## 5. The choice", "## 7. Offset prediction proof", "## 9. Offset-power front"):

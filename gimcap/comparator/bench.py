@@ -144,7 +144,7 @@ def deck(sizing: netlist.Sizing, program: Program, header: str, sens: bool = Fal
         "BVD VD 0 V = v(sel)*v(acc) + v(frc)",
         "BINP INP 0 V = v(cm) + v(vd)/2",
         "BINN INN 0 V = v(cm) - v(vd)/2",
-        # accumulator: 1 pF; the window's area is win_area, so one window moves it by amp
+        # accumulator: 1 pF; the current over one window moves it by amp
         "CACC ACC 0 1p",
         "RACC ACC 0 1e12",
         f"BACC 0 ACC I = -1e-12 * v(amp) * v(win) / {win_on - win_off - T_EDGE:.6g} * tanh((v(cmpp) - v(cmpn)) / 0.2)",

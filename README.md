@@ -23,7 +23,7 @@ are given in the following table.
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
 | `make views` | Copies the netlists, symbols, weight report and overstress report of the last build over the committed ones, after a change meant to alter them. |
-| `make size` | The full comparator study (`python -m gimcap.comparator.study`), outside CI: each switching scheme in the order of preference, Optuna sizing at ss_cold and ff_hot, a 200-sample Monte Carlo of the chosen sizing at both corners, the offset prediction proof and pymoo's offset-power front. It writes doc/comparator-study.md, doc/comparator-front.png and .csv, doc/comparator-trials.csv, and the sizing view spice/strongarm.json with its schematic spice/strongarm.spice. CI runs a short study in pytest as a test of the code. |
+| `make size` | The full comparator study (`python -m gimcap.comparator.study`), outside CI: each switching scheme in the order of preference, Optuna sizing at ss_cold and ff_hot, a 200-sample Monte Carlo of the chosen sizing at both corners, the offset prediction proof and pymoo's offset-power front. It writes doc/comparator-study.md, doc/comparator-front.png and .csv, doc/comparator-trials.csv, and the sizing view gimcap/comparator/strongarm.json with its schematic gimcap/comparator/strongarm.spice. CI runs a short study in pytest as a test of the code. |
 | `make mismatch` | Writes the mismatch study (doc/mismatch.md). It recomputes the flash-SAR paper's equations and fits the PDK's Pelgrom coefficients from its Monte Carlo models, 200 pairs a size. CI runs a reduced count. |
 | `make lock` | Copies the locked files of the specification into the project, by hand and never in CI. |
 
@@ -70,7 +70,7 @@ The following table gives each part, where it is and its state.
 | `sampswitch`: bootstrapped sampling switch; `refswitch`: reference switch bank of one CDAC half | gimcap/primitives/switches.py, devrow.py, spice/, xschem/, doc/switches.md | DRC, LVS and extraction pass; the layout rule passes; tracking, settling and power testbenches in benches/sampswitch and benches/refswitch |
 | overstress proof | gimcap/overstress.py, doc/overstress.md | passes at ss_cold, ff_hot and both crossings (largest 1.902 V against 1.95 V) |
 | held samples, SNDR and SFDR; settling times | gimcap/adc/tracking.py, gimcap/adc/settling.py | run by signoff after the testbenches (`post`) |
-| StrongARM comparator: schematic, offset testbench, offset model, sizing study | gimcap/comparator/, spice/strongarm.json, spice/strongarm.spice, doc/comparator.md, doc/comparator-study.md | sized and accepted on the schematic by `make size`; its layout and its rows in signoff are not built |
+| StrongARM comparator: schematic, offset testbench, offset model, sizing study | gimcap/comparator/, gimcap/comparator/strongarm.json, gimcap/comparator/strongarm.spice, doc/comparator.md, doc/comparator-study.md | sized and accepted on the schematic by `make size`; its layout and its rows in signoff are not built |
 | SAR logic, the ADC laid out whole, its testbenches | not built | on signoff/pending |
 
 The open items are in `signoff/pending`. Each case of the reviews is given

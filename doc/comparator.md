@@ -19,10 +19,10 @@ the comparator resets and exactly one rises when it decides: CMPP when INP is
 above INN.
 
 Every device is written one instance a finger, as it will be drawn, so that
-each finger draws its own mismatch in the Monte Carlo. The schematic is
-generated from the sizing view spice/strongarm.json by
-`gimcap.comparator.netlist.subckt` into spice/strongarm.spice, and a test holds
-the two equal.
+each finger draws its own mismatch in the Monte Carlo. The schematic
+gimcap/comparator/strongarm.spice is generated from the sizing view
+gimcap/comparator/strongarm.json by `gimcap.comparator.netlist.subckt`, and a
+test holds the two equal.
 
 ## 2. Ports
 
