@@ -497,7 +497,7 @@ section 7. The 2-core runs were made under
 
 .. list-table:: Table 4. Wall time of each CI stage
    :header-rows: 1
-   :widths: 28 12 14 14 14 14 14
+   :widths: 24 11 12 12 12 12 12 12
 
    * - Stage
      - 8 cores, first build of the CDAC
@@ -505,6 +505,7 @@ section 7. The 2-core runs were made under
      - 2 cores, commit 4f7308d
      - 2 cores, with the primitives (commit 3589505)
      - 2 cores, with the switches (commit cbeb6f2)
+     - 2 cores, with the comparator study (commit 5c051a6)
      - Target, 2 cores
    * - install (venv of requirements.lock)
      - 27 s
@@ -512,6 +513,7 @@ section 7. The 2-core runs were made under
      - 23 s
      - 32 s
      - 24 s
+     - 22 s
      - 4 min with pytest
    * - pytest
      - 1 s (tests of the loop only)
@@ -521,6 +523,8 @@ section 7. The 2-core runs were made under
      - 59 s (575 tests)
      - 83 s (614 tests; the two proof runs of ``tests/test_overstress.py``
        take about 30 s)
+     - 130 s (669 tests; 47 s more than at cbeb6f2, where the comparator's
+       55 tests are the change)
      - with install
    * - layouts
      - 2 s
@@ -530,6 +534,7 @@ section 7. The 2-core runs were made under
        ring by one)
      - 30 s (eight cells; the switches' devices, rings and MIM take 20 Magic
        runs)
+     - 28 s
      - 6 min (every layout and netlist, logic block included)
    * - rules (``make rules``)
      - not built
@@ -537,12 +542,14 @@ section 7. The 2-core runs were made under
      - not built
      - 1 s
      - 1 s
+     - under 1 s
      - not budgeted
    * - weights (``signoff extract``, 2 ngspice runs of 24 and 5 AC analyses, and
        the TOPP to TOPN coupling)
      - 10 s
      - 11 s (the layouts built a second time included)
      - 3 s
+     - 2 s
      - 2 s
      - 2 s
      - not budgeted
@@ -553,6 +560,7 @@ section 7. The 2-core runs were made under
      - not built
      - not built
      - 34 s
+     - 31 s
      - not budgeted
    * - signoff run
      - 12 s (drc, lvs, pex of 2 cells, rebuilt views, 2 faults)
@@ -562,6 +570,7 @@ section 7. The 2-core runs were made under
        (79 s, 480 runs with mismatch and 6 without), 4 faults (42 s)
      - 400 s: drc, lvs and pex of 8 cells, the testbenches (the tracking
        testbench's 6 runs take about 55 s each), 4 faults (105 s)
+     - 372 s: drc, lvs and pex of 8 cells, the testbenches, 4 faults (97 s)
      - 6 min (drc, lvs, pex of every cell) and 17 min (faults)
    * - adc, comparator and conversion testbenches
      - not built
@@ -569,6 +578,7 @@ section 7. The 2-core runs were made under
      - not built
      - not built
      - not built
+     - not built (the study runs outside CI)
      - 18 min
    * - total
      - 52 s
@@ -576,6 +586,7 @@ section 7. The 2-core runs were made under
      - 80 s
      - 227 s
      - 574 s
+     - 585 s
      - 51 min
 
 The comparator study (``make size``, outside CI) measures the cost of its
