@@ -19,9 +19,9 @@ PY := PYTHONPATH=$(ROOT) $(GIMCAP_PYTHON)
 # capacitor arrays of the sign-off list
 CAPARRAYS = cells=$$($(PY) -m gimcap.build --list caparray)
 
-.PHONY: all test install pytest layout rules extract weights overstress signoff views mismatch size lock clean
+.PHONY: all test install pytest layout rules extract weights overstress wiring signoff views mismatch size lock clean
 
-all: install layout rules weights overstress signoff
+all: install layout rules weights overstress wiring signoff
 
 # ---- make test -------------------------------------------------------------
 
@@ -32,6 +32,7 @@ test: install
 	$(STAGE) rules   $(MAKE) -o layout rules
 	$(STAGE) weights $(MAKE) -o layout weights
 	$(STAGE) overstress $(MAKE) -o layout overstress
+	$(STAGE) wiring  $(MAKE) -o layout wiring
 	$(STAGE) signoff $(MAKE) -o layout signoff
 
 # ---- install ---------------------------------------------------------------
@@ -51,6 +52,8 @@ pytest:
 
 layout:
 	$(PY) -m gimcap.build build
+	$(PY) -m gimcap.comparator.testbench --write-offset build/benches/comparator/offset.sp \
+	  --write-kickback build/benches/kickback/kickback.sp
 
 # the dummy and guard-ring rule on every listed cell
 rules: layout
@@ -67,6 +70,11 @@ overstress: layout
 	signoff extract signoff/sar8.toml sampswitch cdac
 	$(PY) -m gimcap.overstress --report build/reports/overstress.md
 
+# the comparator's node pairs after extraction
+wiring: layout
+	signoff extract signoff/sar8.toml comparator
+	$(PY) -m gimcap.comparator.wiring build/extracted/comparator.spice --report build/reports/comparator-wiring.md
+
 signoff: layout
 	signoff run signoff/sar8.toml
 
@@ -76,7 +84,9 @@ signoff: layout
 views:
 	cp build/spice/*.spice spice/
 	cp build/xschem/*.sym xschem/
-	cp build/reports/weight-prediction.md build/reports/overstress.md doc/
+	cp build/benches/comparator/offset.sp benches/comparator/
+	cp build/benches/kickback/kickback.sp benches/kickback/
+	cp build/reports/weight-prediction.md build/reports/overstress.md build/reports/comparator-wiring.md doc/
 
 # 200 pairs a size, seed 1: about a minute
 mismatch: install

@@ -10,6 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .comparator import layout as comparator
 from .primitives import library, switches
 from .sar import cdac
 
@@ -19,6 +20,7 @@ CONFIG = Path("signoff/sar8.toml")
 GENERATORS = {name: ("caparray", cdac.draw) for name in cdac.ARRAYS}
 GENERATORS.update({name: (kind, library.draw) for name, (kind, _) in library.CELLS.items()})
 GENERATORS.update({"sampswitch": ("switch", switches.draw_sampling), "refswitch": ("switch", switches.draw_reference)})
+GENERATORS["comparator"] = ("comparator", comparator.draw)
 
 
 class BuildError(RuntimeError):

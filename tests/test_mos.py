@@ -257,3 +257,33 @@ def test_centroid_offset_hand_value():
     placed = [(0, c, mos.Unit(role, "nfet_01v8", 2.0, 0.5), None, x, 0.0)
               for c, (role, x) in enumerate((("A", 0.0), ("A", 2.0), ("B", 4.0), ("B", 6.0), ("D", 8.0)))]
     assert mos.centroid_offset_um(placed, ["A", "B"]) == {"A": 2.0, "B": 2.0}
+
+
+# ---- spread tracks -----------------------------------------------------------
+
+def _unit_shape(half_um: float, pad_um: float):
+    """A unit whose stripes reach +-half_um and whose gate pads sit at +-pad_um."""
+    return mos.UnitShape("u", None, (0, 0, 0, 0), (0, 0, 0, 0), [0.0], (-half_um, half_um),
+                         {"top": [(0, pad_um - 0.1, 1, pad_um + 0.1)], "bottom": [(0, -pad_um - 0.1, 1, -pad_um + 0.1)]})
+
+
+def test_row_pitch_spreads_as_far_as_the_narrowest_finger_allows():
+    unit = mos.Unit("A", "nfet_01v8", 3.0, 0.9, gate_side="top")
+    wide, narrow = _unit_shape(1.45, 1.775), _unit_shape(1.0, 1.325)
+    # the least pitch unless a wider one is asked for
+    assert mos.row_pitch_um([(unit, wide, 0.0)], 3, mos.TRACK_PITCH_UM) == mos.TRACK_PITCH_UM
+    assert mos.row_pitch_um([(unit, wide, 0.0)], 3, 1.0) == 1.0
+    # stripes to 1.0 um: (1.0 - 0.16) a side over two gaps; either order of the units
+    assert mos.row_pitch_um([(unit, wide, 0.0), (unit, narrow, 1.0)], 3, 1.0) == pytest.approx(0.84)
+    assert mos.row_pitch_um([(unit, narrow, 0.0), (unit, wide, 1.0)], 3, 1.0) == pytest.approx(0.84)
+    # a gate pad 1.2 um out keeps the top track 0.46 um away: 0.74 a side
+    assert mos.row_pitch_um([(unit, _unit_shape(1.45, 1.2), 0.0)], 3, 1.0) == pytest.approx(0.74)
+    # never under the least pitch
+    assert mos.row_pitch_um([(unit, _unit_shape(0.3, 0.5), 0.0)], 3, 1.0) == mos.TRACK_PITCH_UM
+
+
+def test_pitches_under_the_least_fail(tmp_path):
+    with pytest.raises(ValueError, match="pitches"):
+        diffpair.draw("p", tmp_path, track_pitch_um=0.4)
+    with pytest.raises(ValueError, match="pitches"):
+        diffpair.draw("p", tmp_path, trunk_pitch_um=0.7)

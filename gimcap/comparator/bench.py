@@ -26,6 +26,20 @@ T_WINDOW  = (0.25e-9, 0.05e-9)  # accumulator window: from this long before the 
 T_STEP    = 50e-12   # print step, also the largest time step
 C_LOAD_F  = 5e-15    # load on each of CMPP and CMPN, about one logic gate input
 
+@dataclass(frozen=True)
+class Timing:
+    """One cycle: CLK low (reset), CLK high (decide), and the accumulator's window."""
+    reset_s: float = T_RESET
+    eval_s: float = T_EVAL
+    window_s: tuple[float, float] = T_WINDOW
+
+    @property
+    def period_s(self) -> float:
+        return self.reset_s + self.eval_s
+
+
+STUDY = Timing()
+
 # binary search: first step, halving, count
 SEARCH_FIRST_V = 0.128
 SEARCH_STEPS   = 12
@@ -102,24 +116,24 @@ def _pwl(values: list[float], period: float) -> str:
     return " ".join(f"{t:.6g} {v:.9g}" for t, v in points)
 
 
-def period() -> float:
-    return T_RESET + T_EVAL
+def period(timing: Timing = STUDY) -> float:
+    return timing.period_s
 
 
 def deck(sizing: netlist.Sizing, program: Program, header: str, sens: bool = False,
-         subckt_text: str | None = None) -> str:
+         subckt_text: str | None = None, timing: Timing = STUDY) -> str:
     """The testbench deck; it writes waves.txt (time, CLK, CMPP, CMPN, acc, supply currents)."""
     if not program.cycles:
         raise BenchError("the program has no cycles")
     if not sens and any(c.dln or c.dlp for c in program.cycles):
         raise BenchError("threshold shifts need a sens deck")
-    t = period()
+    t = timing.period_s
     n = len(program.cycles)
     cms = [c.cm for c in program.cycles]
     sel = [1.0 if c.vd is None else 0.0 for c in program.cycles]
     force = [c.add if c.vd is None else c.vd for c in program.cycles]
     amp = [c.step for c in program.cycles]
-    win_on, win_off = T_WINDOW
+    win_on, win_off = timing.window_s
     stop = n * t
     body = subckt_text if subckt_text is not None else netlist.subckt(sizing, name="strongarm_sens" if sens else "strongarm", sens=sens)
     x = "XC CLK INP INN CMPP CMPN VDDC 0" + (" DLN DLP" if sens else "") + (" strongarm_sens" if sens else " strongarm")
@@ -130,7 +144,7 @@ def deck(sizing: netlist.Sizing, program: Program, header: str, sens: bool = Fal
         "VDDC VDDC 0 1.8",
         "VDDK VDDK 0 1.8",
         # clock: an ideal pulse, high while resetting, through a clock inverter
-        f"VCKI CKI 0 PULSE(0 1.8 0 {T_EDGE:.4g} {T_EDGE:.4g} {T_RESET - T_EDGE:.6g} {t:.6g})",
+        f"VCKI CKI 0 PULSE(0 1.8 0 {T_EDGE:.4g} {T_EDGE:.4g} {timing.reset_s - T_EDGE:.6g} {t:.6g})",
         "XKN1 CLK CKI 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
         "XKN2 CLK CKI 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
         "XKP1 CLK CKI VDDK VDDK sky130_fd_pr__pfet_01v8 w=2 l=0.15",
@@ -170,10 +184,10 @@ def deck(sizing: netlist.Sizing, program: Program, header: str, sens: bool = Fal
 COLUMNS = ("clk", "cmpp", "cmpn", "acc", "iddc", "iddk")
 
 
-def read_waves(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+def read_waves(path: Path, columns: tuple[str, ...] = COLUMNS) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """wrdata of the deck: time and one array a column; a missing, short or garbled file fails."""
     try:
-        time, waves = tracking.read_wrdata(path, COLUMNS)
+        time, waves = tracking.read_wrdata(path, columns)
     except tracking.TrackingError as error:
         raise BenchError(str(error)) from None
     if len(time) < 10:
@@ -215,20 +229,20 @@ class Result:
     energy_j: dict[str, float]     # one decision: evaluation and the next reset, clock inverter included
 
 
-def measure(time: np.ndarray, waves: dict[str, np.ndarray], program: Program) -> Result:
-    t = period()
+def measure(time: np.ndarray, waves: dict[str, np.ndarray], program: Program, timing: Timing = STUDY) -> Result:
+    t = timing.period_s
     offsets = {}
     for name, i in program.searches.items():
         # the accumulator after the search's last window: the trip point
-        offsets[name] = value_at(time, waves["acc"], (i + 1) * t - T_WINDOW[1] / 2)
+        offsets[name] = value_at(time, waves["acc"], (i + 1) * t - timing.window_s[1] / 2)
         # a trip point at the reach is not found: the search ran out of range
         if abs(offsets[name]) >= SEARCH_REACH_V - SEARCH_LAST_V:
             raise BenchError(f"search {name} ended at {offsets[name] * 1e3:.2f} mV, at its reach of "
                              f"+-{SEARCH_REACH_V * 1e3:.1f} mV")
     decisions, energies = {}, {}
     for name, i in program.timed.items():
-        start = i * t + T_RESET
-        clk = first_rise(time, waves["clk"], VDD_V / 2, start - T_RESET / 2, start + T_EVAL / 2)
+        start = i * t + timing.reset_s
+        clk = first_rise(time, waves["clk"], VDD_V / 2, start - timing.reset_s / 2, start + timing.eval_s / 2)
         if clk is None:
             raise BenchError(f"cycle {name}: CLK does not rise")
         # decided once one output leads the other by VDD/2: both outputs rising
@@ -243,11 +257,11 @@ def measure(time: np.ndarray, waves: dict[str, np.ndarray], program: Program) ->
 
 
 def run(sizing: netlist.Sizing, program: Program, header: str, run_dir: Path | str, *,
-        sens: bool = False, seed: int = 1, subckt_text: str | None = None) -> Result:
+        sens: bool = False, seed: int = 1, subckt_text: str | None = None, timing: Timing = STUDY) -> Result:
     run_dir = Path(run_dir)
-    spice.run(deck(sizing, program, header, sens=sens, subckt_text=subckt_text), run_dir, seed=seed)
+    spice.run(deck(sizing, program, header, sens=sens, subckt_text=subckt_text, timing=timing), run_dir, seed=seed)
     time, waves = read_waves(run_dir / "waves.txt")
-    return measure(time, waves, program)
+    return measure(time, waves, program, timing)
 
 
 # ---- corners ---------------------------------------------------------------
@@ -264,24 +278,26 @@ def corner(config: Path | str, name: str, mismatch: bool = False) -> str:
     raise BenchError(f"{config} has no corner {name}")
 
 
-def signs(time: np.ndarray, waves: dict[str, np.ndarray], program: Program) -> dict[str, int]:
+def signs(time: np.ndarray, waves: dict[str, np.ndarray], program: Program,
+          timing: Timing = STUDY) -> dict[str, int]:
     """Sign of each timed decision at the end of its evaluation: +1 CMPP high, -1 CMPN high, 0 neither."""
-    t = period()
+    t = timing.period_s
     out = {}
     for name, i in program.timed.items():
-        at = (i + 1) * t - T_WINDOW[1]
+        at = (i + 1) * t - timing.window_s[1]
         d = value_at(time, waves["cmpp"], at) - value_at(time, waves["cmpn"], at)
         out[name] = 0 if abs(d) < VDD_V / 2 else (1 if d > 0 else -1)
     return out
 
 
-def clean(time: np.ndarray, waves: dict[str, np.ndarray], program: Program) -> dict[str, bool]:
+def clean(time: np.ndarray, waves: dict[str, np.ndarray], program: Program,
+          timing: Timing = STUDY) -> dict[str, bool]:
     """Whether each timed decision is one-hot: one output passes VDD/2 and the other stays
     below VDD/2 for the whole evaluation, so that CMPP xor CMPN never shows the wrong way."""
-    t = period()
+    t = timing.period_s
     out = {}
     for name, i in program.timed.items():
-        start, stop = i * t + T_RESET, (i + 1) * t - T_WINDOW[1]
+        start, stop = i * t + timing.reset_s, (i + 1) * t - timing.window_s[1]
         inside = (time >= start) & (time <= stop)
         high = {c: float(np.max(waves[c][inside])) for c in ("cmpp", "cmpn")}
         winner = max(high, key=high.get)

@@ -62,6 +62,7 @@ class Group:
     side: str = "south"      # of the channel
     align_to: str | None = None  # a southern group whose devices this one's stand over, one for one
     ring_width_um: float = 0.17
+    north_nets: tuple[str, ...] = ()  # of a northern group: nets whose stripes reach north, to a second channel
 
 
 @dataclass
@@ -181,7 +182,7 @@ VIA2_M2_UM  = (0.28, 0.37)   # 0.04 and 0.085 past the 0.2 cut (via2.4, via2.4a)
 VIA2_M3_UM  = 0.33           # 0.065 past the cut (via2.5)
 
 
-def _via1(cell: db.Cell, x_um: float, y_um: float) -> None:
+def via1(cell: db.Cell, x_um: float, y_um: float) -> None:
     """via1 with both pads long along y, the way straps run."""
     w, h = VIA1_PAD_UM
     for metal in ("met1", "met2"):
@@ -189,7 +190,7 @@ def _via1(cell: db.Cell, x_um: float, y_um: float) -> None:
     geo.box(cell, "via1", x_um - 0.075, y_um - 0.075, x_um + 0.075, y_um + 0.075)
 
 
-def _via2(cell: db.Cell, x_um: float, y_um: float) -> None:
+def via2(cell: db.Cell, x_um: float, y_um: float) -> None:
     """via2 from a strap onto a track, pads inside the strap pitch and the track."""
     w, h = VIA2_M2_UM
     geo.box(cell, "met2", x_um - w / 2, y_um - h / 2, x_um + w / 2, y_um + h / 2)
@@ -238,21 +239,22 @@ def device_metal(device: Device, shape: Shape) -> list[tuple[tuple[float, float,
     return out
 
 
-def wire_device(top: db.Cell, device: Device, shape: Shape, x0: float, y0: float, side: str) -> list[Strap]:
-    """The via1 of every stripe and gate bar; returns the straps to route."""
+def wire_device(top: db.Cell, device: Device, shape: Shape, x0: float, y0: float, side: str,
+                north_nets: tuple[str, ...] = ()) -> list[Strap]:
+    """The via1 of every stripe and gate bar; returns the straps to route. A stripe's via
+    sits at its channel end, or at its northern end for a net of `north_nets`."""
     straps = []
     first, last, stripes, _, _ = _active(device, shape)
 
     # drain and source stripes: even stripes of the active part on the source
     reach = mos.VIA1_UM / 2 + mos.VIA1_END_UM
-    if side == "south":
-        via_y = pdk.snap_um(y0 + shape.stripe_y_um[1] - reach)
-    else:
-        via_y = pdk.snap_um(y0 + shape.stripe_y_um[0] + reach)
+    north_y = pdk.snap_um(y0 + shape.stripe_y_um[1] - reach)
+    south_y = pdk.snap_um(y0 + shape.stripe_y_um[0] + reach)
     for k, x in enumerate(stripes):
         j = min(max(k, first), last)
         net = device.s if (j - first) % 2 == 0 else device.d
-        _via1(top, x0 + x, via_y)
+        via_y = north_y if side == "south" or net in north_nets else south_y
+        via1(top, x0 + x, via_y)
         straps.append(Strap(net, pdk.snap_um(x0 + x), via_y, f"{device.name} stripe {k}"))
 
     # gate bars
@@ -260,7 +262,7 @@ def wire_device(top: db.Cell, device: Device, shape: Shape, x0: float, y0: float
         if point is None:
             continue
         x, y, end = point
-        _via1(top, x0 + x, y0 + y)
+        via1(top, x0 + x, y0 + y)
         straps.append(Strap(device.g, pdk.snap_um(x0 + x), pdk.snap_um(y0 + y), f"{device.name} gate bar {end}"))
     return straps
 
@@ -322,21 +324,21 @@ def check_straps(straps: list[tuple[Strap, float]]) -> None:
 
 # ---- cell ------------------------------------------------------------------
 
-def _build_group(layout: db.Layout, name: str, group: Group, drawn: dict, out_dir: Path,
+def build_group(layout: db.Layout, name: str, group: Group, drawn: dict, out_dir: Path,
                  centres: list[float] | None) -> tuple:
     """The group's devices, wiring and ring in a cell of their own; straps in its coordinates."""
     group_cell = layout.create_cell(f"{name}_{group.name}")
     straps, placed = [], []
     x = 0.0
     for i, device in enumerate(group.devices):
-        cell, shape = drawn[_key(device)]
+        cell, shape = drawn[device_key(device)]
         west, east = footprint_um(device, shape)
         if centres is not None:
             cx = centres[i]
         else:
             cx = pdk.snap_um(x + (DEVICE_GAP_UM if i else 0.0) - west)
         group_cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(geo.um(cx), 0)))
-        straps += wire_device(group_cell, device, shape, cx, 0.0, group.side)
+        straps += wire_device(group_cell, device, shape, cx, 0.0, group.side, group.north_nets)
         placed.append((device, shape, cx))
         x = cx + east
 
@@ -355,13 +357,28 @@ def _build_group(layout: db.Layout, name: str, group: Group, drawn: dict, out_di
     x = pdk.snap_um(inner[0] - ring.width_um / 2)
     y = pdk.snap_um(inner[3] + ring.width_um / 2 if group.side == "south" else inner[1] - ring.width_um / 2)
     geo.box(group_cell, "met1", x - RING_PAD_UM / 2, y - RING_PAD_UM / 2, x + RING_PAD_UM / 2, y + RING_PAD_UM / 2)
-    _via1(group_cell, x, y)
+    via1(group_cell, x, y)
     straps.append(Strap(group.body, x, y, f"{group.name} ring"))
     return group_cell, ring, straps, placed
 
 
-def _key(device: Device) -> tuple:
+def device_key(device: Device) -> tuple:
     return (device.device, device.finger_um, device.l_um, device.fingers, device.dummies)
+
+
+def draw_devices(layout: db.Layout, name: str, groups: list[Group], out_dir: Path) -> dict[tuple, tuple[db.Cell, Shape]]:
+    """Every device size of the groups, one Magic run a size, read into `layout`."""
+    drawn: dict[tuple, tuple[db.Cell, Shape]] = {}
+    for group in groups:
+        for device in group.devices:
+            if device_key(device) in drawn:
+                continue
+            cell_name = (f"{name}_{device.device}_w{round(device.finger_um * 1000)}_l{round(device.l_um * 1000)}"
+                         f"_nf{device.fingers}{'d' if device.dummies else ''}")
+            gds, shape = draw_device(cell_name, device, out_dir / "magic" / cell_name)
+            layout.read(str(gds))
+            drawn[device_key(device)] = (layout.cell(cell_name), shape)
+    return drawn
 
 
 def draw_cell(name: str, out_dir: Path | str, groups: list[Group], track_order: list[str], ports: list[str],
@@ -379,17 +396,7 @@ def draw_cell(name: str, out_dir: Path | str, groups: list[Group], track_order: 
     layout.dbu = pdk.DBU_UM
     top = layout.create_cell(name)
 
-    # devices, one Magic run a size
-    drawn: dict[tuple, tuple[db.Cell, Shape]] = {}
-    for group in groups:
-        for device in group.devices:
-            if _key(device) in drawn:
-                continue
-            cell_name = (f"{name}_{device.device}_w{round(device.finger_um * 1000)}_l{round(device.l_um * 1000)}"
-                         f"_nf{device.fingers}{'d' if device.dummies else ''}")
-            gds, shape = draw_device(cell_name, device, out_dir / "magic" / cell_name)
-            layout.read(str(gds))
-            drawn[_key(device)] = (layout.cell(cell_name), shape)
+    drawn = draw_devices(layout, name, groups, out_dir)
 
     # south groups west to east; a north group either follows its own row or stands over its partner
     built = {}
@@ -402,7 +409,7 @@ def draw_cell(name: str, out_dir: Path | str, groups: list[Group], track_order: 
                 raise ValueError(f"group {group.name}: {len(group.devices)} devices cannot stand over the "
                                  f"{len(partner['placed'])} of {group.align_to}")
             centres = [cx for _, _, cx in partner["placed"]]
-        cell, ring, straps, placed = _build_group(layout, name, group, drawn, out_dir, centres)
+        cell, ring, straps, placed = build_group(layout, name, group, drawn, out_dir, centres)
         if group.align_to is not None:
             shift_x = built[group.align_to]["shift_x"]
         else:
@@ -458,7 +465,7 @@ def draw_cell(name: str, out_dir: Path | str, groups: list[Group], track_order: 
             geo.vwire(top, "met2", strap.x_um, strap.y_um - reach, y_end + TRACK_W_UM / 2, STRAP_W_UM)
         else:
             geo.vwire(top, "met2", strap.x_um, y_end - TRACK_W_UM / 2, strap.y_um + reach, STRAP_W_UM)
-        _via2(top, strap.x_um, y_end)
+        via2(top, strap.x_um, y_end)
     for net, (lo, hi) in span_box.items():
         geo.hwire(top, "met3", *track_extent(lo, hi), track_y[net], TRACK_W_UM)
 

@@ -46,7 +46,8 @@ def arrangement(fingers: int, rows: int) -> list[str]:
 # ---- drawing ---------------------------------------------------------------
 
 def draw(name: str, out_dir: Path | str, *, device: str = "nfet_01v8", w_um: float = 16.0,
-         l_um: float = 0.5, fingers: int = 8, rows: int = 2, ring_width_um: float | None = None) -> mos.MosArray:
+         l_um: float = 0.5, fingers: int = 8, rows: int = 2, ring_width_um: float | None = None,
+         track_pitch_um: float = mos.TRACK_PITCH_UM, trunk_pitch_um: float = mos.TRUNK_PITCH_UM) -> mos.MosArray:
     """Draw pair `name` into out_dir: NAME.gds, NAME.spice, NAME.sym and NAME.json."""
     if ring_width_um is None:
         ring_width_um = guardring.min_width_um()
@@ -70,4 +71,4 @@ def draw(name: str, out_dir: Path | str, *, device: str = "nfet_01v8", w_um: flo
     return mos.draw_array(name, out_dir, device, plan, west=["S", "DA", "GA"], east=["S", "DB", "GB"],
                           ports=list(PORTS) + [rail], ring_width_um=ring_width_um,
                           dummy_rows=DUMMY_ROWS, generator="gimcap.primitives.diffpair.draw",
-                          arguments=arguments)
+                          arguments=arguments, track_pitch_um=track_pitch_um, trunk_pitch_um=trunk_pitch_um)

@@ -247,14 +247,30 @@ def _via1(cell: db.Cell, x_um: float, y_um: float, vertical: bool) -> None:
     geo.box(cell, "via1", x_um - half_cut, y_um - half_cut, x_um + half_cut, y_um + half_cut)
 
 
+def row_pitch_um(matched: list, tracks: int, track_pitch_um: float) -> float:
+    """A row's track pitch: up to track_pitch_um, as far apart as its narrowest finger's stripes
+    hold the vias and its gate tracks keep the least pitch; never under the least pitch."""
+    reach = VIA1_UM / 2 + VIA1_END_UM
+    stripe_room = min(min(shape.stripe_y_um[1], -shape.stripe_y_um[0]) for _, shape, _ in matched)
+    bar_room = min(abs(shape.pads_um[unit.gate_side][0][1] + shape.pads_um[unit.gate_side][0][3]) / 2
+                   for unit, shape, _ in matched)
+    room = 2 * min(stripe_room - reach, bar_room - TRACK_PITCH_UM) / max(tracks - 1, 1)
+    return max(TRACK_PITCH_UM, min(track_pitch_um, math.floor(room / pdk.GRID_UM + 1e-6) * pdk.GRID_UM))
+
+
 def draw_array(name: str, out_dir: Path | str, device: str, rows: list[Row], west: list[str],
                east: list[str], ports: list[str], ring_width_um: float, dummy_rows: tuple[str, ...],
-               generator: str, arguments: dict) -> MosArray:
+               generator: str, arguments: dict, track_pitch_um: float = TRACK_PITCH_UM,
+               trunk_pitch_um: float = TRUNK_PITCH_UM) -> MosArray:
     """Place and route `rows` (south to north) in a guard ring; write NAME.gds, .spice, .sym, .json.
 
     dummy_rows declares the dummy rows ("below", "above") that the layout rule
-    looks for around the matched rows.
+    looks for around the matched rows. Wider track and trunk pitches than the
+    least trade area for less coupling between the nets.
     """
+    if track_pitch_um < TRACK_PITCH_UM - 1e-9 or trunk_pitch_um < TRUNK_PITCH_UM - 1e-9:
+        raise ValueError(f"pitches must be at least {TRACK_PITCH_UM} um (tracks) and {TRUNK_PITCH_UM} um "
+                         f"(trunks); got {track_pitch_um} and {trunk_pitch_um}")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     rail = DEVICES[device]["rail"]
@@ -307,7 +323,7 @@ def draw_array(name: str, out_dir: Path | str, device: str, rows: list[Row], wes
         edge = array_x[0] if side < 0 else array_x[1]
         for i, net in enumerate(nets):
             trunk_x.setdefault(net, []).append(pdk.snap_um(edge + side * (TRUNK_GAP_UM + TRUNK_W_UM / 2
-                                                                          + i * TRUNK_PITCH_UM)))
+                                                                          + i * trunk_pitch_um)))
 
     # tracks of each matched row
     track_points: dict[tuple[int, str, float], list[float]] = {}  # (row, net, y) -> x of vias
@@ -319,8 +335,9 @@ def draw_array(name: str, out_dir: Path | str, device: str, rows: list[Row], wes
         matched = [(unit, shape, x) for unit, shape, x in units_here if not unit.dummy]
         shape0 = matched[0][1]
         stripe_low, stripe_high = shape0.stripe_y_um
-        span = (len(row.tracks) - 1) * TRACK_PITCH_UM
-        track_y = {net: pdk.snap_um(row_y[r] + span / 2 - i * TRACK_PITCH_UM) for i, net in enumerate(row.tracks)}
+        pitch = row_pitch_um(matched, len(row.tracks), track_pitch_um)
+        span = (len(row.tracks) - 1) * pitch
+        track_y = {net: pdk.snap_um(row_y[r] + span / 2 - i * pitch) for i, net in enumerate(row.tracks)}
         if span / 2 + VIA1_UM / 2 + VIA1_END_UM > min(stripe_high, -stripe_low) + 1e-6:
             raise ValueError(f"w_um: fingers of {matched[0][0].w_um} um in row {row.name} cannot hold "
                              f"{len(row.tracks)} tracks (at least {finger_w_min_um(len(row.tracks))} um)")

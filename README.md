@@ -16,13 +16,14 @@ are given in the following table.
 
 | Command | Does |
 |---|---|
-| `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction and overstress proofs and `signoff run signoff/sar8.toml`. |
+| `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction and overstress proofs, the comparator's wiring report and `signoff run signoff/sar8.toml`. |
 | `make test` | Runs pytest, then the same build, layout rule, proofs and sign-off, each layout built once. `.ci/run` calls it. |
-| `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`). |
+| `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`), and writes the comparator's offset and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
 | `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell: a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
-| `make views` | Copies the netlists, symbols, weight report and overstress report of the last build over the committed ones, after a change meant to alter them. |
+| `make wiring` | Extracts the comparator (`signoff extract`) and writes the wiring capacitance of each of its node pairs (build/reports/comparator-wiring.md, `python -m gimcap.comparator.wiring`), which `signoff run` holds equal to the committed doc/comparator-wiring.md. |
+| `make views` | Copies the netlists, symbols, testbench decks, weight report, overstress report and wiring report of the last build over the committed ones, after a change meant to alter them. |
 | `make size` | The full comparator study (`python -m gimcap.comparator.study`), outside CI: each switching scheme in the order of preference, Optuna sizing at ss_cold and ff_hot, a 200-sample Monte Carlo of the chosen sizing at both corners, the offset prediction proof and pymoo's offset-power front. It writes doc/comparator-study.md, doc/comparator-front.png and .csv, doc/comparator-trials.csv, and the sizing view gimcap/comparator/strongarm.json with its schematic gimcap/comparator/strongarm.spice. CI runs a short study in pytest as a test of the code. |
 | `make mismatch` | Writes the mismatch study (doc/mismatch.md). It recomputes the flash-SAR paper's equations and fits the PDK's Pelgrom coefficients from its Monte Carlo models, 200 pairs a size. CI runs a reduced count. |
 | `make lock` | Copies the locked files of the specification into the project, by hand and never in CI. |
@@ -70,7 +71,8 @@ The following table gives each part, where it is and its state.
 | `sampswitch`: bootstrapped sampling switch; `refswitch`: reference switch bank of one CDAC half | gimcap/primitives/switches.py, devrow.py, spice/, xschem/, doc/switches.md | DRC, LVS and extraction pass; the layout rule passes; tracking, settling and power testbenches in benches/sampswitch and benches/refswitch |
 | overstress proof | gimcap/overstress.py, doc/overstress.md | passes at ss_cold, ff_hot and both crossings (largest 1.902 V against 1.95 V) |
 | held samples, SNDR and SFDR; settling times | gimcap/adc/tracking.py, gimcap/adc/settling.py | run by signoff after the testbenches (`post`) |
-| StrongARM comparator: schematic, offset testbench, offset model, sizing study | gimcap/comparator/, gimcap/comparator/strongarm.json, gimcap/comparator/strongarm.spice, doc/comparator.md, doc/comparator-study.md | sized and accepted on the schematic by `make size`; its layout and its rows in signoff are not built |
+| StrongARM comparator: schematic, offset testbench, offset model, sizing study | gimcap/comparator/, gimcap/comparator/strongarm.json, gimcap/comparator/strongarm.spice, doc/comparator-study.md | sized and accepted on the schematic by `make size` |
+| `comparator`: the StrongARM laid out | gimcap/comparator/layout.py, spice/, xschem/, benches/comparator, benches/kickback, doc/comparator.md, doc/comparator-wiring.md | input pair from the differential-pair primitive, mirror-symmetric latch rows; DRC, LVS and extraction pass; the layout rule passes; the offset rows are met at six corners with 40 samples; the fault narrow_input_device fails offset_3sigma; the kickback misses its stretch row |
 | SAR logic, the ADC laid out whole, its testbenches | not built | on signoff/pending |
 
 The open items are in `signoff/pending`. Each case of the reviews is given
@@ -80,9 +82,9 @@ with its fix and its test in "Design review", section 2.
 
 ```
 gimcap/      pdk.py spice.py magic.py geometry.py parasitics.py mismatch.py pelgrom.py overstress.py build.py, primitives/, rules/, sar/, adc/, comparator/
-benches/     testbenches of the primitives and switches, run by signoff on the extracted netlists
+benches/     testbenches of the primitives, switches and comparator, run by signoff on the extracted netlists
 signoff/     sar8.toml (the one list of cells, views, faults), sar8.limits.toml (locked copy), pending
 spice/ xschem/  generated subcircuits and symbols of the signed-off cells (checked against the build)
 tests/       pytest; cases/ (written here), fixtures/ (from elsewhere), faults/ (planted bugs)
-doc/         design review, CDAC and primitives datasheets, weight-prediction report, mismatch study
+doc/         design review, datasheets (CDAC, primitives, switches, comparator), weight-prediction, overstress and wiring reports, mismatch study
 ```
