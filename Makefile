@@ -53,7 +53,7 @@ pytest:
 layout:
 	$(PY) -m gimcap.build build
 	$(PY) -m gimcap.comparator.testbench --write-offset build/benches/comparator/offset.sp \
-	  --write-kickback build/benches/kickback/kickback.sp
+	  --write-timing build/benches/comparator/timing.sp --write-kickback build/benches/kickback/kickback.sp
 
 # the dummy and guard-ring rule on every listed cell
 rules: layout
@@ -84,7 +84,7 @@ signoff: layout
 views:
 	cp build/spice/*.spice spice/
 	cp build/xschem/*.sym xschem/
-	cp build/benches/comparator/offset.sp benches/comparator/
+	cp build/benches/comparator/offset.sp build/benches/comparator/timing.sp benches/comparator/
 	cp build/benches/kickback/kickback.sp benches/kickback/
 	cp build/reports/weight-prediction.md build/reports/overstress.md build/reports/comparator-wiring.md doc/
 

@@ -2,12 +2,13 @@
 # test_comparator_layout.py: the comparator's placement, wiring and views
 # ----------------------------------------------------------------------------
 
+import json
+
 import klayout.db as db
 import pytest
 
 from gimcap import geometry as geo
 from gimcap.comparator import layout, netlist
-from gimcap.primitives import devrow
 from gimcap.primitives.devrow import Strap
 from gimcap.rules import layout as rules
 
@@ -142,7 +143,7 @@ def test_netlist_holds_the_schematic_devices_and_dummies(cell):
 
 def test_cell_passes_the_layout_rule(cell, tmp_path):
     meta = tmp_path / "comparator.json"
-    meta.write_text(__import__("json").dumps(cell.meta))
+    meta.write_text(json.dumps(cell.meta))
     result = rules.check_cell("comparator", cell.gds, meta)
     assert result.passed, result.failures
     names = [row["name"] for row in cell.meta["layout_rule"]["mos_rows"]]

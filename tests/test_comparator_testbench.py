@@ -49,11 +49,11 @@ def _decision(c, decide_s, peak, vdd):
 
 
 def offset_waves(path, vdd=1.8, first_v=1.5e-3, last_v=-0.5e-3, decide_ns=None, energy_fj=None,
-                 loser=None, winner=None, stop_cycles=None, step=10e-12):
-    """Waves of the offset programme: trip points in the accumulator, each timed decision at
-    decide_ns after CLK with energy_fj over its evaluation and the next reset; loser = (name,
-    peak of the other output in VDD), winner = (name, peak of the winning output in VDD)."""
-    program = testbench.offset_program([0.9] * 8)
+                 loser=None, winner=None, stop_cycles=None, step=10e-12, program=None):
+    """Waves of the timing programme (or `program`): trip points in the accumulator, each timed
+    decision at decide_ns after CLK with energy_fj over its evaluation and the next reset; loser =
+    (name, peak of the other output in VDD), winner = (name, peak of the winning output in VDD)."""
+    program = program or testbench.timing_program([0.9] * 8)
     n = len(program.cycles)
     decide_ns = {"first_p0": 0.8, "first_n0": 0.75, "last_p0": 0.7, "last_n0": 0.72} | (decide_ns or {})
     energy_fj = {"first_p0": 600.0, "first_n0": 610.0, "last_p0": 400.0, "last_n0": 390.0} | (energy_fj or {})
@@ -89,7 +89,13 @@ def offset_waves(path, vdd=1.8, first_v=1.5e-3, last_v=-0.5e-3, decide_ns=None, 
 def offset_run(tmp_path, **kw):
     tmp_path.mkdir(parents=True, exist_ok=True)
     offset_waves(tmp_path / testbench.OFFSET_WAVES, vdd=kw.get("vdd", 1.8), **{k: v for k, v in kw.items() if k != "vdd"})
-    return testbench.offset_figures(tmp_path, kw.get("vdd", 1.8))
+    return testbench.timing_figures(tmp_path, kw.get("vdd", 1.8))
+
+
+def search_run(tmp_path, **kw):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    offset_waves(tmp_path / testbench.OFFSET_WAVES, program=testbench.offset_program([0.9] * 8), **kw)
+    return testbench.offset_figures(tmp_path, 1.8)
 
 
 def kick_waves(path, vdd=1.8, changes=None, undecided=None, late=None, leak=None, step=10e-12):
@@ -191,40 +197,68 @@ def test_a_timed_decision_that_does_not_decide_fails(tmp_path):
 
 def test_missing_garbled_or_short_offset_waves_fail(tmp_path):
     with pytest.raises(testbench.TestbenchError, match="missing"):
-        testbench.offset_figures(tmp_path, 1.8)
+        testbench.timing_figures(tmp_path, 1.8)
     for case, says in (("comparator_testbench_garbled_waves.txt", "unparsed"),
                        ("comparator_testbench_short_waves.txt", "spans")):
         run = tmp_path / case
         run.mkdir()
         (run / testbench.OFFSET_WAVES).write_text((CASES / case).read_text())
         with pytest.raises(testbench.TestbenchError, match=says):
-            testbench.offset_figures(run, 1.8)
+            testbench.timing_figures(run, 1.8)
     offset_waves(tmp_path / testbench.OFFSET_WAVES, stop_cycles=40)
     with pytest.raises(testbench.TestbenchError, match="spans"):
-        testbench.offset_figures(tmp_path, 1.8)
+        testbench.timing_figures(tmp_path, 1.8)
     (tmp_path / testbench.OFFSET_WAVES).write_text("0 0 0 0 0 0 0 0\n" * 20)
     with pytest.raises(testbench.TestbenchError, match="expected"):
-        testbench.offset_figures(tmp_path, 1.8)
+        testbench.timing_figures(tmp_path, 1.8)
 
 
 def test_post_needs_its_supply_and_prints_only_on_success(tmp_path, monkeypatch, capsys):
     offset_waves(tmp_path / testbench.OFFSET_WAVES)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert testbench.main([]) == 1
+    assert testbench.main(["--timing"]) == 1
     assert capsys.readouterr().out == ""
     for garbled in ("1.8 V", "0", "-1.8", "nan"):
         monkeypatch.setenv("SIGNOFF_VDD", garbled)
-        assert testbench.main([]) == 1
+        assert testbench.main(["--timing"]) == 1
         assert capsys.readouterr().out == ""
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert testbench.main([]) == 0
+    assert testbench.main(["--timing"]) == 0
     figures = spice.parse_figures(capsys.readouterr().out)
     assert set(figures) == {"offset_mv", "offset_last_mv", "step_mv", "decision_ns", "energy_fj"}
     assert figures["energy_fj"] == pytest.approx(610.0, rel=1e-5)
     (tmp_path / testbench.OFFSET_WAVES).unlink()
-    assert testbench.main([]) == 1
+    assert testbench.main(["--timing"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_offset_post_prints_the_three_offsets(tmp_path, monkeypatch, capsys):
+    search_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert testbench.main([]) == 0
+    assert set(spice.parse_figures(capsys.readouterr().out)) == {"offset_mv", "offset_last_mv", "step_mv"}
+
+
+def test_offset_figures_of_the_sampled_programme(tmp_path):
+    f = search_run(tmp_path / "a", first_v=-2.375e-3, last_v=0.625e-3)
+    assert f == pytest.approx({"offset_mv": -2.375, "offset_last_mv": 0.625, "step_mv": -3.0}, abs=1e-9)
+    # 10 decisions: the largest result short of the reach is 0.5 mV below it
+    reach, last = bench.search_reach(testbench.OFFSET_STEPS)
+    assert reach == pytest.approx(0.25575) and last == pytest.approx(0.25e-3)
+    for sign in (1, -1):
+        inside = sign * (reach - 2 * last)
+        assert search_run(tmp_path / f"in{sign}", last_v=inside)["offset_last_mv"] == pytest.approx(inside * 1e3)
+        with pytest.raises(testbench.TestbenchError, match="reach"):
+            search_run(tmp_path / f"at{sign}", first_v=sign * reach)
+
+
+def test_offset_programme_has_no_timed_decision_and_fewer_cycles():
+    cms = testbench.decision_cms()
+    lean, full = testbench.offset_program(cms), testbench.timing_program(cms)
+    assert not lean.timed and lean.steps == {"first": 10, "last": 10}
+    assert len(lean.cycles) == 1 + 2 * 2 * 10 + 1 and len(full.cycles) == 58
 
 
 # ---- kickback figures --------------------------------------------------------------
@@ -311,6 +345,7 @@ def test_bottom_plate_levels_follow_the_scheme():
 # ---- decks -------------------------------------------------------------------------
 
 @pytest.mark.parametrize("write, committed", [(testbench.offset_deck, "benches/comparator/offset.sp"),
+                                              (testbench.timing_deck, "benches/comparator/timing.sp"),
                                               (testbench.kickback_deck, "benches/kickback/kickback.sp")])
 def test_decks_are_plain_and_current(write, committed):
     text = write()
@@ -330,11 +365,13 @@ def test_decks_are_plain_and_current(write, committed):
 
 
 def test_write_command(tmp_path):
-    assert testbench.main(["--write-offset", str(tmp_path / "a" / "o.sp"),
+    assert testbench.main(["--write-offset", str(tmp_path / "a" / "o.sp"), "--write-timing", str(tmp_path / "t.sp"),
                            "--write-kickback", str(tmp_path / "k.sp")]) == 0
     assert (tmp_path / "a" / "o.sp").read_text() == testbench.offset_deck()
+    assert (tmp_path / "t.sp").read_text() == testbench.timing_deck()
     assert (tmp_path / "k.sp").read_text() == testbench.kickback_deck()
     assert testbench.main(["--write-offset", str(tmp_path / "o.sp"), "--kickback"]) == 1
+    assert testbench.main(["--write-timing", str(tmp_path / "o.sp"), "--timing"]) == 1
 
 
 # ---- against ngspice, on the stand-in schematic --------------------------------------
@@ -355,7 +392,7 @@ def test_offset_agrees_with_a_slow_ramp_in_a_second_transient(tmp_path):
     # draws the same mismatch; a ramp of +-1.5 mV about a 5 mV result finds no trip if
     # the search is off by a factor of 2 or has the wrong sign.
     header = bench.corner(LIMITS, "tt_cold", mismatch=True)
-    f = testbench.run_offset(header, tmp_path / "search", seed=1)
+    f = testbench.run_timing(header, tmp_path / "search", seed=1)
     assert abs(f["offset_mv"]) > 3.0
     cms = testbench.decision_cms()
     values = [i * 0.05e-3 for i in range(-30, 31)]
@@ -391,7 +428,7 @@ def hand_energy_fj(cm_v, vdd=1.8, vt_v=0.632):
 
 
 def test_energy_agrees_with_a_hand_figure(tmp_path):
-    f = testbench.run_offset(bench.corner(LIMITS, "tt_cold"), tmp_path)
+    f = testbench.run_timing(bench.corner(LIMITS, "tt_cold"), tmp_path)
     # the largest is at decision 2's common mode, the higher one
     hand = hand_energy_fj(testbench.decision_cms()[1])
     assert 500 < hand < 750

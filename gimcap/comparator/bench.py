@@ -46,6 +46,11 @@ SEARCH_STEPS   = 12
 SEARCH_REACH_V = SEARCH_FIRST_V * (2 - 2.0 ** (1 - SEARCH_STEPS))   # 255.9 mV
 SEARCH_LAST_V  = SEARCH_FIRST_V * 2.0 ** (1 - SEARCH_STEPS)         # 0.0625 mV
 
+
+def search_reach(steps: int = SEARCH_STEPS) -> tuple[float, float]:
+    """(reach, last step) of a search of `steps` decisions, in V."""
+    return SEARCH_FIRST_V * (2 - 2.0 ** (1 - steps)), SEARCH_FIRST_V * 2.0 ** (1 - steps)
+
 # the input that sets the previous decision's outcome (H4)
 PREVIOUS_V = 0.010
 
@@ -74,23 +79,27 @@ class Program:
     cycles: list[Cycle] = field(default_factory=list)
     searches: dict[str, int] = field(default_factory=dict)   # name -> index of its last cycle
     timed: dict[str, int] = field(default_factory=dict)      # name -> cycle index
+    steps: dict[str, int] = field(default_factory=dict)      # search name -> its decisions
 
     def add(self, cycle: Cycle) -> int:
         self.cycles.append(cycle)
         return len(self.cycles) - 1
 
     def search(self, name: str, cm: float, previous: tuple[float, float] | None = None,
-               dln: float = 0.0, dlp: float = 0.0) -> None:
-        """A 12-step search at `cm`; with `previous` = (common mode, differential input),
-        every search decision follows a decision with that input, as in a conversion."""
+               dln: float = 0.0, dlp: float = 0.0, steps: int = SEARCH_STEPS) -> None:
+        """A search of `steps` decisions at `cm`; with `previous` = (common mode, differential
+        input), every search decision follows a decision with that input, as in a conversion."""
         if name in self.searches:
             raise BenchError(f"search {name} written twice")
+        if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+            raise BenchError(f"search {name}: {steps!r} is no count of decisions")
         last = -1
-        for k in range(SEARCH_STEPS):
+        for k in range(steps):
             if previous is not None:
                 self.add(Cycle(previous[0], previous[1], 0.0, dln, dlp))
             last = self.add(Cycle(cm, None, SEARCH_FIRST_V * 2.0 ** (-k), dln, dlp))
         self.searches[name] = last
+        self.steps[name] = steps
 
     def ramp(self, name: str, cm: float, values: list[float]) -> None:
         """Decisions at the accumulator's value plus each of `values`, the accumulator held."""
@@ -236,9 +245,10 @@ def measure(time: np.ndarray, waves: dict[str, np.ndarray], program: Program, ti
         # the accumulator after the search's last window: the trip point
         offsets[name] = value_at(time, waves["acc"], (i + 1) * t - timing.window_s[1] / 2)
         # a trip point at the reach is not found: the search ran out of range
-        if abs(offsets[name]) >= SEARCH_REACH_V - SEARCH_LAST_V:
+        reach, last = search_reach(program.steps.get(name, SEARCH_STEPS))
+        if abs(offsets[name]) >= reach - last:
             raise BenchError(f"search {name} ended at {offsets[name] * 1e3:.2f} mV, at its reach of "
-                             f"+-{SEARCH_REACH_V * 1e3:.1f} mV")
+                             f"+-{reach * 1e3:.1f} mV")
     decisions, energies = {}, {}
     for name, i in program.timed.items():
         start = i * t + timing.reset_s

@@ -99,9 +99,24 @@ FIRST_DECISION = 2   # largest offset sigma in the study
 LAST_DECISION  = 8
 TIMED          = ("first_p0", "first_n0", "last_p0", "last_n0")
 OFFSET_WAVES   = "waves.txt"
+# The sampled runs search in 10 decisions (255.8 mV reach, 0.25 mV resolution)
+# and time no decision: 42 cycles against the timing deck's 58.
+OFFSET_STEPS   = 10
 
 
 def offset_program(cms: list[float]) -> bench.Program:
+    """Two searches of OFFSET_STEPS decisions, each decision after one at the previous
+    decision's common mode with +10 mV."""
+    p = bench.Program()
+    p.add(bench.Cycle(cms[FIRST_DECISION - 2], bench.PREVIOUS_V))
+    for name, decision in (("first", FIRST_DECISION), ("last", LAST_DECISION)):
+        cm, previous = cms[decision - 1], cms[decision - 2]
+        p.search(name, cm, previous=(previous, bench.PREVIOUS_V), steps=OFFSET_STEPS)
+    p.add(bench.Cycle(cms[0], bench.PREVIOUS_V))   # the last search decision's reset
+    return p
+
+
+def timing_program(cms: list[float]) -> bench.Program:
     """Two searches, each decision after one at the previous decision's common mode with
     +10 mV; after each, decisions at its trip point +-0.1 mV, each after such a decision."""
     p = bench.Program()
@@ -118,22 +133,37 @@ def offset_program(cms: list[float]) -> bench.Program:
     return p
 
 
-OFFSET_TEXT = (
+SEARCH_TEXT = (
     "* Search first at decision {first}'s common mode, each of its {steps} decisions",
-    "* after one at decision {first_prev}'s with +{prev_mv:g} mV; then decisions at its trip",
-    "* point +{small_mv:g} and -{small_mv:g} mV, each after such a decision. The same for search",
-    "* last at decision {last}'s, after decision {last_prev}'s. Common modes are fractions of",
-    "* vdd (from the 1.8 V path), differential inputs absolute.",
+    "* after one at decision {first_prev}'s with +{prev_mv:g} mV. The same for search last at",
+    "* decision {last}'s, after decision {last_prev}'s.",
 )
+TIMED_TEXT = (
+    "* Then decisions at each search's trip point +{small_mv:g} and -{small_mv:g} mV, each after",
+    "* one at the previous decision's common mode with +{prev_mv:g} mV.",
+)
+VDD_TEXT = (
+    "* Common modes are fractions of vdd (from the 1.8 V path), differential inputs",
+    "* absolute.",
+)
+
+
+def _text(lines: tuple[str, ...], steps: int) -> list[str]:
+    return [line.format(first=FIRST_DECISION, first_prev=FIRST_DECISION - 1, last=LAST_DECISION,
+                        last_prev=LAST_DECISION - 1, steps=steps, prev_mv=bench.PREVIOUS_V * 1e3,
+                        small_mv=bench.SMALL_V * 1e3) for line in lines]
 
 
 def offset_deck(cms: list[float] | None = None) -> str:
     cms = decision_cms() if cms is None else cms
-    text = [line.format(first=FIRST_DECISION, first_prev=FIRST_DECISION - 1, last=LAST_DECISION,
-                        last_prev=LAST_DECISION - 1, steps=bench.SEARCH_STEPS, prev_mv=bench.PREVIOUS_V * 1e3,
-                        small_mv=bench.SMALL_V * 1e3) for line in OFFSET_TEXT]
-    return program_deck(offset_program(cms), "comparator offset, decision time and energy in one transient",
-                        "offset.sp", text)
+    return program_deck(offset_program(cms), "comparator offset at two common modes in one transient",
+                        "offset.sp", _text(SEARCH_TEXT + VDD_TEXT, OFFSET_STEPS))
+
+
+def timing_deck(cms: list[float] | None = None) -> str:
+    cms = decision_cms() if cms is None else cms
+    return program_deck(timing_program(cms), "comparator decision time and energy in one transient",
+                        "timing.sp", _text(SEARCH_TEXT + TIMED_TEXT + VDD_TEXT, bench.SEARCH_STEPS))
 
 
 def program_deck(program: bench.Program, title: str, name: str, text: list[str]) -> str:
@@ -209,29 +239,41 @@ def _at_bench_supply(waves: dict[str, np.ndarray], vdd: float) -> dict[str, np.n
     return out
 
 
-def offset_figures(run_dir: Path | str, vdd: float) -> dict[str, float]:
-    """offset_mv, offset_last_mv, step_mv, decision_ns and energy_fj of one run."""
+def _measure(run_dir: Path | str, vdd: float, program: bench.Program) -> tuple[bench.Result, dict[str, bool]]:
     if not (isinstance(vdd, float) and math.isfinite(vdd) and vdd > 0):
         raise TestbenchError(f"supply {vdd!r} is not a positive number")
     path = Path(run_dir) / OFFSET_WAVES
-    program = offset_program([bench.VDD_V / 2] * DECISIONS)   # the timing does not depend on the common modes
     try:
         time, waves = bench.read_waves(path)
         _covers(time, len(program.cycles) * TIMING.period_s, path)
         scaled = _at_bench_supply(waves, vdd)
-        result = bench.measure(time, scaled, program, TIMING)
-        clean = bench.clean(time, scaled, program, TIMING)
+        return bench.measure(time, scaled, program, TIMING), bench.clean(time, scaled, program, TIMING)
     except bench.BenchError as error:
         raise TestbenchError(str(error)) from None
+
+
+def _offsets(result: bench.Result) -> dict[str, float]:
+    first, last = 1e3 * result.offsets_v["first"], 1e3 * result.offsets_v["last"]
+    return {"offset_mv": first, "offset_last_mv": last, "step_mv": first - last}
+
+
+def offset_figures(run_dir: Path | str, vdd: float) -> dict[str, float]:
+    """offset_mv, offset_last_mv and step_mv of one run of the offset deck."""
+    # the timing does not depend on the common modes
+    result, _ = _measure(run_dir, vdd, offset_program([bench.VDD_V / 2] * DECISIONS))
+    return _offsets(result)
+
+
+def timing_figures(run_dir: Path | str, vdd: float) -> dict[str, float]:
+    """The offsets, decision_ns and energy_fj of one run of the timing deck."""
+    result, clean = _measure(run_dir, vdd, timing_program([bench.VDD_V / 2] * DECISIONS))
     for name in TIMED:
         if not math.isfinite(result.decision_s[name]):
             raise TestbenchError(f"decision {name} does not decide within the evaluation")
         if not clean[name]:
             raise TestbenchError(f"decision {name} is not one-hot")
-    first, last = 1e3 * result.offsets_v["first"], 1e3 * result.offsets_v["last"]
-    return {"offset_mv": first, "offset_last_mv": last, "step_mv": first - last,
-            "decision_ns": 1e9 * max(result.decision_s[n] for n in TIMED),
-            "energy_fj": 1e15 * max(result.energy_j[n] for n in TIMED)}
+    return _offsets(result) | {"decision_ns": 1e9 * max(result.decision_s[n] for n in TIMED),
+                               "energy_fj": 1e15 * max(result.energy_j[n] for n in TIMED)}
 
 
 # ---- kickback deck -----------------------------------------------------------
@@ -462,10 +504,16 @@ def stand_in() -> str:
 
 
 def run_offset(header: str, run_dir: Path | str, cells: list[str] | None = None, seed: int = 1,
-               vdd: float = bench.VDD_V, deck: str | None = None) -> dict[str, float]:
-    text = compose(offset_deck() if deck is None else deck, header, [stand_in()] if cells is None else cells, vdd)
-    spice.run(text, run_dir, seed=seed)
+               vdd: float = bench.VDD_V) -> dict[str, float]:
+    spice.run(compose(offset_deck(), header, [stand_in()] if cells is None else cells, vdd), run_dir, seed=seed)
     return offset_figures(run_dir, vdd)
+
+
+def run_timing(header: str, run_dir: Path | str, cells: list[str] | None = None, seed: int = 1,
+               vdd: float = bench.VDD_V, deck: str | None = None) -> dict[str, float]:
+    text = compose(timing_deck() if deck is None else deck, header, [stand_in()] if cells is None else cells, vdd)
+    spice.run(text, run_dir, seed=seed)
+    return timing_figures(run_dir, vdd)
 
 
 def run_kickback(header: str, run_dir: Path | str, cells: list[str], seed: int = 1,
@@ -489,18 +537,22 @@ def _supply() -> float:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m gimcap.comparator.testbench",
-        description="Figures of a run of the comparator's offset deck (or, with --kickback, of its kickback "
-                    "deck), read from the run folder; or, with --write-offset or --write-kickback, the decks.")
+        description="Figures of a run of the comparator's offset deck (with --timing, of its timing deck; with "
+                    "--kickback, of its kickback deck), read from the run folder; or, with --write-*, the decks.")
     parser.add_argument("run_dir", nargs="?", default=None, help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--kickback", action="store_true", help="figures of the kickback deck")
+    which = parser.add_mutually_exclusive_group()
+    which.add_argument("--timing", action="store_true", help="figures of the timing deck")
+    which.add_argument("--kickback", action="store_true", help="figures of the kickback deck")
     parser.add_argument("--write-offset", metavar="PATH", help="write the offset deck here")
+    parser.add_argument("--write-timing", metavar="PATH", help="write the timing deck here")
     parser.add_argument("--write-kickback", metavar="PATH", help="write the kickback deck here")
     args = parser.parse_args(argv)
+    writes = ((args.write_offset, offset_deck), (args.write_timing, timing_deck), (args.write_kickback, kickback_deck))
     try:
-        if args.write_offset or args.write_kickback:
-            if args.run_dir or args.kickback:
-                raise TestbenchError("writing decks takes no run folder and no --kickback")
-            for path, text in ((args.write_offset, offset_deck), (args.write_kickback, kickback_deck)):
+        if any(path for path, _ in writes):
+            if args.run_dir or args.kickback or args.timing:
+                raise TestbenchError("writing decks takes no run folder, no --timing and no --kickback")
+            for path, text in writes:
                 if path:
                     Path(path).parent.mkdir(parents=True, exist_ok=True)
                     Path(path).write_text(text())
@@ -512,6 +564,8 @@ def main(argv: list[str] | None = None) -> int:
         if args.kickback:
             figures, kicks = kickback_figures(run_dir, vdd)
             write_kicks(Path(run_dir) / "kickback.txt", kicks, vdd)
+        elif args.timing:
+            figures = timing_figures(run_dir, vdd)
         else:
             figures = offset_figures(run_dir, vdd)
     except (TestbenchError, OSError) as error:

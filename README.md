@@ -18,7 +18,7 @@ are given in the following table.
 |---|---|
 | `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction and overstress proofs, the comparator's wiring report and `signoff run signoff/sar8.toml`. |
 | `make test` | Runs pytest, then the same build, layout rule, proofs and sign-off, each layout built once. `.ci/run` calls it. |
-| `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`), and writes the comparator's offset and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
+| `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`), and writes the comparator's offset, timing and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
 | `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell: a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
