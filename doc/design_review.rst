@@ -162,7 +162,11 @@ Table 1 gives every case with its fix and its cover.
      - The comparator study's search reaches +-255.9 mV, and a search that
        ends at its reach fails (``tests/test_comparator_bench.py``, planted
        gate offsets of 5, -180 and 300 mV). It agrees with a slow ramp within
-       0.025 mV in the study. Owed: noise, the .noise equivalent and the
+       0.025 mV in the study. The comparator cell's testbench uses the same
+       search; the fault narrow_input_device (30 % narrower INP device) puts
+       the upper bound of mean +- 3 sigma at 29.9 to 48.7 mV over the six
+       corners and fails offset_3sigma in signoff's faults check (CI run of
+       commit 1ad31d5). Owed: noise, the .noise equivalent and the
        first conversion, with the adc testbench.
    * - R1
      - The sndr row never tests the sampling switch with a moving input.
@@ -314,8 +318,13 @@ Table 1 gives every case with its fix and its cover.
        largest sigma of the chosen scheme. The project's own offset rows hold
        the last decision's common mode and the step difference.
      - The comparator study finds the largest sigma at decision 2 (1.317 V)
-       at both corners. Owed: the comparator's layout and its testbench in
-       signoff.
+       at both corners. signoff judges comparator.offset_mv there on the
+       extracted cell at the six corners, 40 samples each: sigma at most
+       2.194 mV and mean +- 3 sigma within -6.72 and +6.44 mV (ff_hot). The
+       rows offset_last_sigma and offset_last_3sigma give 1.424 mV and -4.17
+       to +4.37 mV at decision 8, and offset_step_3sigma -3.82 to +3.35 mV
+       (datasheet "StrongARM comparator", section 6, CI run of commit
+       1ad31d5).
    * - H3
      - CI does not fit 60 minutes on 2 cores with two offset searches a
        comparator sample and eight an adc sample (10 to 12 s a sample).
@@ -325,8 +334,11 @@ Table 1 gives every case with its fix and its cover.
        core-minutes (the plan, section 7).
      - The comparator study: one search costs 0.46 s of one core at ss_cold
        with mismatch and the model load, two searches 0.68 s (schematic).
-       Owed: the time of a sample of the extracted comparator, then the adc
-       testbench.
+       One sample of the extracted comparator's offset testbench costs 2.35
+       s of one core in ngspice and 0.2 s in its script at ss_cold, with two
+       searches of 10 decisions, each after a decision at the previous
+       common mode, and decisions of 2.0 ns (C3). The timed decisions run
+       only without mismatch (C10). Owed: the adc testbench.
    * - H4
      - At 1.79 V the offset depends on the previous decision (3 of 30 slow
        ramps flipped more than once at ss_cold, stand-in StrongARM).
@@ -346,7 +358,9 @@ Table 1 gives every case with its fix and its cover.
        the common-mode path.
      - The comparator study: 78.1 uW at ff_hot and 66.2 uW at ss_cold at 20
        MS/s, the clock inverter included (energy 350 to 662 fJ a decision).
-       Owed: the extracted comparator's power.
+       Not met after extraction: the largest energy of a decision is 972 to
+       1088 fJ (C3), 156 to 174 uW if every decision cost that much. Owed:
+       the power of a conversion in the ADC's testbench.
 
 3. CDAC floorplan report
 ========================
@@ -497,7 +511,7 @@ section 7. The 2-core runs were made under
 
 .. list-table:: Table 4. Wall time of each CI stage
    :header-rows: 1
-   :widths: 24 11 12 12 12 12 12 12
+   :widths: 22 10 11 11 11 11 11 11 11
 
    * - Stage
      - 8 cores, first build of the CDAC
@@ -506,6 +520,7 @@ section 7. The 2-core runs were made under
      - 2 cores, with the primitives (commit 3589505)
      - 2 cores, with the switches (commit cbeb6f2)
      - 2 cores, with the comparator study (commit 5c051a6)
+     - 2 cores, with the comparator cell (commit 1ad31d5)
      - Target, 2 cores
    * - install (venv of requirements.lock)
      - 27 s
@@ -514,6 +529,7 @@ section 7. The 2-core runs were made under
      - 32 s
      - 24 s
      - 22 s
+     - 25 s
      - 4 min with pytest
    * - pytest
      - 1 s (tests of the loop only)
@@ -525,6 +541,8 @@ section 7. The 2-core runs were made under
        take about 30 s)
      - 130 s (669 tests; 47 s more than at cbeb6f2, where the comparator's
        55 tests are the change)
+     - 157 s (728 tests; 27 s more than at 5c051a6, where the comparator
+       cell's 59 tests are the change)
      - with install
    * - layouts
      - 2 s
@@ -535,6 +553,7 @@ section 7. The 2-core runs were made under
      - 30 s (eight cells; the switches' devices, rings and MIM take 20 Magic
        runs)
      - 28 s
+     - 34 s (nine cells)
      - 6 min (every layout and netlist, logic block included)
    * - rules (``make rules``)
      - not built
@@ -543,12 +562,14 @@ section 7. The 2-core runs were made under
      - 1 s
      - 1 s
      - under 1 s
+     - under 1 s
      - not budgeted
    * - weights (``signoff extract``, 2 ngspice runs of 24 and 5 AC analyses, and
        the TOPP to TOPN coupling)
      - 10 s
      - 11 s (the layouts built a second time included)
      - 3 s
+     - 2 s
      - 2 s
      - 2 s
      - 2 s
@@ -561,6 +582,17 @@ section 7. The 2-core runs were made under
      - not built
      - 34 s
      - 31 s
+     - 31 s
+     - not budgeted
+   * - wiring (``make wiring``: ``signoff extract`` of the comparator and its
+       wiring report)
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - 1 s
      - not budgeted
    * - signoff run
      - 12 s (drc, lvs, pex of 2 cells, rebuilt views, 2 faults)
@@ -571,6 +603,9 @@ section 7. The 2-core runs were made under
      - 400 s: drc, lvs and pex of 8 cells, the testbenches (the tracking
        testbench's 6 runs take about 55 s each), 4 faults (105 s)
      - 372 s: drc, lvs and pex of 8 cells, the testbenches, 4 faults (97 s)
+     - 1141 s: drc, lvs and pex of 9 cells, the testbenches (542 s, of which
+       the comparator's offset testbench is 246 runs), 5 faults (599 s, of
+       which narrow_input_device's 240 runs are 525 s)
      - 6 min (drc, lvs, pex of every cell) and 17 min (faults)
    * - adc, comparator and conversion testbenches
      - not built
@@ -579,6 +614,7 @@ section 7. The 2-core runs were made under
      - not built
      - not built
      - not built (the study runs outside CI)
+     - comparator in the signoff run; adc and conversion not built
      - 18 min
    * - total
      - 52 s
@@ -587,7 +623,13 @@ section 7. The 2-core runs were made under
      - 227 s
      - 574 s
      - 585 s
+     - 1392 s
      - 51 min
+
+In the CI run of commit 1ad31d5 the comparator's offset testbench (240 runs
+with mismatch) took 262 s of the signoff run on 2 cores, and its timing and
+kickback testbenches (6 runs each) 8 s and 11 s, as the times of the run
+folders give them.
 
 The comparator study (``make size``, outside CI) measures the cost of its
 decks on one core, one run at a time, at ss_cold with mismatch on the
@@ -829,3 +871,129 @@ of ``make size``; the probe scripts are not committed.
        second scheme over the third rests on few trials.
      - ``tests/test_comparator.py`` (two outputs rising in both orders, timed
        by hand); the ramp check of ``make size``.
+
+8. Comparator cell
+==================
+
+The comparator cell is described in the datasheet "StrongARM comparator",
+sections 4 to 6. The work on its layout and testbenches found the cases of
+Table 9. The floorplan probes were run on the extracted netlist with the
+study's testbench (``gimcap.comparator.bench``) and ``signoff sim``; the
+probe scripts are not committed.
+
+.. list-table:: Table 9. Cases found while building the comparator cell
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - C3
+     - The study's schematic carries no junction or wiring capacitance. The
+       first layout (one channel, the input pair between the latch halves)
+       put 20 fF of wiring on P and Q and 21 fF on each output. Extracted, a
+       decision at 0.1 mV at decision 8's common mode took 2.3 ns at ss_cold
+       against 1.0 ns on the regrouped schematic, and a decision at decision
+       2's common mode cost 966 fJ against 638 fJ. With the study's 1.5 ns
+       of CLK high the offset testbench found no decision at +-0.1 mV at
+       most corners. The second floorplan (three rows) took 1.9 ns, and with
+       the tail split into two halves of the study's total width 2.3 ns,
+       which left a sample undecided after 2.45 ns.
+     - high
+     - Three rows and two channels, the latch devices beside the axis: the
+       outputs carry 16.2 fF. The tail is twice the study's width, in two
+       halves (1.55 ns at ss_cold, 4 % more energy). The comparator's
+       testbenches decide for 2.0 ns. The energy stays about 60 % above the study's
+       (972 to 1088 fJ), which puts the comparator past the plan's 100 uW
+       share if every decision costs the most; the sizing is not optimised
+       again on the extracted cell.
+     - The stretch rows comparator_decision_time and comparator_energy of
+       every ``signoff run``; the offset testbench fails a run whose timed
+       decision does not decide one-hot (``tests/test_comparator_testbench.py``).
+   * - C4
+     - A via2 at the northern end of each trunk of the input pair landed on
+       the gate track of the pair's top row, which crosses the trunks in
+       metal 2: LVS found INP joined to P and INN to Q.
+     - high
+     - The trunks run on in metal 3 past the pair's ring, and the via2 to the
+       straps lies outside the pair.
+     - LVS in every ``signoff run``.
+   * - C5
+     - A mirror-symmetric layout still offset by -0.81 mV (tt_cold, no
+       mismatch): the single tail device on the axis and a crossing of the
+       outputs that took OUTN over a metal 4 bridge and OUTP down a metal 3
+       jog left CLK coupled 1.336 fF to OUTN and 1.509 fF to OUTP.
+     - medium
+     - The tail is split into a half on each side (-0.41 mV), and the
+       outputs cross through mirror-image bridges, OUTN in metal 4 over OUTP
+       in metal 2 (-0.06 mV, the search's resolution). The split tail alone
+       slowed the schematic's decision at 0.1 mV from 0.825 to 0.915 ns at
+       tt_cold before the tail was doubled (C3).
+     - ``tests/test_comparator_layout.py`` holds every gate equal to a mirror
+       image; the wiring report (a rebuilt view) gives each node pair; the
+       runs without mismatch print the offset at every corner.
+   * - C6
+     - The study's six 4.0 um fingers of the input pair cannot form a
+       common-centroid pair of two-finger units (three units a side have no
+       point-symmetric placement), and five latch pfet fingers take no end
+       dummy pair at a 0.15 um gate.
+     - low
+     - The layout regroups the fingers, keeping total width and length:
+       eight 3.0 um fingers and four 1.25 um fingers. In a 40-sample Monte
+       Carlo of the schematic (seeds 1000 to 1039, decision 2) the regrouped
+       sizing gave a sigma of 1.03 mV at ss_cold and 1.46 mV at ff_hot,
+       against 1.64 and 2.21 mV for the study's fingers; the cause was not
+       studied.
+     - ``tests/test_comparator_layout.py`` (totals and lengths kept, the
+       even counts); the offset rows of every ``signoff run``.
+   * - C7
+     - The kickback, the largest change of TOPP - TOPN over a decision, its
+       reset and the next CLK rise, is 0.43 to 0.66 LSB, past the
+       specification's stretch row of 0.25 LSB.
+     - medium
+     - None in this cell. The change has the sign of the input at every
+       decision, so it does not turn the decision being made, and at most
+       0.004 LSB is left when the next decision starts. A neutralised input
+       pair or a smaller pair would lower it.
+     - The stretch row kickback of every ``signoff run`` (kickback.txt in
+       each run folder gives the change at the decision and the residual).
+   * - C8
+     - The study's testbench takes an LSB as VDD/256 (7.03 mV), half the
+       specification's differential LSB of VDD/128, so its "half an LSB"
+       decisions are at a quarter LSB (3.5 mV).
+     - low
+     - None. The study uses those decisions only as sign and timing checks,
+       where a smaller input is the harder case; the comparator cell's own
+       testbenches take the LSB as VDD/128.
+     - The kickback testbench's LSB (``tests/test_comparator_testbench.py``).
+   * - C9
+     - The capacitance corner leaves every figure of the comparator alone
+       unchanged: the ss_cold crossing with low capacitance equals ss_cold,
+       since Magic's wiring capacitance carries no corner.
+     - low
+     - None in the cell. The crossings run the kickback testbench as well,
+       where the cdac's capacitors follow the corner (0.591 LSB at the
+       crossing against 0.429 LSB at ss_cold).
+     - The crossings of the datasheet, section 6.
+   * - C10
+     - The first offset testbench (12-decision searches and four timed
+       decisions in every sample) cost 2.9 to 3.0 s of ngspice and 0.2 s of
+       script a sample at ss_cold, past the bound of 3 s (H3). Its faults
+       check took 1975 s in the work tree, where the build folder (12 GB)
+       was past signoff's 3 GB copy limit and the clean copy's drc, lvs and
+       whole specification were run again on one core (``--items=`` with no
+       item).
+     - medium
+     - The sampled offset testbench searches in 10 decisions (0.25 mV
+       resolution) and times none; a timing testbench without mismatch
+       gives the decision time and energy. A sample costs 2.35 s of ngspice.
+       Two faster forms were measured and not taken: a 100 ps time step
+       moved one sample's offset by 0.63 mV, and searches with no decision
+       at the previous common mode moved a sample's offset at ss_cold by
+       0.25 mV. A reset of 0.7 ns moved offsets at ss_cold by up to 0.75
+       mV, while 1.0, 1.5, 2.0 and 3.0 ns agreed within 0.08 mV, so the
+       reset stays 1.0 ns.
+     - The CI time ledger (Table 4): in a clean clone the faults check took
+       599 s and ran no clean copy again (CI run of commit 1ad31d5).
