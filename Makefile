@@ -25,8 +25,10 @@ all: install layout rules weights overstress wiring signoff
 
 # ---- make test -------------------------------------------------------------
 
-# stage times in build/ci-times.txt; layouts built once
-test: install
+# stage times in build/ci-times.txt, written afresh; layouts built once
+test:
+	rm -f build/ci-times.txt
+	$(STAGE) install $(MAKE) install
 	$(STAGE) pytest  $(MAKE) pytest
 	$(STAGE) layouts $(MAKE) layout
 	$(STAGE) rules   $(MAKE) -o layout rules
@@ -47,35 +49,37 @@ install: $(if $(filter $(VENV),$(GIMCAP_PYTHON)),.venv/.installed)
 
 # ---- build and sign-off ----------------------------------------------------
 
-pytest:
+# every target that runs Python needs the installed packages first, so that
+# any README command works as the first one on a fresh clone
+pytest: install
 	$(PY) -m pytest -p no:cacheprovider tests
 
-layout:
+layout: install
 	$(PY) -m gimcap.build build
 	$(PY) -m gimcap.comparator.testbench --write-offset build/benches/comparator/offset.sp \
 	  --write-timing build/benches/comparator/timing.sp --write-kickback build/benches/kickback/kickback.sp
 
 # the dummy and guard-ring rule on every listed cell
-rules: layout
+rules: install layout
 	$(PY) -m gimcap.rules
 
-extract: layout
+extract: install layout
 	$(CAPARRAYS); signoff extract signoff/sar8.toml $$cells
 
-weights: extract
+weights: install extract
 	$(CAPARRAYS); $(PY) -m gimcap.adc.weights $$cells --report build/reports/weight-prediction.md
 
 # the sampling switch's device voltages at ss_cold, ff_hot and the crossings
-overstress: layout
+overstress: install layout
 	signoff extract signoff/sar8.toml sampswitch cdac
 	$(PY) -m gimcap.overstress --report build/reports/overstress.md
 
 # the comparator's node pairs after extraction
-wiring: layout
+wiring: install layout
 	signoff extract signoff/sar8.toml comparator
 	$(PY) -m gimcap.comparator.wiring build/extracted/comparator.spice --report build/reports/comparator-wiring.md
 
-signoff: layout
+signoff: install layout
 	signoff run signoff/sar8.toml
 
 # ---- outside CI ------------------------------------------------------------
@@ -84,6 +88,7 @@ signoff: layout
 views:
 	cp build/spice/*.spice spice/
 	cp build/xschem/*.sym xschem/
+	mkdir -p layout && cp build/layout/*.digest layout/
 	cp build/benches/comparator/offset.sp build/benches/comparator/timing.sp benches/comparator/
 	cp build/benches/kickback/kickback.sp benches/kickback/
 	cp build/reports/weight-prediction.md build/reports/overstress.md build/reports/comparator-wiring.md doc/

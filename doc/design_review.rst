@@ -5,11 +5,12 @@ Design review
 1. Scope and severity scale
 ===========================
 
-This document lists every case found by four reviews of gimcap, with its
+This document lists every case found by five reviews of gimcap, with its
 severity, its fix and the test or run that covers it. The plan is the document
 "gimcap: architecture". The reviews are the design review of the plan
 (F1 to F11), the second reading of the plan (R1 to R5), the first review of
-the built cells (G1 to G7) and the review of the changed plan (H1 to H5).
+the built cells (G1 to G7), the review of the changed plan (H1 to H5) and
+the second review of the built cells (J1 to J8).
 Where a part that covers a case is not built yet, the last column reads
 "Owed:" with the name of that part, and that part of the case has no test
 yet. A figure names the run that made it.
@@ -32,7 +33,7 @@ low
 
 Table 1 gives every case with its fix and its cover.
 
-.. list-table:: Table 1. Cases of the four reviews
+.. list-table:: Table 1. Cases of the five reviews
    :header-rows: 1
    :widths: 5 22 7 33 33
 
@@ -361,6 +362,91 @@ Table 1 gives every case with its fix and its cover.
        Not met after extraction: the largest energy of a decision is 972 to
        1088 fJ (C3), 156 to 174 uW if every decision cost that much. Owed:
        the power of a conversion in the ADC's testbench.
+   * - J1
+     - The reference energy is measured with each group switched alone from
+       the state with every bottom plate at VSS. By hand the capacitor part
+       of that is the sum of V^2 C_g (1 - C_g/C_T), 112.3 Cu V^2, while a
+       conversion moves each step with the groups already up on its side,
+       V^2 C_k (1 - (C_k + C_up)/C_T) a step: 42.7 Cu V^2 when every step
+       lands on one side and 70.6 when they alternate (64, 16, 4 and 1 Cu on
+       one side). A run outside the project that fired every decision step
+       cumulatively on one side gave 2.35 pJ at ss_cold, bottom-plate
+       parasitics and drivers included, against the testbench's 5.25 pJ, so
+       the S5 miss belongs to the testbench.
+     - medium
+     - The switches' datasheet says beside its table 7 that the row and S5
+       measure the testbench's activity, not a conversion's. The DAC block's
+       testbench is to measure the energy on the conversion's activity.
+     - Owed: the DAC block's reference-energy testbench.
+   * - J2
+     - The settling testbench fires single groups, but the SAR logic fires
+       U1 to U4 together at decision 1, a 0.90 V step on one top plate. A run
+       outside the project settled it in 0.86 ns at ss_cold, inside the 1.5
+       ns delay, so nothing fails yet, but the real steps are untested.
+     - medium
+     - The DAC block's testbench fires the decision steps as the logic will.
+     - Owed: the DAC block's decision-step testbench.
+   * - J3
+     - ``make layout`` on a fresh clone stopped with "No such file or
+       directory" for ``.venv/bin/python``, and so did ``make rules``,
+       ``make weights`` and ``make overstress``, all README commands.
+     - medium
+     - Every target that runs Python depends on ``install``, which creates
+       ``.venv`` unless a Python is given. ``make layout`` as the first
+       command of a fresh clone installed and built in 67 s on 8 cores.
+     - ``tests/test_make.py``: ``make -n`` of every README command in a copy
+       without ``.venv`` shows the install step before any Python; the
+       copying commands run none.
+   * - J4
+     - Nothing held the layouts: signoff's rebuilt check compares netlists,
+       symbols and reports with the build, so a generator change that moves
+       shapes without changing a netlist would land unseen.
+     - medium
+     - ``make layout`` writes a digest of each listed cell's flattened GDS
+       (``gimcap.digest``): bounding box; shapes, labels, area of the union
+       and a sha256 a GDS layer and datatype; a sha256 of all. The digests
+       are committed in ``layout/`` and held by a rebuilt entry; ``make
+       views`` copies a new build's.
+     - ``tests/test_digest.py``: hand values of a two-box cell, a shape moved
+       by one grid step, drawing order and shape kind, two builds of
+       mirror_n4, a missing, unreadable or empty GDS.
+       ``tests/test_build.py``: a committed digest for every listed cell.
+       signoff's rebuilt check in ``signoff run``.
+   * - J5
+     - The xschem netlisting test took the MOS primitives' symbols only, so
+       the symbols of sampswitch, refswitch, cdac and every later cell went
+       unchecked.
+     - medium
+     - The test takes every committed symbol and the ports of its committed
+       netlist. It first failed on cdac and refswitch, whose instance lines
+       xschem breaks after a "+": the helper joins them. The symbols were
+       right.
+     - ``tests/test_symbols.py``, every symbol in ``xschem/`` and a symbol
+       for every netlist in ``spice/``.
+   * - J6
+     - The cdac datasheet did not state the coupling of TOPP to BN_U1 (and
+       TOPN to BP_U1), 0.081 fF in Magic's extraction.
+     - low
+     - Stated in the CDAC datasheet, section 3, with its size: 0.0088 LSB of
+       a half.
+     - ``signoff extract signoff/sar8.toml cdac`` on the layout of e65afa9.
+   * - J7
+     - With an end dummy of diffpair_n16 moved 2 um along its row, the
+       layout rule said "outside the row's band": the nearest gate by box
+       distance was a dummy-row gate diagonally below. The cell still failed.
+     - low
+     - The rule takes the nearest gate in the row's band as the row-end
+       dummy and names a gate outside the band only when none lies in it. A
+       cell that passed before still passes, since its nearest gate lay in
+       the band.
+     - ``tests/test_rules.py``: the dummy of diffpair_n16 moved 2 um and the
+       same case on a drawn row, both named on the row's pitch.
+   * - J8
+     - A hand-run ``make test`` appended to ``build/ci-times.txt``, which
+       only ``.ci/run`` cleared.
+     - low
+     - ``make test`` clears it first and times its install stage itself.
+     - ``tests/test_make.py``.
 
 3. CDAC floorplan report
 ========================

@@ -10,6 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import digest
 from .comparator import layout as comparator
 from .primitives import library, switches
 from .sar import cdac
@@ -73,7 +74,10 @@ def cells_of_kind(kind: str | None, config: Path | str = CONFIG, generators: dic
 # ---- build -----------------------------------------------------------------
 
 def build(out: Path | str, config: Path | str = CONFIG, generators: dict = GENERATORS) -> dict:
-    """Every listed cell into out/gds, out/spice, out/xschem, out/meta and out/cells/CELL."""
+    """Every listed cell into out/gds, out/spice, out/xschem, out/meta, out/layout and out/cells/CELL.
+
+    out/layout/CELL.digest is the digest of the cell's GDS (gimcap.digest).
+    """
     out = Path(out)
     made = {}
     for name in cells_of_kind(None, config, generators):
@@ -84,6 +88,7 @@ def build(out: Path | str, config: Path | str = CONFIG, generators: dict = GENER
                              ("xschem", cell_dir / f"{name}.sym"), ("meta", cell_dir / f"{name}.json")):
             (out / view).mkdir(parents=True, exist_ok=True)
             shutil.copy(source, out / view / Path(source).name)
+        digest.write(out / "gds" / Path(layout.gds).name, name, out / "layout" / f"{name}.digest")
         made[name] = layout
     return made
 
@@ -105,7 +110,7 @@ def main(argv: list[str] | None = None) -> int:
         for name, layout in build(args.out, args.config).items():
             meta = layout.meta
             print(f"{name}: {meta['width_um']} x {meta['height_um']} um, {meta['dummies']} dummy units")
-    except BuildError as error:
+    except (BuildError, digest.DigestError) as error:
         print(f"gimcap.build: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,9 +5,10 @@
 from pathlib import Path
 from types import SimpleNamespace
 
+import klayout.db as db
 import pytest
 
-from gimcap import build
+from gimcap import build, digest
 from gimcap.primitives import caparray
 from gimcap.sar import cdac
 
@@ -22,12 +23,22 @@ def config(tmp_path, text: str) -> Path:
 
 
 def fake_generator(name, out_dir):
-    """Writes the four views a generator leaves, as text."""
+    """Writes the four views a generator leaves: a one-box GDS, the rest as text."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True)
-    for suffix in ("gds", "spice", "sym", "json"):
+    layout = db.Layout()
+    layout.create_cell(name).shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 1000, 2000))
+    layout.write(str(out_dir / f"{name}.gds"))
+    for suffix in ("spice", "sym", "json"):
         (out_dir / f"{name}.{suffix}").write_text(f"{name} {suffix}\n")
     return SimpleNamespace(gds=out_dir / f"{name}.gds")
+
+
+def garbled_generator(name, out_dir):
+    """A generator whose GDS is text."""
+    made = fake_generator(name, out_dir)
+    made.gds.write_text("not a GDS\n")
+    return made
 
 
 def gds_without_dates(path: Path) -> bytes:
@@ -134,8 +145,21 @@ def test_build_copies_views(tmp_path):
     made = build.build(tmp_path / "out", path, generators)
     assert list(made) == ["two", "one"]
     for name in ("one", "two"):
-        for view, suffix in (("gds", "gds"), ("spice", "spice"), ("xschem", "sym"), ("meta", "json")):
+        for view, suffix in (("spice", "spice"), ("xschem", "sym"), ("meta", "json")):
             assert (tmp_path / "out" / view / f"{name}.{suffix}").read_text() == f"{name} {suffix}\n"
+        gds = tmp_path / "out" / "gds" / f"{name}.gds"
+        assert gds.read_bytes() == (tmp_path / "out" / "cells" / name / f"{name}.gds").read_bytes()
+        written = (tmp_path / "out" / "layout" / f"{name}.digest").read_text()
+        assert written == digest.digest(gds, name)
+        assert "bbox_um 0.000 0.000 1.000 2.000" in written
+
+
+def test_build_with_an_unreadable_gds_fails(tmp_path):
+    generators = {"one": ("caparray", garbled_generator)}
+    path = config(tmp_path, '[library]\ncells = ["one"]\n')
+    with pytest.raises(digest.DigestError, match="one.gds can't be read"):
+        build.build(tmp_path / "out", path, generators)
+    assert not (tmp_path / "out" / "layout" / "one.digest").exists()
 
 
 def test_build_equals_primitive(tmp_path):
@@ -147,6 +171,15 @@ def test_build_equals_primitive(tmp_path):
     assert gds_without_dates(built / "gds" / "cdac4.gds") == gds_without_dates(direct.gds)
     assert (built / "spice" / "cdac4.spice").read_text() == (direct.gds.parent / "cdac4.spice").read_text()
     assert (built / "xschem" / "cdac4.sym").read_text() == (direct.gds.parent / "cdac4.sym").read_text()
+    # two builds of one cell, the dates apart, give one digest
+    assert (built / "layout" / "cdac4.digest").read_text() == digest.digest(direct.gds, "cdac4")
+
+
+def test_every_listed_cell_has_a_committed_digest():
+    # signoff's rebuilt check holds each committed digest equal to the build's;
+    # this holds the committed set to the list
+    committed = sorted(path.stem for path in (ROOT / "layout").glob("*.digest"))
+    assert committed == sorted(build.listed_cells(SAR8))
 
 
 def test_unknown_dac_fails(tmp_path):

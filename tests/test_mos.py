@@ -2,15 +2,10 @@
 # test_mos.py: differential pair and cascoded mirror primitives
 # ----------------------------------------------------------------------------
 
-import os
-import re
-import shutil
-import subprocess
-
 import klayout.db as db
 import pytest
+from xschem_netlist import instance_line
 
-from gimcap import pdk
 from gimcap.primitives import diffpair, guardring, library, mirror, mos
 
 PAIR   = dict(device="nfet_01v8", w_um=16.0, l_um=0.5, fingers=8, rows=2)
@@ -211,44 +206,14 @@ def test_library_cells_are_valid():
 
 # ---- xschem ----------------------------------------------------------------
 
-def example_schematic(symbol: str, ports: list[str]) -> str:
-    """A schematic with one instance of `symbol`, a labelled wire on each pin."""
-    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"C {{{symbol}}} 0 0 0 0 {{name=x1}}"]
-    pins = re.findall(r"^B 5 (\S+) (\S+) \S+ \S+ \{name=(\S+) dir", open(symbol).read(), re.M)
-    assert [name for *_, name in pins] == ports
-    for k, (x1, y1, name) in enumerate(pins):
-        x = float(x1) + 2.5
-        y = float(y1) + 2.5
-        end = x - 40 if x < 0 else x + 40
-        lines.append(f"N {x:g} {y:g} {end:g} {y:g} {{lab=net_{name}}}")
-        lines.append(f"C {{lab_pin.sym}} {end:g} {y:g} {0 if x < 0 else 2} 0 {{name=p{k} lab=net_{name}}}")
-    return "\n".join(lines) + "\n"
-
-
 @pytest.mark.parametrize("which", ["pair", "current_mirror"])
 def test_symbol_netlists_in_xschem(tmp_path, which, request):
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not on PATH")
+    # the generators' symbols; tests/test_symbols.py takes every committed one
     cell = request.getfixturevalue(which)
     symbol = tmp_path / f"{cell.name}.sym"
     symbol.write_text(cell.symbol)
     ports = cell.meta["ports"]
-    (tmp_path / "example.sch").write_text(example_schematic(str(symbol), ports))
-
-    # xschem exits 1 without a netlist when HOME has no .xschem folder
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
-    (tmp_path / "out").mkdir()
-    rcfile = pdk.kit_file("libs.tech", "xschem", "xschemrc")
-    process = subprocess.run(
-        ["xschem", "--rcfile", str(rcfile), "--tcl", "set undo_type memory", "-n", "-s", "-q", "-x",
-         "-o", str(tmp_path / "out"), "-N", "example.spice", str(tmp_path / "example.sch")],
-        cwd=tmp_path, capture_output=True, text=True, env=dict(os.environ, HOME=str(home)), timeout=120)
-    assert process.returncode == 0, process.stderr
-    netlist = (tmp_path / "out" / "example.spice").read_text()
-    instance = [line.split() for line in netlist.splitlines() if line.startswith("x1 ")]
-    assert instance == [["x1"] + [f"net_{p}" for p in ports] + [cell.name]]
+    assert instance_line(tmp_path, symbol, ports) == [["x1"] + [f"net_{p}" for p in ports] + [cell.name]]
 
 
 def test_centroid_offset_hand_value():

@@ -13,6 +13,7 @@ import klayout.db as db
 import pytest
 
 from gimcap.rules import layout as rules
+from gimcap.primitives import library
 from gimcap.sar import cdac
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -620,3 +621,49 @@ def test_dac_without_a_corner_dummy_fails(dacs, tmp_path):
     layout.write(str(gds))
     result = rules.check_cell("cdac4", gds, folder / "cdac4.json")
     assert len(failing(result, "array: no dummy unit at", "of the dummy ring")) == 1
+
+
+# ---- an end dummy moved along its row ----------------------------------------
+
+def test_end_dummy_moved_along_its_row_is_named_on_its_row(tmp_path):
+    # the west dummy moved 2 um west: a gate of the dummy row below, diagonally
+    # off, is nearer by box distance, but the row's own end is what is judged
+    def extra(drawing):
+        drawing.gate(-2.0, 2.0)
+    result = run(tmp_path, mos_cell(matched_skip=(0,), extra=extra), row_rule())
+    where = rules.Context(DBU_UM).centre(box(-2.0, 2.0, -2.0 + GATE_L_UM, 3.0))
+    assert failing(result, "west row-end dummy") == [
+        f"cell: row1: west row-end dummy at {where} stands at a 2.500 um pitch from the row, "
+        "farther than the row's own 0.500 um"]
+    assert not failing(result, "outside the row's band")
+
+
+def test_missing_end_dummy_with_only_a_diagonal_gate_names_the_band(tmp_path):
+    # nothing in the row's band west of it: the nearest gate, in the dummy row, is named
+    result = run(tmp_path, mos_cell(matched_skip=(0,)), row_rule())
+    assert len(failing(result, "west of the matched gate", "lies outside the row's band")) == 1
+
+
+@pytest.fixture(scope="module")
+def pair_n16(tmp_path_factory):
+    """diffpair_n16 drawn by Magic and the differential-pair primitive."""
+    out = tmp_path_factory.mktemp("pair_n16")
+    return out, library.draw("diffpair_n16", out)
+
+
+def test_diffpair_end_dummy_moved_2um_is_named_on_its_row(pair_n16, tmp_path):
+    folder, cell = pair_n16
+    assert rules.check_cell("diffpair_n16", cell.gds, folder / "diffpair_n16.json").passed
+    layout, top = rules.read_top(cell.gds, "diffpair_n16")
+    # row0's west end dummy: the westmost unit in the row's band
+    row = cell.meta["layout_rule"]["mos_rows"][0]
+    band = (row["matched_um"][1] + row["matched_um"][3]) / 2
+    units = [inst for inst in top.each_inst() if inst.dbbox().bottom < band < inst.dbbox().top]
+    dummy = min(units, key=lambda inst: inst.dbbox().left)
+    dummy.transform(db.DTrans(db.DVector(-2.0, 0.0)))
+    gds = tmp_path / "diffpair_n16.gds"
+    layout.write(str(gds))
+    result = rules.check_cell("diffpair_n16", gds, folder / "diffpair_n16.json")
+    named = failing(result, "row0: west row-end dummy at")
+    assert len(named) == 1 and "farther than the row's own" in named[0], result.lines()
+    assert not failing(result, "outside the row's band")

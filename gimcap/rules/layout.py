@@ -297,7 +297,9 @@ def row_end(row: Row, side: str, edge: Gate, band: tuple[int, int], size: tuple[
     where = f"{row.name}: no row-end dummy {side} of the matched gate at {ctx.centre(edge.box)}"
     if not candidates:
         return None, [f"{where}: no gate lies {side} of it"]
-    nearest = min(candidates, key=lambda g: (gap(g.box, edge.box), not overlap(*band, g.box.bottom, g.box.top),
+    # the nearest gate in the row's band, so that a dummy moved along its row is judged
+    # on its pitch, not passed over for a nearer gate of a dummy row diagonally off
+    nearest = min(candidates, key=lambda g: (not overlap(*band, g.box.bottom, g.box.top), gap(g.box, edge.box),
                                              g.box.left, g.box.bottom))
     if not overlap(*band, nearest.box.bottom, nearest.box.top):
         return None, [f"{where}: the nearest gate {side}, at {ctx.centre(nearest.box)}, "

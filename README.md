@@ -18,15 +18,19 @@ are given in the following table.
 |---|---|
 | `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction and overstress proofs, the comparator's wiring report and `signoff run signoff/sar8.toml`. |
 | `make test` | Runs pytest, then the same build, layout rule, proofs and sign-off, each layout built once. `.ci/run` calls it. |
-| `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`), and writes the comparator's offset, timing and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
+| `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`), with a digest of each cell's flattened GDS (build/layout, `gimcap.digest`: bounding box, and shapes, area and sha256 a layer), and writes the comparator's offset, timing and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
 | `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell: a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
 | `make wiring` | Extracts the comparator (`signoff extract`) and writes the wiring capacitance of each of its node pairs (build/reports/comparator-wiring.md, `python -m gimcap.comparator.wiring`), which `signoff run` holds equal to the committed doc/comparator-wiring.md. |
-| `make views` | Copies the netlists, symbols, testbench decks, weight report, overstress report and wiring report of the last build over the committed ones, after a change meant to alter them. |
+| `make views` | Copies the netlists, symbols, layout digests, testbench decks, weight report, overstress report and wiring report of the last build over the committed ones, after a change meant to alter them. |
 | `make size` | The full comparator study (`python -m gimcap.comparator.study`), outside CI: each switching scheme in the order of preference, Optuna sizing at ss_cold and ff_hot, a 200-sample Monte Carlo of the chosen sizing at both corners, the offset prediction proof and pymoo's offset-power front. It writes doc/comparator-study.md, doc/comparator-front.png and .csv, doc/comparator-trials.csv, and the sizing view gimcap/comparator/strongarm.json with its schematic gimcap/comparator/strongarm.spice. CI runs a short study in pytest as a test of the code. |
 | `make mismatch` | Writes the mismatch study (doc/mismatch.md). It recomputes the flash-SAR paper's equations and fits the PDK's Pelgrom coefficients from its Monte Carlo models, 200 pairs a size. CI runs a reduced count. |
 | `make lock` | Copies the locked files of the specification into the project, by hand and never in CI. |
+
+Every command that runs Python installs the pinned packages first, so any of
+them works as the first command on a fresh clone; `make views` and `make lock`
+only copy files. `make test` starts build/ci-times.txt afresh.
 
 The last line of `make` and of `make test` is the verdict of `signoff run`.
 Only a last line of **SIGNOFF PASS** is signed off. **SIGNOFF OPEN** ends with
@@ -65,6 +69,7 @@ The following table gives each part, where it is and its state.
 | MOS primitives: common-centroid differential pair, cascoded current mirror, guard rings | gimcap/primitives/mos.py, diffpair.py, mirror.py, guardring.py, doc/primitives.md | devices from the PDK's Magic generator, end dummies, dummy rows, p+ or n-well guard ring |
 | `diffpair_n16`, `diffpair_p6`, `mirror_p16`, `mirror_n4` | gimcap/primitives/library.py, spice/, xschem/ | DRC, LVS and extraction pass; the layout rule passes |
 | layout rule | gimcap/rules/layout.py | passes on every listed cell; the faults no_guard_ring and no_dummy_row fail it |
+| layout digests | gimcap/digest.py, layout/ | one text view a listed cell, written by `make layout`; signoff's rebuilt check holds the committed ones equal to the build |
 | weight-prediction proof | gimcap/adc/weights.py, doc/weight-prediction.md | every group within 2% of Magic's extraction |
 | transition levels, DNL and INL of the monotonic loop | gimcap/adc/transitions.py | numpy, on given weights |
 | mismatch maths: the paper's equations, the PDK's coefficients | gimcap/mismatch.py, gimcap/pelgrom.py, doc/mismatch.md | the paper's five figures reproduced; A_VT of nfet_01v8 and pfet_01v8 and the MIM coefficient fitted |

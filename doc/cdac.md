@@ -47,6 +47,18 @@ gap between the halves, and the spines leave the array to the north, where the
 TOPP and TOPN pins face the comparator. A met4 VSS shield runs between the two
 spines and is tied to the dummy ring at its north and south rows.
 
+The shield does not part the halves everywhere. Magic's extraction of the cell
+(`signoff extract signoff/sar8.toml cdac`, on the layout of main at e65afa9,
+whose digest layout/cdac.digest holds) gives one coupling from a top plate to
+the other half's bottom plates: 0.081 fF from TOPP to BN_U1, and its mirror
+image from TOPN to BP_U1. The geometry that carries it was not traced. When
+BN_U1 rises by VDD, TOPP moves by VDD x 0.081 fF over the half's total, while
+one Cu moves it by VDD x 9.245 fF over the same total. The coupling is thus
+0.081 / 9.245 = 0.0088 LSB of the half: 0.116 mV at tt, where the half's
+total is 1257.594 fF (table 4). It moves TOPP in the direction in which the
+rising group moves TOPN, so it shrinks the differential step of decision 1 by
+0.0088 LSB out of 64.
+
 Each bottom-plate group has a met2 bus under each column where it has units,
 with a via2 to each of its plates, and one met1 collector track south of the
 array. Both halves share the tracks' rows, one row a group. The pin of each

@@ -203,6 +203,19 @@ typical capacitance, and the rest is the bottom plates' wiring and the
 drivers. The total of the plan keeps at least 100 uW of margin under the
 specification's 500 uW.
 
+Table 7 and the miss measure the testbench's activity, not a conversion's. The
+testbench switches each group alone, from the state with every bottom plate
+at VSS, and no conversion does that. In a conversion each step moves its
+groups while the groups of the earlier steps on its side are already up. By
+hand, the capacitor part of the testbench's activity is the sum of
+V^2 C_g (1 - C_g/C_T) over the groups, 112.3 Cu V^2 with C_T = 128 Cu. A
+step of C_k with C_up already up on its side costs V^2 C_k (1 - (C_k +
+C_up)/C_T). A conversion whose every step lands on one side costs 42.7 Cu V^2
+by that sum, and one whose steps alternate (64, 16, 4 and 1 Cu on one side,
+32, 8 and 2 on the other) 70.6 (design review, case J1). The reference_power stretch row
+and case S5 are thus on the wrong activity until the DAC block's testbench
+measures a conversion's.
+
 ## 6. Overstress
 
 The overstress proof (`make overstress`, `python -m gimcap.overstress`) runs
