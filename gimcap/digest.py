@@ -11,6 +11,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .rules import layout as rules
+
 GENERATOR = "gimcap.digest"
 
 
@@ -19,19 +21,11 @@ class DigestError(RuntimeError):
 
 
 def read(gds: Path | str, cell: str) -> tuple[db.Layout, db.Cell]:
-    """The layout and its cell `cell`; fails on a missing or unreadable file."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise DigestError(f"GDS missing: {gds}")
-    layout = db.Layout()
+    """The layout and its one top cell `cell`, read as the layout rule reads them."""
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise DigestError(f"{gds} can't be read: {error}") from None
-    top = layout.cell(cell) if layout.has_cell(cell) else None
-    if top is None:
-        raise DigestError(f"{gds} has no cell {cell}")
-    return layout, top
+        return rules.read_top(Path(gds), cell)
+    except rules.RuleError as error:
+        raise DigestError(str(error)) from None
 
 
 def layer_lines(layout: db.Layout, top: db.Cell, index: int) -> tuple[list[str], list[str], db.Region]:

@@ -157,7 +157,7 @@ def test_build_copies_views(tmp_path):
 def test_build_with_an_unreadable_gds_fails(tmp_path):
     generators = {"one": ("caparray", garbled_generator)}
     path = config(tmp_path, '[library]\ncells = ["one"]\n')
-    with pytest.raises(digest.DigestError, match="one.gds can't be read"):
+    with pytest.raises(digest.DigestError, match="one.gds is not a GDS stream"):
         build.build(tmp_path / "out", path, generators)
     assert not (tmp_path / "out" / "layout" / "one.digest").exists()
 

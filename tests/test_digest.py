@@ -79,7 +79,7 @@ def test_two_builds_of_a_cell_give_one_digest(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(digest.DigestError, match="GDS missing"):
+    with pytest.raises(digest.DigestError, match="no such GDS file"):
         digest.digest(tmp_path / "none.gds", "top")
 
 
@@ -92,7 +92,7 @@ def test_unreadable_gds_fails(tmp_path, data):
 
 
 def test_gds_without_the_cell_fails(tmp_path):
-    with pytest.raises(digest.DigestError, match="has no cell other"):
+    with pytest.raises(digest.DigestError, match="the top cell is top, not other"):
         digest.digest(write(tmp_path), "other")
 
 
@@ -110,4 +110,4 @@ def test_command_line(tmp_path):
     assert done.returncode == 0 and done.stdout == digest.digest(gds, "top")
     done = subprocess.run([sys.executable, "-m", "gimcap.digest", str(tmp_path / "none.gds")], cwd=ROOT,
                           capture_output=True, text=True)
-    assert done.returncode == 1 and "GDS missing" in done.stderr
+    assert done.returncode == 1 and "no such GDS file" in done.stderr
