@@ -74,10 +74,11 @@ overstress: install layout
 	signoff extract signoff/sar8.toml sampswitch cdac
 	$(PY) -m gimcap.overstress --report build/reports/overstress.md
 
-# the comparator's node pairs after extraction
+# the comparator's node pairs and the DAC block's top plates after extraction
 wiring: install layout
-	signoff extract signoff/sar8.toml comparator
+	signoff extract signoff/sar8.toml comparator dac
 	$(PY) -m gimcap.comparator.wiring build/extracted/comparator.spice --report build/reports/comparator-wiring.md
+	$(PY) -m gimcap.sar.topplates build/extracted/dac.spice --report build/reports/dac-top-plates.md
 
 signoff: install layout
 	signoff run signoff/sar8.toml
@@ -85,13 +86,15 @@ signoff: install layout
 # ---- outside CI ------------------------------------------------------------
 
 # committed views from the last build, after a change meant to alter them
-views:
+views: install
 	cp build/spice/*.spice spice/
 	cp build/xschem/*.sym xschem/
 	mkdir -p layout && cp build/layout/*.digest layout/
 	cp build/benches/comparator/offset.sp build/benches/comparator/timing.sp benches/comparator/
 	cp build/benches/kickback/kickback.sp benches/kickback/
-	cp build/reports/weight-prediction.md build/reports/overstress.md build/reports/comparator-wiring.md doc/
+	cp build/reports/weight-prediction.md build/reports/overstress.md build/reports/comparator-wiring.md \
+	  build/reports/dac-top-plates.md doc/
+	$(PY) -m gimcap.sar.floorplan build/gds/dac.gds doc/dac-floorplan.png --title "DAC block dac, scheme updown"
 
 # 200 pairs a size, seed 1: about a minute
 mismatch: install

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import digest
 from .comparator import layout as comparator
 from .primitives import library, switches
-from .sar import cdac
+from .sar import cdac, dac
 
 CONFIG = Path("signoff/sar8.toml")
 
@@ -22,6 +22,7 @@ GENERATORS = {name: ("caparray", cdac.draw) for name in cdac.ARRAYS}
 GENERATORS.update({name: (kind, library.draw) for name, (kind, _) in library.CELLS.items()})
 GENERATORS.update({"sampswitch": ("switch", switches.draw_sampling), "refswitch": ("switch", switches.draw_reference)})
 GENERATORS["comparator"] = ("comparator", comparator.draw)
+GENERATORS["dac"] = ("block", dac.draw)
 
 
 class BuildError(RuntimeError):

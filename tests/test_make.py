@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 VENV_STEP = "python3 -m venv .venv"
 
 # README commands that run no Python: they copy files
-NO_PYTHON = {"views", "lock"}
+NO_PYTHON = {"lock"}
 
 
 def readme_targets() -> list[str]:
@@ -47,7 +47,7 @@ def dry_run(copy: Path, target: str) -> list[str]:
 
 def test_readme_lists_the_commands():
     targets = readme_targets()
-    assert {"", "test", "layout", "rules", "weights", "overstress", "wiring"} <= set(targets)
+    assert {"", "test", "layout", "rules", "weights", "overstress", "wiring", "views"} <= set(targets)
     assert NO_PYTHON <= set(targets)
 
 

@@ -94,3 +94,23 @@ def test_committed_netlist_holds_every_device_of_the_table():
         found = [line for line in text.splitlines() if line.startswith(f"X{name}_") and "DUMMY" not in line]
         assert len(found) == fingers, name
         assert found[0].split()[1:4] == [d, g, s]
+
+
+def test_committed_bank_fires_on_a_rising_input():
+    # a group that starts at VSS: pre-inverter D to X, driver X to B; one at VDD: driver D to B
+    text = open("spice/refswitch.spice").read()
+    devices = {line.split()[0]: line.split()[1:4] for line in text.splitlines() if line.startswith("X")}
+    for group, start in zip([g for g, _ in switches.REFERENCE_GROUPS], switches.REFERENCE_STARTS):
+        if start == "VSS":
+            assert devices[f"XMNI_{group}_1"] == [f"X_{group}", f"D_{group}", "VSS"]
+            assert devices[f"XMPI_{group}_1"] == [f"X_{group}", f"D_{group}", "VDD"]
+            assert devices[f"XMP_{group}_1"][:2] == [f"B_{group}", f"X_{group}"]
+        else:
+            assert f"XMNI_{group}_1" not in devices
+            assert devices[f"XMN_{group}_1"][:2] == [f"B_{group}", f"D_{group}"]
+
+
+def test_pre_inverter_sizes():
+    # a third of the 4 um pull-up that moves a 16-Cu group, its reset half that
+    assert switches.pre_sizes(16) == (1.33, 0.66)
+    assert switches.pre_sizes(1) == (0.42, 0.42)

@@ -63,11 +63,14 @@ def draw_sampling(name: str, out_dir: Path | str) -> devrow.Cell:
 
 # ---- reference switches ----------------------------------------------------
 
-# bottom-plate groups of one CDAC half, with the level each starts from
+# bottom-plate groups of one CDAC half
 REFERENCE_GROUPS = [("U1", 16), ("U2", 16), ("U3", 16), ("U4", 16), ("U5", 16), ("U6", 16), ("U7", 16),
                     ("B8", 8), ("B4", 4), ("B2", 2), ("B1", 1), ("T", 1)]
+# the chosen scheme's starting levels: the 64-Cu step up, every later step down
+REFERENCE_STARTS = ["VSS"] * 4 + ["VDD"] * 7 + ["VSS"]
 DRIVE_UM_PER_CU = 0.25   # width of the device that moves the group, per Cu
 RESET_RATIO     = 0.5    # the other device, which resets the group while CLK is high
+PRE_RATIO       = 1 / 3  # pre-inverter's fast device against the driver's moving one
 
 
 def reference_sizes(cu: int, start: str) -> tuple[float, float, int]:
@@ -84,31 +87,53 @@ def reference_sizes(cu: int, start: str) -> tuple[float, float, int]:
     return (reset, drive, fingers) if start == "VSS" else (drive, reset, fingers)
 
 
+def pre_sizes(cu: int) -> tuple[float, float]:
+    """Widths of the nfet and pfet of the pre-inverter of a group that starts at VSS."""
+    _, drive, _ = reference_sizes(cu, "VSS")
+    fast = max(0.42, devrow.pdk.snap_um(round(PRE_RATIO * drive / 0.01) * 0.01))
+    return fast, max(0.42, devrow.pdk.snap_um(round(fast / 2 / 0.01) * 0.01))
+
+
 def reference_ports(groups: list[tuple[str, int]]) -> list[str]:
     return [f"D_{g}" for g, _ in groups] + [f"B_{g}" for g, _ in groups] + ["VDD", "VSS"]
 
 
 def draw_reference(name: str, out_dir: Path | str, groups: list[tuple[str, int]] | None = None,
-                   start: str | list[str] = "VSS") -> devrow.Cell:
-    """One inverter a bottom-plate group: B_g is the inverse of D_g, sized for the group's load."""
+                   start: str | list[str] | None = None) -> devrow.Cell:
+    """A driver a bottom-plate group: a rising D_g moves B_g off its starting level.
+
+    A group that starts at VSS has a pre-inverter before its inverter, so B_g
+    follows D_g; one that starts at VDD has the inverter alone.
+    """
     groups = list(REFERENCE_GROUPS if groups is None else groups)
+    if start is None:
+        start = REFERENCE_STARTS if groups == REFERENCE_GROUPS else "VSS"
     starts = [start] * len(groups) if isinstance(start, str) else list(start)
     if len(starts) != len(groups):
         raise ValueError(f"start: {len(starts)} levels for {len(groups)} groups")
     if not groups:
         raise ValueError("groups: no bottom-plate group")
-    nfets, pfets = [], []
+    nfets, pfets, order = [], [], ["VSS"]
     for (group, cu), level in zip(groups, starts):
         wn, wp, fingers = reference_sizes(cu, level)
+        gate = f"D_{group}"
+        order.append(gate)
+        if level == "VSS":
+            pn, pp = pre_sizes(cu)
+            gate = f"X_{group}"
+            nfets.append(Device(f"MNI_{group}", "nfet_01v8", pn, 0.15, 1, gate, f"D_{group}", "VSS"))
+            pfets.append(Device(f"MPI_{group}", "pfet_01v8", pp, 0.15, 1, gate, f"D_{group}", "VDD"))
+            order.append(gate)
         # the two-finger drivers carry end dummies; the one-finger ones have no room
         dummies = fingers % 2 == 0
-        nfets.append(Device(f"MN_{group}", "nfet_01v8", wn, 0.15, fingers, f"B_{group}", f"D_{group}", "VSS",
+        nfets.append(Device(f"MN_{group}", "nfet_01v8", wn, 0.15, fingers, f"B_{group}", gate, "VSS",
                             dummies=dummies))
-        pfets.append(Device(f"MP_{group}", "pfet_01v8", wp, 0.15, fingers, f"B_{group}", f"D_{group}", "VDD",
+        pfets.append(Device(f"MP_{group}", "pfet_01v8", wp, 0.15, fingers, f"B_{group}", gate, "VDD",
                             dummies=dummies))
+        order.append(f"B_{group}")
+    order.append("VDD")
     rows = [Group("n", nfets, ring="p", body="VSS"),
             Group("p", pfets, ring="n", body="VDD", side="north", align_to="n")]
-    order = ["VSS"] + [net for g, _ in groups for net in (f"D_{g}", f"B_{g}")] + ["VDD"]
     ports = reference_ports(groups)
     arguments = {"groups": [list(g) for g in groups], "start": starts}
     return devrow.draw_cell(name, out_dir, rows, order, ports,

@@ -22,15 +22,15 @@ are given in the following table.
 | `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell: a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
-| `make wiring` | Extracts the comparator (`signoff extract`) and writes the wiring capacitance of each of its node pairs (build/reports/comparator-wiring.md, `python -m gimcap.comparator.wiring`), which `signoff run` holds equal to the committed doc/comparator-wiring.md. |
-| `make views` | Copies the netlists, symbols, layout digests, testbench decks, weight report, overstress report and wiring report of the last build over the committed ones, after a change meant to alter them. |
+| `make wiring` | Extracts the comparator and the DAC block (`signoff extract`). It writes the wiring capacitance of each of the comparator's node pairs (build/reports/comparator-wiring.md, `python -m gimcap.comparator.wiring`) and the block's top-plate capacitances (build/reports/dac-top-plates.md, `python -m gimcap.sar.topplates`), which `signoff run` holds equal to the committed copies in doc/. |
+| `make views` | Copies the netlists, symbols, layout digests, testbench decks, weight report, overstress report, wiring report and top-plate report of the last build over the committed ones, after a change meant to alter them, and draws the DAC block's floorplan picture (doc/dac-floorplan.png, `python -m gimcap.sar.floorplan`). |
 | `make size` | The full comparator study (`python -m gimcap.comparator.study`), outside CI: each switching scheme in the order of preference, Optuna sizing at ss_cold and ff_hot, a 200-sample Monte Carlo of the chosen sizing at both corners, the offset prediction proof and pymoo's offset-power front. It writes doc/comparator-study.md, doc/comparator-front.png and .csv, doc/comparator-trials.csv, and the sizing view gimcap/comparator/strongarm.json with its schematic gimcap/comparator/strongarm.spice. CI runs a short study in pytest as a test of the code. |
 | `make mismatch` | Writes the mismatch study (doc/mismatch.md). It recomputes the flash-SAR paper's equations and fits the PDK's Pelgrom coefficients from its Monte Carlo models, 200 pairs a size. CI runs a reduced count. |
 | `make lock` | Copies the locked files of the specification into the project, by hand and never in CI. |
 
 Every command that runs Python installs the pinned packages first, so any of
-them works as the first command on a fresh clone; `make views` and `make lock`
-only copy files. `make test` starts build/ci-times.txt afresh.
+them works as the first command on a fresh clone; `make lock` only copies
+files. `make test` starts build/ci-times.txt afresh.
 
 The last line of `make` and of `make test` is the verdict of `signoff run`.
 Only a last line of **SIGNOFF PASS** is signed off. **SIGNOFF OPEN** ends with
@@ -73,11 +73,12 @@ The following table gives each part, where it is and its state.
 | weight-prediction proof | gimcap/adc/weights.py, doc/weight-prediction.md | every group within 2% of Magic's extraction |
 | transition levels, DNL and INL of the monotonic loop | gimcap/adc/transitions.py | numpy, on given weights |
 | mismatch maths: the paper's equations, the PDK's coefficients | gimcap/mismatch.py, gimcap/pelgrom.py, doc/mismatch.md | the paper's five figures reproduced; A_VT of nfet_01v8 and pfet_01v8 and the MIM coefficient fitted |
-| `sampswitch`: bootstrapped sampling switch; `refswitch`: reference switch bank of one CDAC half | gimcap/primitives/switches.py, devrow.py, spice/, xschem/, doc/switches.md | DRC, LVS and extraction pass; the layout rule passes; tracking, settling and power testbenches in benches/sampswitch and benches/refswitch |
+| `sampswitch`: bootstrapped sampling switch; `refswitch`: reference switch bank of one CDAC half | gimcap/primitives/switches.py, devrow.py, spice/, xschem/, doc/switches.md | DRC, LVS and extraction pass; the layout rule passes; the bank fires a group on a rising input, from the chosen scheme's starting levels; their testbenches run on the DAC block |
 | overstress proof | gimcap/overstress.py, doc/overstress.md | passes at ss_cold, ff_hot and both crossings (largest 1.902 V against 1.95 V) |
 | held samples, SNDR and SFDR; settling times | gimcap/adc/tracking.py, gimcap/adc/settling.py | run by signoff after the testbenches (`post`) |
 | StrongARM comparator: schematic, offset testbench, offset model, sizing study | gimcap/comparator/, gimcap/comparator/strongarm.json, gimcap/comparator/strongarm.spice, doc/comparator-study.md | sized and accepted on the schematic by `make size` |
 | `comparator`: the StrongARM laid out | gimcap/comparator/layout.py, spice/, xschem/, benches/comparator, benches/kickback, doc/comparator.md, doc/comparator-wiring.md | input pair from the differential-pair primitive, mirror-symmetric latch rows; DRC, LVS and extraction pass; the layout rule passes; the offset rows are met at six corners with 40 samples; the fault narrow_input_device fails offset_3sigma; the kickback misses its stretch row |
+| `dac`: the DAC block | gimcap/sar/dac.py, gimcap/sar/topplates.py, gimcap/sar/floorplan.py, spice/dac.spice, xschem/dac.sym, benches/dac, doc/dac.md, doc/dac-top-plates.md, doc/dac-floorplan.png | the cdac, two reference banks (one mirrored) and two sampling switches placed and routed for the chosen switching scheme; DRC, LVS and extraction pass; the layout rule passes; tracking, decision-step and reference-energy testbenches on the extracted block |
 | SAR logic, the ADC laid out whole, its testbenches | not built | on signoff/pending |
 
 The open items are in `signoff/pending`. Each case of the reviews is given
