@@ -58,6 +58,7 @@ layout: install
 	$(PY) -m gimcap.build build
 	$(PY) -m gimcap.comparator.testbench --write-offset build/benches/comparator/offset.sp \
 	  --write-timing build/benches/comparator/timing.sp --write-kickback build/benches/kickback/kickback.sp
+	$(PY) -m gimcap.adc.steps --write build/benches/dac/steps.sp
 
 # the dummy and guard-ring rule on every listed cell
 rules: install layout
@@ -92,6 +93,7 @@ views: install
 	mkdir -p layout && cp build/layout/*.digest layout/
 	cp build/benches/comparator/offset.sp build/benches/comparator/timing.sp benches/comparator/
 	cp build/benches/kickback/kickback.sp benches/kickback/
+	cp build/benches/dac/steps.sp benches/dac/
 	cp build/reports/weight-prediction.md build/reports/overstress.md build/reports/comparator-wiring.md \
 	  build/reports/dac-top-plates.md doc/
 	$(PY) -m gimcap.sar.floorplan build/gds/dac.gds doc/dac-floorplan.png --title "DAC block dac, scheme updown"

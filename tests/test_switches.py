@@ -24,9 +24,11 @@ def test_bad_device_names_the_argument(device, name):
 
 
 def test_reference_sizes_follow_the_starting_level():
+    # the holding device as wide as the moving one
     wn, wp, fingers = switches.reference_sizes(16, "VSS")
-    assert (wn, wp, fingers) == (2.0, 4.0, 2)            # pfet drives the step up
-    assert switches.reference_sizes(16, "VDD") == (4.0, 2.0, 2)
+    assert (wn, wp, fingers) == (4.0, 4.0, 2)
+    assert switches.reference_sizes(16, "VDD") == (4.0, 4.0, 2)
+    assert switches.reference_sizes(2, "VDD") == (0.5, 0.5, 1)
     assert switches.reference_sizes(1, "VSS") == (0.42, 0.42, 1)
 
 

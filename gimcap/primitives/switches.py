@@ -69,7 +69,10 @@ REFERENCE_GROUPS = [("U1", 16), ("U2", 16), ("U3", 16), ("U4", 16), ("U5", 16), 
 # the chosen scheme's starting levels: the 64-Cu step up, every later step down
 REFERENCE_STARTS = ["VSS"] * 4 + ["VDD"] * 7 + ["VSS"]
 DRIVE_UM_PER_CU = 0.25   # width of the device that moves the group, per Cu
-RESET_RATIO     = 0.5    # the other device, which resets the group while CLK is high
+# The other device resets the group while CLK is high, and holds it while the
+# other steps kick its top plate: at half width the held groups' recovery set
+# the settling (2.0 ns against 0.93 at ss_cold).
+RESET_RATIO     = 1.0
 PRE_RATIO       = 1 / 3  # pre-inverter's fast device against the driver's moving one
 
 

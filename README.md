@@ -75,7 +75,7 @@ The following table gives each part, where it is and its state.
 | mismatch maths: the paper's equations, the PDK's coefficients | gimcap/mismatch.py, gimcap/pelgrom.py, doc/mismatch.md | the paper's five figures reproduced; A_VT of nfet_01v8 and pfet_01v8 and the MIM coefficient fitted |
 | `sampswitch`: bootstrapped sampling switch; `refswitch`: reference switch bank of one CDAC half | gimcap/primitives/switches.py, devrow.py, spice/, xschem/, doc/switches.md | DRC, LVS and extraction pass; the layout rule passes; the bank fires a group on a rising input, from the chosen scheme's starting levels; their testbenches run on the DAC block |
 | overstress proof | gimcap/overstress.py, doc/overstress.md | passes at ss_cold, ff_hot and both crossings (largest 1.902 V against 1.95 V) |
-| held samples, SNDR and SFDR; settling times | gimcap/adc/tracking.py, gimcap/adc/settling.py | run by signoff after the testbenches (`post`) |
+| held samples, SNDR and SFDR; decision-step settling times and reference energy | gimcap/adc/tracking.py, gimcap/adc/steps.py | run by signoff after the DAC block's testbenches (`post`); gimcap.adc.steps also writes the steps deck |
 | StrongARM comparator: schematic, offset testbench, offset model, sizing study | gimcap/comparator/, gimcap/comparator/strongarm.json, gimcap/comparator/strongarm.spice, doc/comparator-study.md | sized and accepted on the schematic by `make size` |
 | `comparator`: the StrongARM laid out | gimcap/comparator/layout.py, spice/, xschem/, benches/comparator, benches/kickback, doc/comparator.md, doc/comparator-wiring.md | input pair from the differential-pair primitive, mirror-symmetric latch rows; DRC, LVS and extraction pass; the layout rule passes; the offset rows are met at six corners with 40 samples; the fault narrow_input_device fails offset_3sigma; the kickback misses its stretch row |
 | `dac`: the DAC block | gimcap/sar/dac.py, gimcap/sar/topplates.py, gimcap/sar/floorplan.py, spice/dac.spice, xschem/dac.sym, benches/dac, doc/dac.md, doc/dac-top-plates.md, doc/dac-floorplan.png | the cdac, two reference banks (one mirrored) and two sampling switches placed and routed for the chosen switching scheme; DRC, LVS and extraction pass; the layout rule passes; tracking, decision-step and reference-energy testbenches on the extracted block |

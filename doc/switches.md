@@ -10,15 +10,19 @@ switch is open and the boot capacitor is charged to VDD. No device of the cell
 sees more than 1.95 V between two of its terminals (section 6).
 
 The cell `refswitch` is one reference switch bank of one CDAC half: one
-inverter a bottom-plate group, B_g being the inverse of D_g. Each inverter
-drives its group from the starting level set by the switching scheme to the
-other rail. The device that moves the group is 0.25 um wide per Cu (0.42 um
-at least), and the device that resets it while CLK is high is half as wide.
-The starting level of each group is an argument of the generator
-(`gimcap.primitives.switches.draw_reference`). The committed bank starts
-every group at VSS, the plan's first switching scheme (every step up). The
-comparator study may choose another scheme, and the bank is then drawn again
-with that scheme's levels.
+driver a bottom-plate group, in which a rising D_g moves B_g off its starting
+level. A group that starts at VSS has a pre-inverter before its inverter, so
+B_g follows D_g, and a group that starts at VDD has the inverter alone. The
+device that moves the group is 0.25 um wide per Cu (0.42 um at least). The
+device that resets it while CLK is high, and holds it while other steps kick
+its top plate, is as wide. At half that width the held groups' recovery set
+the decision steps' settling at ss_cold (2.0 ns to 1 mV against 0.93 ns, runs
+of the DAC block's step testbench outside CI). The starting level of each
+group is an argument of the generator
+(`gimcap.primitives.switches.draw_reference`). The committed bank has the
+levels of the switching scheme that the comparator study chose (updown): U1
+to U4 and T start at VSS, U5 to B1 at VDD. The DAC block's datasheet gives
+its wiring.
 
 Both cells are drawn by `gimcap.primitives.devrow`. Each device comes from the
 PDK's Magic generator. The nfets stand in one p+ guard ring and the pfets in
@@ -41,7 +45,7 @@ B2, B1 and T, as in the CDAC.
 
 | Port | Direction | Function |
 |---|---|---|
-| D_g | in | drive of group g, from the SAR logic |
+| D_g | in | drive of group g: a rising edge fires the group |
 | B_g | out | bottom plate of group g (BP_g or BN_g of cdac) |
 | VDD, VSS | supply | reference levels, which are the supply |
 
@@ -123,6 +127,13 @@ and the overstress proof failed on the clock inverter (2.009 V). With the
 tracks apart the coupling is 0.4 fF.
 
 ## 5. Figures
+
+The testbenches of this section joined the separate extracted cells with
+ideal wires, and were run on the bank as it was drawn before the DAC block:
+every group starting at VSS, its holding device half as wide. They have left
+signoff/sar8.toml, and the DAC block's testbenches replace them (datasheet
+"DAC block", sections 5 to 7). The figures below are kept as the record of
+that run.
 
 The figures of this section come from the `signoff run signoff/sar8.toml` of
 the clean-clone CI run of commit cbeb6f2 (`bash .ci/run` under
