@@ -5,12 +5,13 @@ Design review
 1. Scope and severity scale
 ===========================
 
-This document lists every case found by five reviews of gimcap, with its
+This document lists every case found by six reviews of gimcap, with its
 severity, its fix and the test or run that covers it. The plan is the document
 "gimcap: architecture". The reviews are the design review of the plan
 (F1 to F11), the second reading of the plan (R1 to R5), the first review of
-the built cells (G1 to G7), the review of the changed plan (H1 to H5) and
-the second review of the built cells (J1 to J8).
+the built cells (G1 to G7), the review of the changed plan (H1 to H5), the
+second review of the built cells (J1 to J8) and the review of the plan for
+the SAR logic and the DAC block (K1 to K8).
 Where a part that covers a case is not built yet, the last column reads
 "Owed:" with the name of that part, and that part of the case has no test
 yet. A figure names the run that made it.
@@ -33,7 +34,7 @@ low
 
 Table 1 gives every case with its fix and its cover.
 
-.. list-table:: Table 1. Cases of the five reviews
+.. list-table:: Table 1. Cases of the six reviews
    :header-rows: 1
    :widths: 5 22 7 33 33
 
@@ -111,13 +112,11 @@ Table 1 gives every case with its fix and its cover.
        5.5 tau, about 1.8 ns at 1 kOhm and 0.32 pF (hand calculation of the
        design review). The transistor-level run is made once per release at ff
        with high R and C and at ss with low R and C.
-     - The settling testbench (benches/refswitch/settling.sp) switches each
-       group of the extracted bank on the extracted cdac at every corner: the
-       largest time to a quarter LSB is 1.203 ns (B2, ss_cold) and 0.864 ns at
-       the ff crossing with high R and C, in the ``signoff run`` and the
-       crossing runs named in the datasheet "Sampling and reference switches",
-       section 5. The SAR logic's delay is the stretch row's 1.5 ns. Owed: the
-       sweep of the delay in the conversion testbench.
+     - The DAC block's steps testbench times every decision step to 1 mV from
+       its pin at every corner: at most 0.968 ns (ss_hot), and 0.730 ns at the
+       crossing ff_cold with high R and C (DAC datasheet, sections 7 and 9).
+       The SAR logic's delay must exceed it. Owed: the sweep of the delay in
+       the conversion testbench.
    * - F7
      - No power allocation, so valid-clocked logic can take most of 500 uW.
      - high
@@ -179,10 +178,10 @@ Table 1 gives every case with its fix and its cover.
        distance from mid-supply over 0.9 V, ideal 8-bit quantiser) gives 49.4
        dB with no delay, 47.7 dB at 0.25 ns and 41.7 dB at 0.5 ns (third
        harmonic, folded to bin 29). The case holds for the plan. The tracking
-       testbench (benches/sampswitch/tracking.sp, through signoff on the
-       extracted switches, banks and cdac) writes the held voltages to
-       held.txt and gives 64.2 to 73.3 dB of SNDR at tt_cold, ss_cold and
-       ff_hot, CLK high 9 and 11 ns. Owed: the adc testbench that reads them.
+       testbench of the DAC block (benches/dac/tracking.sp, through signoff on
+       the extracted block) writes the held voltages to held.txt and gives
+       68.9 to 71.8 dB of SNDR at ss_cold and ff_hot, CLK high 9 and 11 ns.
+       Owed: the adc testbench that reads them.
    * - R2
      - The overstress proof holds VIN still.
      - medium
@@ -374,18 +373,25 @@ Table 1 gives every case with its fix and its cover.
        parasitics and drivers included, against the testbench's 5.25 pJ, so
        the S5 miss belongs to the testbench.
      - medium
-     - The switches' datasheet says beside its table 7 that the row and S5
-       measure the testbench's activity, not a conversion's. The DAC block's
-       testbench is to measure the energy on the conversion's activity.
-     - Owed: the DAC block's reference-energy testbench.
+     - The DAC block's steps testbench measures the energy of conversions of
+       four codes of the sine, reset included. At code 46 a hand sum outside
+       CI (separate cells, tt_cold, the bank's first sizing) gave 3.914 pJ
+       against 3.886 pJ simulated.
+     - The stretch row reference_power on the DAC block (DAC datasheet,
+       section 8).
    * - J2
      - The settling testbench fires single groups, but the SAR logic fires
        U1 to U4 together at decision 1, a 0.90 V step on one top plate. A run
        outside the project settled it in 0.86 ns at ss_cold, inside the 1.5
        ns delay, so nothing fails yet, but the real steps are untested.
      - medium
-     - The DAC block's testbench fires the decision steps as the logic will.
-     - Owed: the DAC block's decision-step testbench.
+     - The DAC block's steps testbench fires each decision step as the logic
+       will, all its groups from its pin. With the bank's holding devices at
+       half width step 1 took 2.00 ns at ss_cold; the holding devices are now
+       as wide as the moving ones, and the largest step takes 0.968 ns
+       (ss_hot).
+     - The stretch row settling_time on the DAC block (DAC datasheet,
+       section 7).
    * - J3
      - ``make layout`` on a fresh clone stopped with "No such file or
        directory" for ``.venv/bin/python``, and so did ``make rules``,
@@ -447,6 +453,75 @@ Table 1 gives every case with its fix and its cover.
      - low
      - ``make test`` clears it first and times its install stage itself.
      - ``tests/test_make.py``.
+   * - K1
+     - The reference bank inverted its input and every group started at VSS,
+       so its input rested high while FP and FN rest low. Wired directly,
+       every bottom plate would sit at VDD during sampling and fire down, so
+       decision 1 would take the N plate to 0.45 V, where the NMOS pair
+       cannot decide at ss_cold.
+     - high
+     - A rising input fires its group whatever its starting level. In the
+       bank, a group that starts at VSS has a pre-inverter before its driver
+       and one that starts at VDD the inverting driver alone. The DAC block
+       wires each FP and FN pin to its step's groups for the chosen scheme.
+     - ``tests/test_switches.py`` (the committed bank's devices) and
+       ``tests/test_dac.py`` (each FP[k] lowers VP - VN by the step's weight
+       and each FN[k] raises it, for both schemes); the decision-step
+       testbench times each step from its pin.
+   * - K2
+     - A valid that comes after decision k's time limit is taken as decision
+       k+1, and a glitch during the settling wait does the same.
+     - high
+     - Valid accepted only while the logic's CKC is high, valid and the limit
+       in one mutual-exclusion element.
+     - Owed: the SAR logic block and its testbench.
+   * - K3
+     - The steps settle about 26 % slower cold than hot at ff while the delay
+       cells change about 2 %, so a delay sized at ff_hot would leave about
+       10 mV at ff, -40 C with high R and C. A quarter-LSB criterion still
+       leaves 3.5 mV, 0.64 LSB of DNL with the allowed step difference.
+     - high
+     - The decision-step testbench of the DAC block times every step to 1 mV
+       from its pin, with the comparator's input load, at every corner and
+       at the crossing ff_cold with high R and C. The SAR logic's settling
+       delay must exceed the largest at each corner.
+     - The decision-step testbench in ``signoff run`` and the crossing run
+       (DAC datasheet, sections 7 and 9). Owed: the settling delay of the
+       SAR logic against it.
+   * - K4
+     - A one-hot sequencer clocked at every decision takes 105 to 124 uW of
+       core power at ff by the Liberty tables, past the logic's share.
+     - high
+     - Every register clocked once a conversion; shares of logic 150 uW,
+       CDAC and drivers 80 uW.
+     - Owed: the SAR logic block's power row.
+   * - K5
+     - A whole-ADC transient costs about 35 s of one core a 50 ns period, so
+       the planned sequences take hours a corner.
+     - medium
+     - A short fixed sequence in CI within 4 core-minutes a corner, the full
+       set by a make target.
+     - Owed: the conversion testbench.
+   * - K6
+     - A time limit sized for a 0.5 LSB decision fires on a 0.1 mV input, so
+       the decisions row would measure the limit.
+     - high
+     - The limit's lower bound is the 0.1 mV decision; the testbenches print
+       the count of limits fired.
+     - Owed: the SAR logic block and its testbench.
+   * - K7
+     - With valid as CMPP or CMPN, both outputs high would raise FP[k] and
+       FN[k] together, and one plate would reach 2.69 V.
+     - high
+     - Valid is CMPP xor CMPN, and one stored bit a decision gives both FP
+       and FN.
+     - Owed: the SAR logic block.
+   * - K8
+     - The flow's port buffers (about 1.3 ns a decision loop at ss) make
+       eight decisions take 37 to 42 ns, past the 39 ns low time.
+     - high
+     - Ports unbuffered.
+     - Owed: the SAR logic block.
 
 3. CDAC floorplan report
 ========================
@@ -881,11 +956,15 @@ cases of Table 7.
      - The reference drivers take 105.0 and 105.9 uW at ss_cold and ss_hot,
        over the plan's allocation of 100 uW.
      - low
-     - None: the energy is the CDAC's own (3.6 pJ by hand at typical
-       capacitance against 4.5 pJ measured at tt_cold), and the plan keeps 100
-       uW of margin under the specification's 500 uW. The stretch row stands
-       as a listed miss.
-     - The stretch row reference_power.
+     - The testbench measured the wrong activity (J1). The DAC block's steps
+       testbench measures a conversion's energy on four codes of the sine,
+       the reset in the next sampling phase included: 78.4 to 90.4 uW over
+       the six corners, against the plan's present allocation of 80 uW for
+       the CDAC and its drivers. The miss at ss_cold and ss_hot (90.0 and
+       90.4 uW) stands as a listed miss of the stretch row. Most of it is the
+       reset of the groups that went down, which the scheme needs.
+     - The stretch row reference_power on the DAC block (DAC datasheet,
+       section 8).
    * - S6
      - ngspice stopped with a too small time step at the T group's edge of
        the settling testbench at every corner, with steps of 20 ps at most.
@@ -897,9 +976,12 @@ cases of Table 7.
        sample, not from the top-plate level a conversion leaves, and the
        settling testbench covers the step from VSS to VDD only.
      - low
-     - None now: the conversion testbench of the whole ADC covers the first,
-       and a bank drawn for another switching scheme needs the second.
-     - Owed: conversion testbench.
+     - The DAC block's steps testbench fires every step in both directions
+       of scheme updown, each conversion tracking from the level that the one
+       before left. The tracking testbench still tracks from the previous
+       sample with the plates held.
+     - The steps testbench in ``signoff run`` (DAC datasheet, section 7).
+       Owed: held values after real conversions, in the conversion testbench.
 
 7. Comparator study
 ===================

@@ -111,12 +111,12 @@ decks, LVS with sizes and extraction in `signoff run`, and the layout rule
 | Cell | Size | Area | Guard rings | Dummies |
 |---|---|---|---|---|
 | sampswitch | 68.2 x 14.6 um | 982.4 um2 | p+ around the nfets; n-well at VDD; n-well at P | an end dummy each side of MS |
-| refswitch | 35.5 x 11.9 um | 422.1 um2 | p+ around the nfets; n-well at VDD | an end dummy each side of the two-finger drivers (U1 to U7, B8) |
+| refswitch | 45.79 x 12.88 um | 589.78 um2 | p+ around the nfets; n-well at VDD | an end dummy each side of the two-finger drivers (U1 to U7, B8, B4) |
 
 The layout rule reads the matched rows from each cell's metadata: MS in
 sampswitch, and the two-finger drivers in refswitch. The one-finger drivers of
-B4, B2, B1 and T have no end dummies, since the generator leaves no room for
-them at one finger.
+B2, B1 and T and the pre-inverters have no end dummies, since the generator
+leaves no room for them at one finger.
 
 The nfets stand south of a channel of met3 tracks. In refswitch the pfets
 stand north of it, each over its nfet, and in sampswitch the pfets stand in
@@ -224,8 +224,8 @@ step of C_k with C_up already up on its side costs V^2 C_k (1 - (C_k +
 C_up)/C_T). A conversion whose every step lands on one side costs 42.7 Cu V^2
 by that sum, and one whose steps alternate (64, 16, 4 and 1 Cu on one side,
 32, 8 and 2 on the other) 70.6 (design review, case J1). The reference_power stretch row
-and case S5 are thus on the wrong activity until the DAC block's testbench
-measures a conversion's.
+and case S5 were thus on the wrong activity. The DAC block's steps
+testbench now measures a conversion's (datasheet "DAC block", section 8).
 
 ## 6. Overstress
 
