@@ -266,9 +266,15 @@ def draw(name: str, out_dir: Path | str, scheme: str = CHOSEN) -> devrow.Cell:
         geo.hwire(top, "met4", min(xo, xs), max(xo, xs), top_y, TOP_W_UM)
         geo.vwire(top, "met4", xs, ys, north, TOP_W_UM)
         geo.label(top, "met4", spine, xs, north - 0.25)
-    shield = [b for b in db.Region(cells["cdac"][0].begin_shapes_rec(geo.layer(layout, "met4"))).merged().each()
-              if b.bbox().left > geo.um(port(array, "TOPP")[0]) and b.bbox().right < geo.um(port(array, "TOPN")[0])
-              and b.bbox().top == geo.um(cdac_box.top)]
+    # the shield as drawn, shape by shape: merged, a cdac whose spines touch it would hide it
+    shield = []
+    shapes = cells["cdac"][0].begin_shapes_rec(geo.layer(layout, "met4"))
+    while not shapes.at_end():
+        b = shapes.shape().bbox().transformed(shapes.trans())
+        if (b.left > geo.um(port(array, "TOPP")[0]) and b.right < geo.um(port(array, "TOPN")[0])
+                and b.top == geo.um(cdac_box.top)):
+            shield.append(db.Polygon(b))
+        shapes.next()
     if len(shield) != 1:
         raise DacError(f"the cdac holds {len(shield)} met4 shields between its spines, 1 expected")
     sb = shield[0].bbox().to_dtype(pdk.DBU_UM)
