@@ -19,9 +19,10 @@ PY := PYTHONPATH=$(ROOT) $(GIMCAP_PYTHON)
 # capacitor arrays of the sign-off list
 CAPARRAYS = cells=$$($(PY) -m gimcap.build --list caparray)
 
-.PHONY: all test install pytest layout rules extract weights overstress wiring signoff views mismatch size lock clean
+.PHONY: all test install pytest layout rules extract weights overstress wiring tables signoff views transfer mismatch \
+        size lock clean
 
-all: install layout rules weights overstress wiring signoff
+all: install layout rules weights overstress wiring tables signoff
 
 # ---- make test -------------------------------------------------------------
 
@@ -35,6 +36,7 @@ test:
 	$(STAGE) weights $(MAKE) -o layout weights
 	$(STAGE) overstress $(MAKE) -o layout overstress
 	$(STAGE) wiring  $(MAKE) -o layout wiring
+	$(STAGE) tables  $(MAKE) -o layout tables
 	$(STAGE) signoff $(MAKE) -o layout signoff
 
 # ---- install ---------------------------------------------------------------
@@ -59,6 +61,8 @@ layout: install
 	$(PY) -m gimcap.comparator.testbench --write-offset build/benches/comparator/offset.sp \
 	  --write-timing build/benches/comparator/timing.sp --write-kickback build/benches/kickback/kickback.sp
 	$(PY) -m gimcap.adc.steps --write build/benches/dac/steps.sp
+	$(PY) -m gimcap.adc.transfer --write build/benches/transfer/transfer.sp
+	$(PY) -m gimcap.adc.tables --write build/benches/tables
 
 # the dummy and guard-ring rule on every listed cell
 rules: install layout
@@ -81,6 +85,13 @@ wiring: install layout
 	$(PY) -m gimcap.comparator.wiring build/extracted/comparator.spice --report build/reports/comparator-wiring.md
 	$(PY) -m gimcap.sar.topplates build/extracted/dac.spice --report build/reports/dac-top-plates.md
 
+# the loop's large-signal inputs on the extracted dac block and comparator, a
+# table a corner (build/tables), and the loop's DNL and INL on each
+tables: install layout
+	signoff extract signoff/sar8.toml dac comparator
+	$(PY) -m gimcap.adc.tables --out build/tables --jobs $$(nproc)
+	$(PY) -m gimcap.adc.loop build/tables/*.json
+
 signoff: install layout
 	signoff run signoff/sar8.toml
 
@@ -94,9 +105,18 @@ views: install
 	cp build/benches/comparator/offset.sp build/benches/comparator/timing.sp benches/comparator/
 	cp build/benches/kickback/kickback.sp benches/kickback/
 	cp build/benches/dac/steps.sp benches/dac/
+	mkdir -p benches/transfer benches/tables
+	cp build/benches/transfer/transfer.sp benches/transfer/
+	cp build/benches/tables/*.sp benches/tables/
 	cp build/reports/weight-prediction.md build/reports/overstress.md build/reports/comparator-wiring.md \
 	  build/reports/dac-top-plates.md doc/
 	$(PY) -m gimcap.sar.floorplan build/gds/dac.gds doc/dac-floorplan.png --title "DAC block dac, scheme updown"
+
+# transistor-level transition levels at ss_cold and ff_hot against the loop on
+# the corner tables: about 170 runs, 25 core-minutes
+transfer: install tables
+	$(PY) -m gimcap.adc.transfer --out build/transfer --tables build/tables --jobs $$(nproc) \
+	  --report build/reports/transfer.md
 
 # 200 pairs a size, seed 1: about a minute
 mismatch: install

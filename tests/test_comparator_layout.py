@@ -49,10 +49,24 @@ def test_east_group_is_the_mirror_image():
     assert [d.name for d in east.devices] == ["MBNN", "MLNB", "MTB"]
     latch = east.devices[1]
     assert (latch.d, latch.g, latch.s) == ("OUTP", "OUTN", "Q")
-    assert [(d.d, d.g, d.s) for d in layout.east_group(p).devices][0] == ("Q", "CLK", "VDD")
+    assert [(d.d, d.g, d.s) for d in layout.east_group(p).devices][:2] == [("TAIL", "CLK", "VDD"),
+                                                                           ("Q", "CLK", "VDD")]
     # the tail's halves add up to the layout's tail
     s = layout.layout_sizing(STUDY)
     assert east.devices[2].w_um + n.devices[2].w_um == pytest.approx(s.tail_w * s.tail_nf)
+
+
+def test_tail_precharge_halves_are_mirror_images():
+    s = layout.layout_sizing(STUDY)
+    _, p = layout.west_groups(s)
+    west = p.devices[0]
+    east = layout.east_group(p).devices[0]
+    for device, name in ((west, "MTPA"), (east, "MTPB")):
+        assert device.name == name and device.device == "pfet_01v8"
+        assert (device.d, device.g, device.s) == ("TAIL", "CLK", "VDD")
+        assert (device.w_um, device.l_um, device.fingers, device.dummies) == (
+            pytest.approx(s.tail_w * s.tail_nf / 2), netlist.MIN_L_UM, 1, False)
+    assert (west.w_um, west.l_um) == (1.0, 0.15)
 
 
 def test_a_tail_too_narrow_to_halve_fails():
@@ -128,6 +142,17 @@ def test_gates_are_mirror_images(cell):
     assert len(gates) > 40 and set(gates) == mirrored
 
 
+def test_pfet_gates_are_mirror_images(cell):
+    ly, top, _ = _gates(cell.gds, "comparator")
+    poly = db.Region(top.begin_shapes_rec(geo.layer(ly, "poly")))
+    diff = db.Region(top.begin_shapes_rec(geo.layer(ly, "diff")))
+    well = db.Region(top.begin_shapes_rec(geo.layer(ly, "nwell")))
+    gates = [(b.left, b.bottom, b.right, b.top) for b in ((poly & diff & well).each()) for b in [b.bbox()]]
+    # a side: tail precharge, P reset, output reset, inverter pfet, four latch fingers and two dummies
+    assert len(gates) == 2 * 10
+    assert set(gates) == {(-x2, y1, -x1, y2) for x1, y1, x2, y2 in gates}
+
+
 def test_netlist_holds_the_schematic_devices_and_dummies(cell):
     s = layout.layout_sizing(STUDY)
     lines = [l.split() for l in cell.spice.splitlines() if l.startswith("X")]
@@ -138,6 +163,10 @@ def test_netlist_holds_the_schematic_devices_and_dummies(cell):
     assert sorted(tuple(l[1:4]) for l in latch) == sorted([("OUTN", "OUTP", "P")] * s.ln_nf
                                                           + [("OUTP", "OUTN", "Q")] * s.ln_nf)
     assert sum(1 for l in lines if "DUMMY" in l[0]) == 8
+    precharge = sorted(l for l in lines if l[0].startswith(("XMTPA_", "XMTPB_")))
+    assert precharge == [["XMTPA_1", "TAIL", "CLK", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", "w=1", "l=0.15"],
+                         ["XMTPB_1", "TAIL", "CLK", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", "w=1", "l=0.15"]]
+    assert {name: cell.meta["devices"][name]["w_um"] for name in ("MTPA", "MTPB")} == {"MTPA": 1.0, "MTPB": 1.0}
     assert cell.spice.splitlines()[3] == ".subckt comparator " + " ".join(layout.PORTS)
 
 

@@ -24,12 +24,23 @@ def test_bad_device_names_the_argument(device, name):
 
 
 def test_reference_sizes_follow_the_starting_level():
-    # the holding device as wide as the moving one
+    # the holding device as wide as the moving one, then every pfet three times wider
     wn, wp, fingers = switches.reference_sizes(16, "VSS")
-    assert (wn, wp, fingers) == (4.0, 4.0, 2)
-    assert switches.reference_sizes(16, "VDD") == (4.0, 4.0, 2)
-    assert switches.reference_sizes(2, "VDD") == (0.5, 0.5, 1)
-    assert switches.reference_sizes(1, "VSS") == (0.42, 0.42, 1)
+    assert (wn, wp, fingers) == (4.0, 12.0, 2)
+    assert switches.reference_sizes(16, "VDD") == (4.0, 12.0, 2)
+    assert switches.reference_sizes(8, "VDD") == (2.0, 6.0, 2)
+    assert switches.reference_sizes(4, "VDD") == (1.0, 3.0, 2)
+    assert switches.reference_sizes(2, "VDD") == (0.5, 1.5, 1)
+    assert switches.reference_sizes(1, "VDD") == (0.42, 1.26, 1)
+    assert switches.reference_sizes(1, "VSS") == (0.42, 1.26, 1)
+
+
+@pytest.mark.parametrize("start", ["VSS", "VDD"])
+def test_reference_pull_up_is_three_times_the_pull_down(start):
+    assert switches.PULL_UP_RATIO == 3.0
+    for _, cu in switches.REFERENCE_GROUPS:
+        wn, wp, _ = switches.reference_sizes(cu, start)
+        assert wp == pytest.approx(switches.PULL_UP_RATIO * wn), cu
 
 
 @pytest.mark.parametrize("cu, start, name", [(16, "nokit", "start"), (0, "VSS", "cu"), (2.0, "VSS", "cu")])
@@ -113,6 +124,22 @@ def test_committed_bank_fires_on_a_rising_input():
 
 
 def test_pre_inverter_sizes():
-    # a third of the 4 um pull-up that moves a 16-Cu group, its reset half that
-    assert switches.pre_sizes(16) == (1.33, 0.66)
+    # a third of the 12 um pull-up that moves a 16-Cu group, its reset half that
+    assert switches.pre_sizes(16) == (4.0, 2.0)
     assert switches.pre_sizes(1) == (0.42, 0.42)
+
+
+def test_committed_bank_has_the_table_sizes():
+    # every finger of each driver and pre-inverter at the generator's width
+    text = open("spice/refswitch.spice").read()
+    widths = {}
+    for line in text.splitlines():
+        if line.startswith("X") and "DUMMY" not in line:
+            name = line.split()[0].rsplit("_", 1)[0][1:]
+            widths.setdefault(name, []).append(float(line.split("w=")[1].split()[0]))
+    for (group, cu), start in zip(switches.REFERENCE_GROUPS, switches.REFERENCE_STARTS):
+        wn, wp, fingers = switches.reference_sizes(cu, start)
+        assert widths[f"MN_{group}"] == pytest.approx([wn / fingers] * fingers), group
+        assert widths[f"MP_{group}"] == pytest.approx([wp / fingers] * fingers), group
+        if start == "VSS":
+            assert [widths[f"MNI_{group}"], widths[f"MPI_{group}"]] == [[w] for w in switches.pre_sizes(cu)]

@@ -26,9 +26,10 @@ MIRROR = {"P": "Q", "OUTN": "OUTP", "INP": "INN", "CMPP": "CMPN"}
 MIRROR.update({b: a for a, b in list(MIRROR.items())})
 
 # Three rows of devices, south to north: the input pair, the n row (latch nfets,
-# tail halves, inverter nfets) and the p row. The low channel lies between the pair and
-# the n row, the high channel between the n and p rows; a pair of nets shares a
-# level, one net each side of the axis.
+# tail halves, inverter nfets) and the p row (tail precharge, reset, inverter and
+# latch pfets). The low channel lies between the pair and the n row, the high
+# channel between the n and p rows; a pair of nets shares a level, one net each
+# side of the axis.
 TWIST        = ("OUTN", "OUTP")   # cross-coupled outputs swap levels at the axis
 LOW_LEVELS   = [("VSS",), ("TAIL",), ("P", "Q")]
 HIGH_LEVELS  = [("CMPP", "CMPN"), TWIST, TWIST[::-1], ("CLK",), ("VDD",)]
@@ -90,7 +91,7 @@ def layout_sizing(study: netlist.Sizing) -> netlist.Sizing:
 # ---- devices ---------------------------------------------------------------
 
 def west_groups(s: netlist.Sizing) -> tuple[Group, Group]:
-    """The P side's n and p groups, west to east; each side holds half the tail."""
+    """The P side's n and p groups, west to east; each side holds half the tail and half its precharge."""
     nfet, pfet = "nfet_01v8", "pfet_01v8"
     bn, bp = netlist.BUF_N, netlist.BUF_P
     low = netlist.MIN_L_UM
@@ -101,7 +102,11 @@ def west_groups(s: netlist.Sizing) -> tuple[Group, Group]:
                     Device("MLNA", nfet, s.ln_w * s.ln_nf, s.ln_l, s.ln_nf, "OUTN", "OUTP", "P", dummies=True),
                     Device("MTA", nfet, pdk.snap_um(tail_w), low, 1, "TAIL", "CLK", "VSS")],
               ring="p", body="VSS", side="north", north_nets=NORTH_NETS)
-    p = Group("p", [Device("MRP", pfet, s.rst_w, low, 1, "P", "CLK", "VDD"),
+    # MTPA holds the tail at VDD in reset: a floating tail follows the higher input and couples
+    # the two inputs, while at VDD the input charge is the same at every evaluation. At the
+    # row's west end its TAIL strap passes west of the n row to the low channel, as MRP's P does.
+    p = Group("p", [Device("MTPA", pfet, pdk.snap_um(tail_w), low, 1, "TAIL", "CLK", "VDD"),
+                    Device("MRP", pfet, s.rst_w, low, 1, "P", "CLK", "VDD"),
                     Device("MBPP", pfet, bp[0], bp[1], 1, "CMPP", "OUTN", "VDD"),
                     Device("MRON", pfet, s.rst_w, low, 1, "OUTN", "CLK", "VDD"),
                     Device("MLPA", pfet, s.lp_w * s.lp_nf, s.lp_l, s.lp_nf, "OUTN", "OUTP", "VDD", dummies=True)],
@@ -109,7 +114,8 @@ def west_groups(s: netlist.Sizing) -> tuple[Group, Group]:
     return n, p
 
 
-EAST_NAMES = {"MBPN": "MBNN", "MLNA": "MLNB", "MTA": "MTB", "MBPP": "MBNP", "MRON": "MROP", "MRP": "MRQ", "MLPA": "MLPB"}
+EAST_NAMES = {"MBPN": "MBNN", "MLNA": "MLNB", "MTA": "MTB", "MTPA": "MTPB", "MBPP": "MBNP", "MRON": "MROP",
+              "MRP": "MRQ", "MLPA": "MLPB"}
 
 
 def east_group(group: Group) -> Group:

@@ -21,10 +21,10 @@ CELL      = "comparator"
 VIEW      = Path(__file__).with_name("strongarm.json")
 GENERATOR = "python -m gimcap.comparator.testbench"
 DECISIONS = 8
-# The extracted comparator decides 0.1 mV in about 1.55 ns at ss_cold, past the
-# study's 1.5 ns of CLK high: every decision of a search must end before the
-# accumulator's window, 1.75 ns after CLK rises.
-TIMING    = bench.Timing(eval_s=2.0e-9)
+# The extracted comparator decides 0.1 mV in up to 1.71 ns at ss_cold (40 mismatch
+# samples), past the study's 1.5 ns of CLK high: every decision of a search must
+# end before the accumulator's window, here 2.0 ns after CLK rises.
+TIMING    = bench.Timing(eval_s=2.25e-9)
 
 # Stand-in schematic for the testbench's own tests: the layout's regrouped
 # fingers with the study's tail. signoff runs the extracted cell.

@@ -68,11 +68,16 @@ REFERENCE_GROUPS = [("U1", 16), ("U2", 16), ("U3", 16), ("U4", 16), ("U5", 16), 
                     ("B8", 8), ("B4", 4), ("B2", 2), ("B1", 1), ("T", 1)]
 # the chosen scheme's starting levels: the 64-Cu step up, every later step down
 REFERENCE_STARTS = ["VSS"] * 4 + ["VDD"] * 7 + ["VSS"]
-DRIVE_UM_PER_CU = 0.25   # width of the device that moves the group, per Cu
+DRIVE_UM_PER_CU = 0.25   # moving device per Cu, before PULL_UP_RATIO
 # The other device resets the group while CLK is high, and holds it while the
 # other steps kick its top plate: at half width the held groups' recovery set
 # the settling (2.0 ns against 0.93 at ss_cold).
 RESET_RATIO     = 1.0
+# Each pfet is three times the width these rules give, so that a group held at
+# VDD is held about as firmly as one held at VSS. The comparator's common-mode
+# kick then stays common-mode whichever level a group holds; at twice the width
+# decision 2 still saw a few millivolts of it.
+PULL_UP_RATIO   = 3.0
 PRE_RATIO       = 1 / 3  # pre-inverter's fast device against the driver's moving one
 
 
@@ -84,10 +89,12 @@ def reference_sizes(cu: int, start: str) -> tuple[float, float, int]:
         raise ValueError(f"cu must be a whole number of unit capacitors (got {cu!r})")
     drive = max(0.42, DRIVE_UM_PER_CU * cu)
     reset = max(0.42, RESET_RATIO * drive)
-    fingers = 2 if min(drive, reset) >= 0.84 else 1
-    drive = devrow.pdk.snap_um(round(drive / fingers / 0.01) * 0.01 * fingers)
-    reset = devrow.pdk.snap_um(round(reset / fingers / 0.01) * 0.01 * fingers)
-    return (reset, drive, fingers) if start == "VSS" else (drive, reset, fingers)
+    wn, wp = (reset, drive) if start == "VSS" else (drive, reset)
+    wp = PULL_UP_RATIO * wp
+    fingers = 2 if min(wn, wp) >= 0.84 else 1
+    wn = devrow.pdk.snap_um(round(wn / fingers / 0.01) * 0.01 * fingers)
+    wp = devrow.pdk.snap_um(round(wp / fingers / 0.01) * 0.01 * fingers)
+    return wn, wp, fingers
 
 
 def pre_sizes(cu: int) -> tuple[float, float]:
