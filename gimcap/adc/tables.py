@@ -29,7 +29,7 @@ STEP_GAP_NS    = 3.0        # static steps: each settles this long before the ne
 KICK_INPUTS_V  = (0.35, -1.25)           # DC inputs of the conversions that give the residues
 KICK_TIMING    = Timing(period_ns=38.0, print_ps=100.0)
 HOLD_INPUTS_V  = tuple(round(-1.76 + 0.2933333 * i, 4) for i in range(13))
-HOLD_TIMING    = Timing(period_ns=16.0, print_ps=200.0)
+HOLD_TIMING    = Timing(period_ns=12.0, thigh_ns=6.0, print_ps=200.0)   # a DC level settles in 6 ns
 HOLD_FINAL_NS  = 3.0        # final held value this long after the first CKC instant
 HOLD_MOVE_NS   = 4.0        # the next level moves in from this long after CLK falls
 FEED_V         = 0.4        # the last level moves by this while held, for the switches' feedthrough
@@ -99,7 +99,7 @@ def steps_deck(timing: Timing = Timing()) -> str:
         lines.append(f"v{pin} {pin} 0 pwl(" + " ".join(f"{t:.6g}n {v}" for t, v in points) + ")")
     lines += ["", standin.section("measurements"),
               "* the top plates float: at the default reltol they wander by about 1 mV", ".option reltol=1e-4",
-              ".control", f"tran 100p {stop:.6g}n",
+              ".control", f"tran 200p {stop:.6g}n",
               "wrdata steps.txt v(ck) v(topp) v(topn) " + " ".join(f"v({p})" for p in PINS), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
