@@ -6,12 +6,16 @@ Design review
 ===========================
 
 This document lists every case found by six reviews of gimcap, with its
-severity, its fix and the test or run that covers it. The plan is the document
-"gimcap: architecture". The reviews are the design review of the plan
-(F1 to F11), the second reading of the plan (R1 to R5), the first review of
-the built cells (G1 to G7), the review of the changed plan (H1 to H5), the
-second review of the built cells (J1 to J8) and the review of the plan for
-the SAR logic and the DAC block (K1 to K8).
+severity, its fix and the test or run that covers it, and two cases of two
+later reviews. The plan is the document "gimcap: architecture". The reviews
+are the design review of the plan (F1 to F11), the second reading of the plan
+(R1 to R5), the first review of the built cells (G1 to G7), the review of the
+changed plan (H1 to H5), the second review of the built cells (J1 to J8) and
+the review of the plan for the SAR logic and the DAC block (K1 to K8). Case
+L1 comes from the third review of the built cells and case M2 from the review
+of the plan for the transfer study, the top and the ADC's testbenches; the
+other cases of those two reviews (L2, M1, M3 to M5) wait for the parts they
+concern and are not listed yet.
 Where a part that covers a case is not built yet, the last column reads
 "Owed:" with the name of that part, and that part of the case has no test
 yet. A figure names the run that made it.
@@ -113,8 +117,9 @@ Table 1 gives every case with its fix and its cover.
        design review). The transistor-level run is made once per release at ff
        with high R and C and at ss with low R and C.
      - The DAC block's steps testbench times every decision step to 1 mV from
-       its pin at every corner: at most 0.968 ns (ss_hot), and 0.730 ns at the
-       crossing ff_cold with high R and C (DAC datasheet, sections 7 and 9).
+       its pin at every corner: at most 0.618 ns (ss_hot, CI run of commit
+       38e4afa), and 0.322 ns at the crossing ff_cold with high R and C (DAC
+       datasheet, sections 7 and 9).
        The SAR logic's delay must exceed it. Owed: the sweep of the delay in
        the conversion testbench.
    * - F7
@@ -387,9 +392,9 @@ Table 1 gives every case with its fix and its cover.
      - medium
      - The DAC block's steps testbench fires each decision step as the logic
        will, all its groups from its pin. With the bank's holding devices at
-       half width step 1 took 2.00 ns at ss_cold; the holding devices are now
-       as wide as the moving ones, and the largest step takes 0.968 ns
-       (ss_hot).
+       half width step 1 took 2.00 ns at ss_cold; with the holding devices as
+       wide as the moving ones the largest step took 0.968 ns (ss_hot), and
+       with the pull-ups three times wide (T2) it takes 0.618 ns (ss_hot).
      - The stretch row settling_time on the DAC block (DAC datasheet,
        section 7).
    * - J3
@@ -522,6 +527,46 @@ Table 1 gives every case with its fix and its cover.
      - high
      - Ports unbuffered.
      - Owed: the SAR logic block.
+   * - L1
+     - The extracted DAC block and comparator, converting under a stand-in
+       controller outside the project, gave the code centres at the MSB carry
+       right but pulled inputs of 0.8 V and more towards mid-scale by 0.5 to
+       1 LSB (ff_hot codes 64 and 191 as 65 and 190; ss_cold inputs of -1.13
+       and +1.24 V 0.5 to 0.6 LSB off a binary transfer scaled by the first
+       step). A loop on small-signal weights at one bias sees none of it.
+     - high
+     - The transfer testbench finds nine transition levels at transistor
+       level by bisection at ss_cold and ff_hot, and the mechanisms were
+       separated by runs (datasheet "Static transfer of the DAC block and
+       comparator", section 3). Two were mended at their source: the
+       comparator's tail is held at VDD in reset, and the reference banks'
+       pull-ups are three times wide. The rest (the plates' capacitance
+       against voltage, the coupling between the comparator's inputs, the
+       switches' gain and common-mode shift, each decision's residue and the
+       switches' feedthrough) is carried into the loop through a table a
+       corner. Before the changes the loop and the transistor level differed
+       by up to 1.07 LSB; after them by at most 0.074 LSB.
+     - ``make transfer`` (TRANSFER PASS, 18 of 18 levels within 0.1 LSB, run
+       on commit 7019324, datasheet section 2); ``tests/test_transfer.py``
+       holds the loop to the committed levels within 0.1 LSB and fails a
+       level moved 0.11 LSB; ``tests/test_loop.py`` and
+       ``tests/test_standin.py``. Owed: the same bisection on sar8 (M3).
+   * - M2
+     - The loop's held samples existed only at ss_cold and ff_hot, from a
+       1.8 V differential sine past the converter's range of about
+       +-1.6 V, and no tracking run happens in a fault's copy, so sndr would
+       fail falsely or fall back to ideal samples.
+     - high
+     - ``make tables``, part of ``make`` and ``make test`` before ``signoff
+       run``, writes a table a corner at all six corners: each plate's
+       capacitance against voltage, each step's charge, the held plates of DC
+       inputs and the feedthrough, each decision's residue and instant, and
+       the held samples of a 64-point near-Nyquist sine 0.5 dB under that
+       corner's full scale (1.635 to 1.684 V). The loop fails naming the
+       table when one is missing or garbled.
+     - The tables stage of every CI run (its time in Table 4);
+       ``tests/test_loop.py`` (missing, garbled and incomplete tables) and
+       ``tests/test_tables.py``. Owed: the adc testbench reading them.
 
 3. CDAC floorplan report
 ========================
@@ -672,7 +717,7 @@ section 7. The 2-core runs were made under
 
 .. list-table:: Table 4. Wall time of each CI stage
    :header-rows: 1
-   :widths: 22 10 11 11 11 11 11 11 11
+   :widths: 20 9 10 10 10 10 10 10 10 10
 
    * - Stage
      - 8 cores, first build of the CDAC
@@ -682,6 +727,7 @@ section 7. The 2-core runs were made under
      - 2 cores, with the switches (commit cbeb6f2)
      - 2 cores, with the comparator study (commit 5c051a6)
      - 2 cores, with the comparator cell (commit 1ad31d5)
+     - 2 cores, with the transfer study (commit 38e4afa)
      - Target, 2 cores
    * - install (venv of requirements.lock)
      - 27 s
@@ -691,6 +737,7 @@ section 7. The 2-core runs were made under
      - 24 s
      - 22 s
      - 25 s
+     - 23 s
      - 4 min with pytest
    * - pytest
      - 1 s (tests of the loop only)
@@ -704,6 +751,7 @@ section 7. The 2-core runs were made under
        55 tests are the change)
      - 157 s (728 tests; 27 s more than at 5c051a6, where the comparator
        cell's 59 tests are the change)
+     - 230 s (901 tests)
      - with install
    * - layouts
      - 2 s
@@ -715,6 +763,7 @@ section 7. The 2-core runs were made under
        runs)
      - 28 s
      - 34 s (nine cells)
+     - 72 s (ten cells and the decks of the transfer study)
      - 6 min (every layout and netlist, logic block included)
    * - rules (``make rules``)
      - not built
@@ -724,12 +773,14 @@ section 7. The 2-core runs were made under
      - 1 s
      - under 1 s
      - under 1 s
+     - 1 s
      - not budgeted
    * - weights (``signoff extract``, 2 ngspice runs of 24 and 5 AC analyses, and
        the TOPP to TOPN coupling)
      - 10 s
      - 11 s (the layouts built a second time included)
      - 3 s
+     - 2 s
      - 2 s
      - 2 s
      - 2 s
@@ -744,6 +795,7 @@ section 7. The 2-core runs were made under
      - 34 s
      - 31 s
      - 31 s
+     - 33 s
      - not budgeted
    * - wiring (``make wiring``: ``signoff extract`` of the comparator and its
        wiring report)
@@ -754,7 +806,20 @@ section 7. The 2-core runs were made under
      - not built
      - not built
      - 1 s
+     - 3 s
      - not budgeted
+   * - tables (``make tables``: ``signoff extract`` of two cells and five decks
+       at six corners, two at a time)
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - 188 s (163 s on commit f8459b0 after the hold and steps decks were
+       shortened, alone on the machine)
+     - 3 min (corner tables)
    * - signoff run
      - 12 s (drc, lvs, pex of 2 cells, rebuilt views, 2 faults)
      - 14 s
@@ -767,6 +832,8 @@ section 7. The 2-core runs were made under
      - 1141 s: drc, lvs and pex of 9 cells, the testbenches (542 s, of which
        the comparator's offset testbench is 246 runs), 5 faults (599 s, of
        which narrow_input_device's 240 runs are 525 s)
+     - 1289 s: drc, lvs, pex of 10 cells (34 s), the testbenches (522 s),
+       5 faults (766 s)
      - 6 min (drc, lvs, pex of every cell) and 17 min (faults)
    * - adc, comparator and conversion testbenches
      - not built
@@ -775,6 +842,7 @@ section 7. The 2-core runs were made under
      - not built
      - not built
      - not built (the study runs outside CI)
+     - comparator in the signoff run; adc and conversion not built
      - comparator in the signoff run; adc and conversion not built
      - 18 min
    * - total
@@ -785,7 +853,18 @@ section 7. The 2-core runs were made under
      - 574 s
      - 585 s
      - 1392 s
+     - 1841 s
      - 51 min
+
+The CI run of commit 38e4afa adds the corner tables (``make tables``), 188
+s on 2 cores; alone on the machine under ``taskset -c 0,1`` the stage took
+163 s on commit f8459b0, whose hold and steps decks are shorter, within the
+plan's 6 core-minutes. That run shared the machine with runs outside CI on
+the other six cores for most of its length. Its pytest stage took 230 s,
+past the plan's 3 minutes for install and pytest; the stage took 297 s in the
+developers' run of commit 00dbae9. The transistor-level transfer (``make
+transfer``, 164 runs, about 27 core-minutes) runs outside CI. The whole run
+took 1841 s, 31 minutes of the 60.
 
 In the CI run of commit 1ad31d5 the comparator's offset testbench (240 runs
 with mismatch) took 262 s of the signoff run on 2 cores, and its timing and
@@ -958,11 +1037,13 @@ cases of Table 7.
      - low
      - The testbench measured the wrong activity (J1). The DAC block's steps
        testbench measures a conversion's energy on four codes of the sine,
-       the reset in the next sampling phase included: 78.4 to 90.4 uW over
-       the six corners, against the plan's present allocation of 80 uW for
-       the CDAC and its drivers. The miss at ss_cold and ss_hot (90.0 and
-       90.4 uW) stands as a listed miss of the stretch row. Most of it is the
-       reset of the groups that went down, which the scheme needs.
+       the reset in the next sampling phase included: 74.3 to 96.7 uW over
+       the six corners (CI run of commit 38e4afa), against the plan's present
+       allocation of 80 uW for the CDAC and its drivers. The miss at the
+       typical and slow corners (84.5 to 96.7 uW) stands as a listed miss of
+       the stretch row. Most of it is the reset of the groups that went down,
+       which the scheme needs, and the pull-ups three times wide (T2) add 7
+       to 10 %.
      - The stretch row reference_power on the DAC block (DAC datasheet,
        section 8).
    * - S6
@@ -1165,3 +1246,94 @@ probe scripts are not committed.
        reset stays 1.0 ns.
      - The CI time ledger (Table 4): in a clean clone the faults check took
        599 s and ran no clean copy again (CI run of commit 1ad31d5).
+
+9. Static transfer
+==================
+
+The transfer study ran the extracted DAC block and comparator together under
+a stand-in SAR controller and found the transition levels at transistor
+level (datasheet "Static transfer of the DAC block and comparator"). Table 10
+gives the cases it found.
+
+.. list-table:: Table 10. Cases found in the transfer study
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - T1
+     - In reset the comparator's tail floated and charged towards the higher
+       input, so each decision's step depended on the input and on the
+       decisions before: decision 2's step varied by -3.2 to +7.7 mV at
+       ss_cold and -4.2 to +12.5 mV at ff_hot (sweeps of 31 DC inputs,
+       outside the project on commit 00dbae9).
+     - high
+     - Two tail precharge pfets hold TAIL at VDD in reset. With a precharge
+       added by hand to the extracted netlist, decision 2's step varied by
+       0.5 mV. The cost is about 10 % more offset sigma, 0.1 to 0.2 ns more a
+       decision and about 20 % more energy a decision (comparator datasheet,
+       section 9).
+     - ``tests/test_comparator_layout.py`` (the devices, their nets and their
+       mirror image); the comparator's rows in ``signoff run``;
+       ``make transfer``.
+   * - T2
+     - A group held at VDD went through a pfet as wide as the nfet that held
+       a group at VSS. The comparator's common-mode kick then became a
+       difference during its integration once one side's 64 Cu were at VDD:
+       decision 2 tripped with the plates about 8 mV apart at ss_cold. The
+       same weak pull-ups left the plates moving 0.7 to 1.7 mV after decision
+       1's instant.
+     - high
+     - Every pull-up of the banks is three times the width of the rule. Decision
+       2 now trips 0.97 mV (ss_cold) and 0.28 mV (ff_hot) before the plates
+       cross, and the plates move 0.06 to 0.10 mV after decision 1. At
+       twice the width it was 2.6 and 1.3 mV. The steps settle faster and the
+       reference energy rose (DAC block datasheet, sections 7 and 8).
+     - ``tests/test_switches.py`` (the widths); ``make transfer``; the hold
+       part of every corner table.
+   * - T3
+     - With the tail precharge, the slowest decision of the comparator at
+       0.1 mV at ss_cold (1.710 ns over 40 mismatch samples, a run outside
+       CI) came within 40 ps of the offset testbench's accumulator window at
+       1.75 ns, where an unfinished decision would misread a search step.
+     - medium
+     - The testbenches decide for 2.25 ns and the window opens 2.0 ns after
+       CLK rises. A sample costs about 8 % more.
+     - The comparator's rows in ``signoff run`` and their time in Table 4.
+   * - T4
+     - The open sampling switches pass 0.45 % (ss_cold) to 0.63 % (ff_hot)
+       of their input's movement to the top plates. A near-Nyquist sine moves
+       the input by up to about 0.8 V a side during a conversion, up to 5 mV
+       on a plate at the late decisions.
+     - medium
+     - None in the blocks. The hold part of each corner table measures it,
+       and the loop adds it at each decision's instant when it converts the
+       sine.
+     - ``tests/test_loop.py`` (the feedthrough moves only the samples whose
+       input moves). Owed: the loop's sine against a transistor-level
+       conversion of the sine (conversion testbench).
+   * - T5
+     - What remains of the kick's imbalance (T2) makes decision 2 trip 0.97
+       mV before the plates cross at ss_cold, which the loop does not model.
+     - low
+     - None. It gives the largest disagreements, up to 0.074 LSB against
+       the bar of 0.1 LSB. The mean difference of the plates over the 0.5 ns
+       after CKC rises followed the threshold within 0.35 mV in three runs, a
+       way to model it if a later change needs it.
+     - ``make transfer``.
+   * - T6
+     - The wider pull-ups cost power. The reference power now misses the 80
+       uW stretch row at tt_cold and tt_hot too (84.5 and 85.3 uW), not only
+       at the slow corners, and the block's power with every pin low misses
+       the switches' 50 uW stretch row at ff_hot (53.2 uW, from 40.4 uW),
+       which is the banks' static current at 125 C (CI run of commit
+       38e4afa).
+     - low
+     - None. Both are stretch rows, and the plan keeps its margin under the
+       specification's 500 uW. The conversion testbench will give the
+       converter's power.
+     - The stretch rows reference_power and sampling_power of every
+       ``signoff run``.

@@ -150,3 +150,25 @@ def test_a_loop_moved_past_a_tenth_of_an_lsb_fails_the_committed_run():
     corner["levels"]["192"]["level_v"] = float(loop_level) - 0.11 * lsb
     rows = transfer.agreement(moved, loops)
     assert [(r["corner"], r["code"]) for r in rows if not r["passes"]] == [("ss_cold", 192)]
+
+
+def test_the_command_fails_on_a_missing_netlist(tmp_path, capsys):
+    assert transfer.main(["--out", str(tmp_path), "--corner", "ss_cold", "--code", "128",
+                          "--netlist", str(tmp_path / "dac.spice"), "--tables", str(tmp_path)]) == 1
+    out = capsys.readouterr()
+    assert "extracted netlist missing" in out.err and "TRANSFER FAIL" in out.out
+
+
+def test_the_command_compares_a_levels_file_with_the_loop(tmp_path, capsys):
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    for name in ("ss_cold", "ff_hot"):
+        (tables / f"{name}.json").write_text((CASES / f"tables_{name}.json").read_text())
+    assert transfer.main(["--levels", str(LEVELS), "--tables", str(tables), "--report", str(tmp_path / "r.md")]) == 0
+    assert "TRANSFER PASS (18 of 18 levels" in capsys.readouterr().out
+    assert (tmp_path / "r.md").read_text().startswith("| Corner | Code |")
+
+
+def test_the_command_fails_naming_a_missing_table(tmp_path, capsys):
+    assert transfer.main(["--levels", str(LEVELS), "--tables", str(tmp_path)]) == 1
+    assert "corner table missing" in capsys.readouterr().err

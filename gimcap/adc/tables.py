@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import spice
 from . import loop as sar_loop
 from . import standin, steps, tracking
 from .standin import PINS, STEPS, StandinError, Timing
@@ -401,11 +402,8 @@ def main(argv: list[str] | None = None) -> int:
                 sar_loop.Table.read(path)
                 print(f"{name}: full_scale_v = {data['full_scale_v']:.4f}, costs "
                       + ", ".join(f"{k} {v}" for k, v in data["costs"].items()))
-    except (TablesError, StandinError, sar_loop.TableError, OSError) as error:
+    except (TablesError, StandinError, sar_loop.TableError, spice.SpiceError, OSError) as error:
         print(f"tables: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:   # a worker's SpiceError arrives here
-        print(f"tables: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     print(f"tables: {len(corners)} corners in {time.monotonic() - start:.0f} s")
     return 0

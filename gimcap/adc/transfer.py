@@ -13,6 +13,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from .. import spice
 from . import loop as sar_loop
 from . import standin
 from .standin import StandinError, Timing
@@ -253,7 +254,7 @@ def main(argv: list[str] | None = None) -> int:
         loops = {name: sar_loop.Loop(sar_loop.Table.read(sar_loop.table_path(args.tables, name)))
                  for name in levels["corners"]}
         rows = agreement(levels, loops)
-    except (TransferError, StandinError, sar_loop.TableError, OSError) as error:
+    except (TransferError, StandinError, sar_loop.TableError, spice.SpiceError, OSError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         print("TRANSFER FAIL (the comparison could not run)")
         return 1

@@ -16,13 +16,15 @@ are given in the following table.
 
 | Command | Does |
 |---|---|
-| `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction and overstress proofs, the comparator's wiring report and `signoff run signoff/sar8.toml`. |
-| `make test` | Runs pytest, then the same build, layout rule, proofs and sign-off, each layout built once. `.ci/run` calls it. |
+| `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction and overstress proofs, the comparator's wiring report, the corner tables and `signoff run signoff/sar8.toml`. |
+| `make test` | Runs pytest, then the same build, layout rule, proofs, corner tables and sign-off, each layout built once. `.ci/run` calls it. |
 | `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`), with a digest of each cell's flattened GDS (build/layout, `gimcap.digest`: bounding box, and shapes, area and sha256 a layer), and writes the comparator's offset, timing and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
 | `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell: a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
 | `make wiring` | Extracts the comparator and the DAC block (`signoff extract`). It writes the wiring capacitance of each of the comparator's node pairs (build/reports/comparator-wiring.md, `python -m gimcap.comparator.wiring`) and the block's top-plate capacitances (build/reports/dac-top-plates.md, `python -m gimcap.sar.topplates`), which `signoff run` holds equal to the committed copies in doc/. |
+| `make tables` | Extracts the DAC block and the comparator (`signoff extract`) and writes one corner table a corner under build/tables (`python -m gimcap.adc.tables`), at the six corners of the specification, with no mismatch: each top plate's capacitance against its voltage, each decision step's charge, the held plates of DC inputs, each decision's residue at the next comparison and the held samples of a 64-point near-Nyquist sine 0.5 dB under the corner's full scale. It then prints the large-signal loop's DNL, INL and SNDR on each table (`python -m gimcap.adc.loop`). Part of `make` and `make test`, before `signoff run`. |
+| `make transfer` | Outside CI. Runs `make tables`, then finds at ss_cold and ff_hot, by bisection of DC inputs to 0.05 LSB, nine transition levels of the extracted DAC block and comparator under a stand-in SAR controller (`python -m gimcap.adc.transfer`, about 170 runs), and holds the loop's levels to them within 0.1 LSB. Its last line is TRANSFER PASS or TRANSFER FAIL. |
 | `make views` | Copies the netlists, symbols, layout digests, testbench decks, weight report, overstress report, wiring report and top-plate report of the last build over the committed ones, after a change meant to alter them, and draws the DAC block's floorplan picture (doc/dac-floorplan.png, `python -m gimcap.sar.floorplan`). |
 | `make size` | The full comparator study (`python -m gimcap.comparator.study`), outside CI: each switching scheme in the order of preference, Optuna sizing at ss_cold and ff_hot, a 200-sample Monte Carlo of the chosen sizing at both corners, the offset prediction proof and pymoo's offset-power front. It writes doc/comparator-study.md, doc/comparator-front.png and .csv, doc/comparator-trials.csv, and the sizing view gimcap/comparator/strongarm.json with its schematic gimcap/comparator/strongarm.spice. CI runs a short study in pytest as a test of the code. |
 | `make mismatch` | Writes the mismatch study (doc/mismatch.md). It recomputes the flash-SAR paper's equations and fits the PDK's Pelgrom coefficients from its Monte Carlo models, 200 pairs a size. CI runs a reduced count. |
@@ -31,6 +33,8 @@ are given in the following table.
 Every command that runs Python installs the pinned packages first, so any of
 them works as the first command on a fresh clone; `make lock` only copies
 files. `make test` starts build/ci-times.txt afresh.
+
+`make transfer` and `make size` take tens of minutes and run outside CI.
 
 The last line of `make` and of `make test` is the verdict of `signoff run`.
 Only a last line of **SIGNOFF PASS** is signed off. **SIGNOFF OPEN** ends with
@@ -72,12 +76,13 @@ The following table gives each part, where it is and its state.
 | layout digests | gimcap/digest.py, layout/ | one text view a listed cell, written by `make layout`; signoff's rebuilt check holds the committed ones equal to the build |
 | weight-prediction proof | gimcap/adc/weights.py, doc/weight-prediction.md | every group within 2% of Magic's extraction |
 | transition levels, DNL and INL of the monotonic loop | gimcap/adc/transitions.py | numpy, on given weights |
+| large-signal loop, corner tables, static transfer at transistor level | gimcap/adc/loop.py, gimcap/adc/tables.py, gimcap/adc/transfer.py, gimcap/adc/standin.py, benches/tables, benches/transfer, doc/transfer.md | the loop on each corner's table agrees with the transistor-level transition levels of the DAC block and comparator within 0.1 LSB at ss_cold and ff_hot (datasheet "Static transfer") |
 | mismatch maths: the paper's equations, the PDK's coefficients | gimcap/mismatch.py, gimcap/pelgrom.py, doc/mismatch.md | the paper's five figures reproduced; A_VT of nfet_01v8 and pfet_01v8 and the MIM coefficient fitted |
-| `sampswitch`: bootstrapped sampling switch; `refswitch`: reference switch bank of one CDAC half | gimcap/primitives/switches.py, devrow.py, spice/, xschem/, doc/switches.md | DRC, LVS and extraction pass; the layout rule passes; the bank fires a group on a rising input, from the chosen scheme's starting levels; their testbenches run on the DAC block |
+| `sampswitch`: bootstrapped sampling switch; `refswitch`: reference switch bank of one CDAC half | gimcap/primitives/switches.py, devrow.py, spice/, xschem/, doc/switches.md | DRC, LVS and extraction pass; the layout rule passes; the bank fires a group on a rising input, from the chosen scheme's starting levels, its pull-ups three times the width of its pull-downs; their testbenches run on the DAC block |
 | overstress proof | gimcap/overstress.py, doc/overstress.md | passes at ss_cold, ff_hot and both crossings (largest 1.902 V against 1.95 V) |
 | held samples, SNDR and SFDR; decision-step settling times and reference energy | gimcap/adc/tracking.py, gimcap/adc/steps.py | run by signoff after the DAC block's testbenches (`post`); gimcap.adc.steps also writes the steps deck |
 | StrongARM comparator: schematic, offset testbench, offset model, sizing study | gimcap/comparator/, gimcap/comparator/strongarm.json, gimcap/comparator/strongarm.spice, doc/comparator-study.md | sized and accepted on the schematic by `make size` |
-| `comparator`: the StrongARM laid out | gimcap/comparator/layout.py, spice/, xschem/, benches/comparator, benches/kickback, doc/comparator.md, doc/comparator-wiring.md | input pair from the differential-pair primitive, mirror-symmetric latch rows; DRC, LVS and extraction pass; the layout rule passes; the offset rows are met at six corners with 40 samples; the fault narrow_input_device fails offset_3sigma; the kickback misses its stretch row |
+| `comparator`: the StrongARM laid out | gimcap/comparator/layout.py, spice/, xschem/, benches/comparator, benches/kickback, doc/comparator.md, doc/comparator-wiring.md | input pair from the differential-pair primitive, mirror-symmetric latch rows, the tail held at VDD in reset by a precharge pfet a side; DRC, LVS and extraction pass; the layout rule passes; the offset rows are met at six corners with 40 samples; the fault narrow_input_device fails offset_3sigma; the kickback misses its stretch row |
 | `dac`: the DAC block | gimcap/sar/dac.py, gimcap/sar/topplates.py, gimcap/sar/floorplan.py, spice/dac.spice, xschem/dac.sym, benches/dac, doc/dac.md, doc/dac-top-plates.md, doc/dac-floorplan.png | the cdac, two reference banks (one mirrored) and two sampling switches placed and routed for the chosen switching scheme; DRC, LVS and extraction pass; the layout rule passes; tracking, decision-step and reference-energy testbenches on the extracted block |
 | SAR logic, the ADC laid out whole, its testbenches | not built | on signoff/pending |
 
@@ -88,9 +93,9 @@ with its fix and its test in "Design review", section 2.
 
 ```
 gimcap/      pdk.py spice.py magic.py geometry.py parasitics.py mismatch.py pelgrom.py overstress.py build.py, primitives/, rules/, sar/, adc/, comparator/
-benches/     testbenches of the primitives, switches and comparator, run by signoff on the extracted netlists
+benches/     testbenches of the primitives, switches, comparator and DAC block, run by signoff or by make on the extracted netlists
 signoff/     sar8.toml (the one list of cells, views, faults), sar8.limits.toml (locked copy), pending
 spice/ xschem/  generated subcircuits and symbols of the signed-off cells (checked against the build)
 tests/       pytest; cases/ (written here), fixtures/ (from elsewhere), faults/ (planted bugs)
-doc/         design review, datasheets (CDAC, primitives, switches, comparator), weight-prediction, overstress and wiring reports, mismatch study
+doc/         design review, datasheets (CDAC, primitives, switches, comparator, DAC block, static transfer), weight-prediction, overstress and wiring reports, mismatch study
 ```

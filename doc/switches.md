@@ -12,13 +12,22 @@ sees more than 1.95 V between two of its terminals (section 6).
 The cell `refswitch` is one reference switch bank of one CDAC half: one
 driver a bottom-plate group, in which a rising D_g moves B_g off its starting
 level. A group that starts at VSS has a pre-inverter before its inverter, so
-B_g follows D_g, and a group that starts at VDD has the inverter alone. The
-device that moves the group is 0.25 um wide per Cu (0.42 um at least). The
-device that resets it while CLK is high, and holds it while other steps kick
-its top plate, is as wide. At half that width the held groups' recovery set
-the decision steps' settling at ss_cold (2.0 ns to 1 mV against 0.93 ns, runs
-of the DAC block's step testbench outside CI). The starting level of each
-group is an argument of the generator
+B_g follows D_g, and a group that starts at VDD has the inverter alone. Each
+inverter's nfet is 0.25 um wide per Cu (0.42 um at least), whether it moves
+the group or resets it, and its pfet is three times as wide as its nfet
+(`PULL_UP_RATIO`). The device that resets the group while CLK is high also
+holds it while other steps kick its top plate. At half the moving device's
+width the held groups' recovery set the decision steps' settling at ss_cold
+(2.0 ns to 1 mV against 0.93 ns, runs of the DAC block's step testbench
+outside CI). The pfet is three times as wide so that a group held at VDD is
+held about as firmly as one held at VSS. Each top plate is held through its
+groups' drivers, and the comparator's common-mode kick then stays common-mode
+whichever level a group holds. With equal widths that kick made decision 2
+trip about 8 mV early at ss_cold, and at twice the width 2.6 mV (datasheet
+"Static transfer of the DAC block and comparator", section 3.2). The
+pre-inverter's fast device is a third as wide as the driver device that moves
+the group, and its other device half that. The datasheet "DAC block",
+section 7, gives the settling. The starting level of each group is an argument of the generator
 (`gimcap.primitives.switches.draw_reference`). The committed bank has the
 levels of the switching scheme that the comparator study chose (updown): U1
 to U4 and T start at VSS, U5 to B1 at VDD. The DAC block's datasheet gives
@@ -104,14 +113,37 @@ of the hand figure).
 
 ## 4. Layout
 
-Table 4 gives the cells as built by `make layout`. Both pass DRC in both
-decks, LVS with sizes and extraction in `signoff run`, and the layout rule
-(`make rules`).
+Table 4 gives the cells as built by `make layout` at commit 7019324. Both
+pass DRC in both decks, LVS with sizes and extraction in `signoff run
+signoff/sar8.toml --only drc,lvs,pex` on that build, and the layout rule
+(`make rules`). The wider pfets make refswitch 6.0 um taller than with equal
+widths (12.88 um) and leave its width as it was.
 
 | Cell | Size | Area | Guard rings | Dummies |
 |---|---|---|---|---|
-| sampswitch | 68.2 x 14.6 um | 982.4 um2 | p+ around the nfets; n-well at VDD; n-well at P | an end dummy each side of MS |
-| refswitch | 45.79 x 12.88 um | 589.78 um2 | p+ around the nfets; n-well at VDD | an end dummy each side of the two-finger drivers (U1 to U7, B8, B4) |
+| sampswitch | 68.22 x 14.4 um | 982.4 um2 | p+ around the nfets; n-well at VDD; n-well at P | an end dummy each side of MS |
+| refswitch | 45.79 x 18.88 um | 864.52 um2 | p+ around the nfets; n-well at VDD | an end dummy each side of the two-finger drivers (U1 to U7, B8, B4) |
+
+Table 5 gives the devices of `refswitch` on that build. Every length is
+0.15 um. Each width is the device's whole width, split evenly over its
+fingers. MN_g and MP_g are the driver of group g, and MNI_g and MPI_g its
+pre-inverter.
+
+| Groups | Cu each | Starting level | MN_g (um) | MP_g (um) | Fingers | MNI_g, MPI_g (um) |
+|---|---|---|---|---|---|---|
+| U1 to U4 | 16 | VSS | 4 | 12 | 2, an end dummy each side | 4, 2 |
+| U5 to U7 | 16 | VDD | 4 | 12 | 2, an end dummy each side | none |
+| B8 | 8 | VDD | 2 | 6 | 2, an end dummy each side | none |
+| B4 | 4 | VDD | 1 | 3 | 2, an end dummy each side | none |
+| B2 | 2 | VDD | 0.5 | 1.5 | 1 | none |
+| B1 | 1 | VDD | 0.42 | 1.26 | 1 | none |
+| T | 1 | VSS | 0.42 | 1.26 | 1 | 0.42, 0.42 |
+
+The finger rule is as before. A driver has two fingers when both its devices
+are at least 0.84 um wide, which its nfet decides, so the finger counts are
+those of the equal-width bank. The pre-inverters of U1 to U4 are three times
+as wide as with equal widths (1.33 and 0.66 um), since they follow the 12 um
+pull-up. That of T stays at the 0.42 um least width.
 
 The layout rule reads the matched rows from each cell's metadata: MS in
 sampswitch, and the two-finger drivers in refswitch. The one-finger drivers of
@@ -152,7 +184,7 @@ edge. `python3 -m gimcap.adc.tracking` computes SNDR and SFDR from the 64
 held values, and writes them with the ideal samples to held.txt in the run
 folder, for the adc testbench.
 
-Table 5 gives the tracking figures.
+Table 6 gives the tracking figures.
 
 | Corner | CLK high (ns) | SNDR (dB) | SFDR (dB) | Both switches' power (uW) |
 |---|---|---|---|---|
@@ -175,7 +207,7 @@ The settling testbench holds both top plates at VDD/2, then switches each
 group of the P side from VSS to VDD in turn for 5 ns and back. The settling
 time runs from the 50 % point of the group input's edge until the top plate
 stays within a quarter LSB (3.5 mV) of its value 4.9 ns after the edge.
-Table 6 gives the settling times.
+Table 7 gives the settling times.
 
 | Corner | U1 | U7 | B8 | B4 | B2 | B1 | T | Largest |
 |---|---|---|---|---|---|---|---|---|
@@ -194,7 +226,7 @@ settling delay that the SAR logic is to wait after each decision.
 
 The same testbench gives the reference drivers' energy. Each decision moves
 one group of one side, so every conversion moves one side's worth of groups
-(127 of 128 Cu), and the sequence above is that activity once. Table 7 gives
+(127 of 128 Cu), and the sequence above is that activity once. Table 8 gives
 the energy and its power at 20 MS/s.
 
 | Corner | Energy (pJ) | Power (uW) |
@@ -214,7 +246,7 @@ typical capacitance, and the rest is the bottom plates' wiring and the
 drivers. The total of the plan keeps at least 100 uW of margin under the
 specification's 500 uW.
 
-Table 7 and the miss measure the testbench's activity, not a conversion's. The
+Table 8 and the miss measure the testbench's activity, not a conversion's. The
 testbench switches each group alone, from the state with every bottom plate
 at VSS, and no conversion does that. In a conversion each step moves its
 groups while the groups of the earlier steps on its side are already up. By
@@ -245,7 +277,7 @@ The largest |Vgb| is that of the main switch (3.29 V at ss_cold), whose
 channel is inverted while its gate is boosted. The report is
 doc/overstress.md, which `signoff run` holds equal to the build.
 
-Table 8 gives the largest judged value at each corner, from the `make
+Table 9 gives the largest judged value at each corner, from the `make
 overstress` stage of the CI run of section 5.
 
 | Corner | Largest (V) | Where | Boot voltage (V) |
