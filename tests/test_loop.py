@@ -217,3 +217,9 @@ def test_feedthrough_in_the_table_changes_the_sines_codes_only_where_the_input_m
     plain = loop.Loop(table(tmp_path)).sine_codes()
     leaked = loop.Loop(table(tmp_path, leaky, "leaky.json")).sine_codes()
     assert 0 < np.sum(plain != leaked) < len(plain)
+
+
+def test_a_plate_pushed_past_the_tables_range_fails(tmp_path):
+    plates = loop.Plates(table(tmp_path))
+    with pytest.raises(loop.TableError, match="leaves the table's range"):
+        plates.move(1.7, 0.9, 1600.0 * 0.9, 0.0)

@@ -101,7 +101,7 @@ def test_the_controller_takes_only_its_two_kinds_of_decision():
     assert "bdiff vdiff 0 v = v(topp) - v(topn)" in ideal
 
 
-def test_the_controller_cards_carry_the_plans_delays():
+def test_the_controller_cards_carry_the_sequences_delays():
     text = "\n".join(standin.controller(Timing()))
     assert "g_ckc  d_buffer(rise_delay=0.3n" in text
     assert "g_set  d_buffer(rise_delay=1.2n" in text

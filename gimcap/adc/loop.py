@@ -164,7 +164,10 @@ class Plates:
         return np.interp(v, self.grid, self.charge[side])
 
     def v(self, side: str, q):
-        return np.interp(q, self.charge[side], self.grid)
+        charge = self.charge[side]
+        if np.any(np.asarray(q) <= charge[0]) or np.any(np.asarray(q) >= charge[-1]):
+            raise TableError(f"a top plate leaves the table's range, {self.grid[0]:.2f} to {self.grid[-1]:.2f} V")
+        return np.interp(q, charge, self.grid)
 
     def move(self, vp, vn, qp, qn):
         """The plates after charges qp and qn (fF V) are pushed onto them through their groups."""

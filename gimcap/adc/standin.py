@@ -30,7 +30,7 @@ class StandinError(RuntimeError):
 
 @dataclass(frozen=True)
 class Timing:
-    """The plan's sequence; every delay is the stand-in's own, before the CKC driver."""
+    """One conversion period; every delay is the stand-in's own, before the CKC driver."""
     period_ns: float    = 50.0
     thigh_ns: float     = 10.0
     power_up_ns: float  = 5.0     # CLK low from power-up charges the boot capacitors
