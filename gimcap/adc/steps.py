@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from ..sar import dac
-from .tracking import SAMPLES, SIGNAL_BIN, TrackingError, falling_edges, read_wrdata
+from .tracking import SAMPLES, SIGNAL_BIN, TrackingError, falling_edges, read_wrdata, rising_edges
 
 GENERATOR = "python -m gimcap.adc.steps"
 STEPS     = dac.STEPS
@@ -237,14 +237,6 @@ def deck(subset: int = SUBSET) -> str:
 
 
 # ---- settling ------------------------------------------------------------------
-
-def rising_edges(time: np.ndarray, wave: np.ndarray, level: float) -> np.ndarray:
-    above = wave > level
-    index = np.where(~above[:-1] & above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def settle_ns(time: np.ndarray, top: np.ndarray, fired: float, final_at: float, band_v: float = BAND_V) -> float:
     """Time from `fired` until the top plate stays within band_v of its value at `final_at`."""

@@ -63,6 +63,15 @@ def falling_edges(time: np.ndarray, clock: np.ndarray) -> np.ndarray:
     return t0 + (v0 - level) * (t1 - t0) / (v0 - v1)
 
 
+def rising_edges(time: np.ndarray, wave: np.ndarray, level: float) -> np.ndarray:
+    """Instants where a wave rises through `level`."""
+    above = wave > level
+    index = np.where(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 # ---- record ----------------------------------------------------------------
 
 def held_record(time: np.ndarray, waves: dict[str, np.ndarray], hold_ns: float = HOLD_NS,
