@@ -98,7 +98,8 @@ module sarlogic (
     // ---- comparator clock ---------------------------------------------------
 
     // CKC rises when a decision is armed, the settling delay has passed and
-    // valid has fallen; it holds itself high until the decision ends.
+    // valid has fallen; it holds itself high until the decision ends. It
+    // falls on the mutex's end at once, not after the decision register.
     wire [8:1] open_k;
     wire active, ckc_hold;
 
@@ -111,9 +112,11 @@ module sarlogic (
     assign active = |open_k;
 
     (* keep *) sky130_fd_sc_hd__a21o_1 ckc_latch (.A1(settled), .A2(no_valid), .B1(CKC), .X(ckc_hold));
-    (* keep *) sky130_fd_sc_hd__and2_4 ckc_drive (.A(active), .B(ckc_hold), .X(CKC));
+    (* keep *) sky130_fd_sc_hd__and3b_4 ckc_drive (.A_N(ended), .B(active), .C(ckc_hold), .X(CKC));
 
     // ---- decision registers, each clocked once a conversion -----------------
+
+    // every register but DOUT is held reset while CLK is high
 
     wire [8:1] clock_bit, clock_dec;
     wire [9:2] clock_arm;
@@ -126,12 +129,12 @@ module sarlogic (
             (* keep *) sky130_fd_sc_hd__and3b_1 dec_gate (.A_N(arm[i+1]), .B(arm[i]), .C(ended_d),
                                                          .X(clock_dec[i]));
 
-            always @(posedge clock_bit[i] or posedge CLK)
-                if (CLK) bit_q[i] <= 1'b0;
+            always @(posedge clock_bit[i] or negedge run)
+                if (!run) bit_q[i] <= 1'b0;
                 else     bit_q[i] <= cmpp_d;
 
-            always @(posedge clock_dec[i] or posedge CLK)
-                if (CLK) dec[i] <= 1'b0;
+            always @(posedge clock_dec[i] or negedge run)
+                if (!run) dec[i] <= 1'b0;
                 else     dec[i] <= one;
         end
 
@@ -146,8 +149,8 @@ module sarlogic (
 
     generate
         for (i = 2; i <= 9; i = i + 1) begin : arm_reg
-            always @(posedge clock_arm[i] or posedge CLK)
-                if (CLK) armed[i] <= 1'b0;
+            always @(posedge clock_arm[i] or negedge run)
+                if (!run) armed[i] <= 1'b0;
                 else     armed[i] <= one;
         end
     endgenerate
