@@ -16,7 +16,7 @@ module sarlogic (
 );
 
     localparam SETTLE_CELLS = 2;
-    localparam LIMIT_CELLS  = 5;
+    localparam LIMIT_CELLS  = 6;
 
     // ---- conversion start ---------------------------------------------------
 
