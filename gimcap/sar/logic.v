@@ -52,15 +52,18 @@ module sarlogic (
     // valid counts only while this block's own CKC is high
     (* keep *) sky130_fd_sc_hd__and2_1  valid_gate (.A(valid), .B(CKC), .X(req_valid));
 
-    // Mutual exclusion of valid and the time limit. The decision ends on
-    // whichever request wins; grant_valid alone clocks the bit.
+    // Mutual exclusion of valid and the time limit: the bit is clocked only
+    // when valid came first.
     (* keep *) sky130_fd_sc_hd__nand2_1 mutex_nand_a (.A(req_valid), .B(mutex_b), .Y(mutex_a));
     (* keep *) sky130_fd_sc_hd__nand2_1 mutex_nand_b (.A(req_limit), .B(mutex_a), .Y(mutex_b));
     (* keep *) sky130_fd_sc_hd__nor2b_1 mutex_grant  (.A(mutex_a), .B_N(mutex_b), .Y(grant_valid));
-    (* keep *) sky130_fd_sc_hd__nand2_1 mutex_end    (.A(mutex_a), .B(mutex_b), .Y(ended));
+
+    // The decision ends on either request, not on the element's outputs,
+    // which can pass the grant over when both requests fall together.
+    (* keep *) sky130_fd_sc_hd__or2_1   end_or (.A(req_valid), .B(req_limit), .X(ended));
 
     // the decision flag is clocked after the bit, so FP and FN rise glitch-free
-    (* keep *) sky130_fd_sc_hd__buf_1   end_buf (.A(ended), .X(ended_d));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s15_1 end_delay (.A(ended), .X(ended_d));
 
     // ---- time limit: CKC high for LIMIT_CELLS delay stages -----------------
 
