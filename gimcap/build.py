@@ -13,7 +13,7 @@ from pathlib import Path
 from . import digest
 from .comparator import layout as comparator
 from .primitives import library, switches
-from .sar import cdac, dac
+from .sar import cdac, dac, logicflow
 
 CONFIG = Path("signoff/sar8.toml")
 
@@ -23,6 +23,7 @@ GENERATORS.update({name: (kind, library.draw) for name, (kind, _) in library.CEL
 GENERATORS.update({"sampswitch": ("switch", switches.draw_sampling), "refswitch": ("switch", switches.draw_reference)})
 GENERATORS["comparator"] = ("comparator", comparator.draw)
 GENERATORS["dac"] = ("block", dac.draw)
+GENERATORS["sarlogic"] = ("logic", logicflow.draw)
 
 
 class BuildError(RuntimeError):
@@ -84,7 +85,10 @@ def build(out: Path | str, config: Path | str = CONFIG, generators: dict = GENER
     for name in cells_of_kind(None, config, generators):
         _, generator = generators[name]
         cell_dir = out / "cells" / name
-        layout = generator(name, cell_dir)
+        try:
+            layout = generator(name, cell_dir)
+        except logicflow.FlowError as error:
+            raise BuildError(f"{name}: {error}") from None
         for view, source in (("gds", layout.gds), ("spice", cell_dir / f"{name}.spice"),
                              ("xschem", cell_dir / f"{name}.sym"), ("meta", cell_dir / f"{name}.json")):
             (out / view).mkdir(parents=True, exist_ok=True)
