@@ -533,6 +533,16 @@ def check_build(cells: list[str], build_dir: Path | str, listed: list[str] | Non
     return results
 
 
+def judged_cells(cells: list[str], generators: dict | None = None) -> tuple[list[str], list[str]]:
+    """The cells the rule judges and the standard-cell blocks it leaves out (generator kind logic).
+
+    A cell with no generator is judged, since nothing says it is a standard-cell block.
+    """
+    generators = build.GENERATORS if generators is None else generators
+    logic = [cell for cell in cells if cell in generators and generators[cell][0] == "logic"]
+    return [cell for cell in cells if cell not in logic], logic
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gimcap.rules",
                                      description="Dummy and guard-ring rule on the cells of the sign-off list.")
@@ -547,7 +557,13 @@ def main(argv: list[str] | None = None) -> int:
         print("RULES FAIL (no cell list)")
         return 1
 
-    results = check_build(args.cells or listed, args.build, listed)
+    judged, left_out = judged_cells(args.cells or listed)
+    for cell in left_out:
+        print(f"{cell}: not judged (generator kind logic, a standard-cell block)")
+    if not judged:
+        print("RULES FAIL (no cell to judge)")
+        return 1
+    results = check_build(judged, args.build, listed)
     for result in results:
         for line in result.lines():
             print(line)

@@ -18,8 +18,8 @@ are given in the following table.
 |---|---|
 | `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction and overstress proofs, the comparator's wiring report, the corner tables and `signoff run signoff/sar8.toml`. |
 | `make test` | Runs pytest, then the same build, layout rule, proofs, corner tables and sign-off, each layout built once. `.ci/run` calls it. |
-| `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`), with a digest of each cell's flattened GDS (build/layout, `gimcap.digest`: bounding box, and shapes, area and sha256 a layer), and writes the comparator's offset, timing and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
-| `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell: a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
+| `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`; sarlogic through Yosys and the OpenROAD flow, with its final netlist in build/cells/sarlogic/sarlogic.final.v), with a digest of each cell's flattened GDS (build/layout, `gimcap.digest`: bounding box, and shapes, area and sha256 a layer), and writes the comparator's offset, timing and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
+| `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell whose generator kind is not logic (the standard-cell block sarlogic is left out and named as such): a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
 | `make wiring` | Extracts the comparator and the DAC block (`signoff extract`). It writes the wiring capacitance of each of the comparator's node pairs (build/reports/comparator-wiring.md, `python -m gimcap.comparator.wiring`) and the block's top-plate capacitances (build/reports/dac-top-plates.md, `python -m gimcap.sar.topplates`), which `signoff run` holds equal to the committed copies in doc/. |
@@ -56,6 +56,7 @@ the first line of `signoff run` prints.
 | `signoff` (kind analog, kit sky130) | the project's sign-off: DRC (KLayout and Magic decks), LVS (Magic and netgen), extraction, the specification's rows and the faults |
 | Magic | draws the PDK's device layers from gimcap's Tcl (`magic -dnull -noconsole` on the PDK's magicrc) |
 | KLayout's Python module (`klayout.db`) | places and routes primitives |
+| Yosys and the OpenROAD flow (`$FLOW_HOME`, platform sky130hd) with KLayout | the SAR logic block: synthesis, placement and routing, the final GDS |
 | ngspice | every simulation, on the corner's section of libs.tech/combined written out as its include lines |
 | netgen | LVS, through signoff |
 | the SKY130 PDK in `$PDK_ROOT` (sky130A) | models, rules, device generators |
@@ -84,7 +85,8 @@ The following table gives each part, where it is and its state.
 | StrongARM comparator: schematic, offset testbench, offset model, sizing study | gimcap/comparator/, gimcap/comparator/strongarm.json, gimcap/comparator/strongarm.spice, doc/comparator-study.md | sized and accepted on the schematic by `make size` |
 | `comparator`: the StrongARM laid out | gimcap/comparator/layout.py, spice/, xschem/, benches/comparator, benches/kickback, doc/comparator.md, doc/comparator-wiring.md | input pair from the differential-pair primitive, mirror-symmetric latch rows, the tail held at VDD in reset by a precharge pfet a side; DRC, LVS and extraction pass; the layout rule passes; the offset rows are met at six corners with 40 samples; the fault narrow_input_device fails offset_3sigma; the kickback misses its stretch row |
 | `dac`: the DAC block | gimcap/sar/dac.py, gimcap/sar/topplates.py, gimcap/sar/floorplan.py, spice/dac.spice, xschem/dac.sym, benches/dac, doc/dac.md, doc/dac-top-plates.md, doc/dac-floorplan.png | the cdac, two reference banks (one mirrored) and two sampling switches placed and routed for the chosen switching scheme; DRC, LVS and extraction pass; the layout rule passes; tracking, decision-step and reference-energy testbenches on the extracted block |
-| SAR logic, the ADC laid out whole, its testbenches | not built | on signoff/pending |
+| `sarlogic`: the SAR logic block | gimcap/sar/logic.v, gimcap/sar/synth.ys, gimcap/sar/flow/, gimcap/sar/logicflow.py, spice/sarlogic.spice, xschem/sarlogic.sym, layout/sarlogic.final.v, doc/sarlogic.md | Yosys onto sky130_fd_sc_hd, placed and routed by the OpenROAD flow (sky130hd) with its ports unbuffered and every kept instance untouched; DRC, LVS and extraction pass; its testbenches and the equivalence proof are not built |
+| the ADC laid out whole, its testbenches | not built | on signoff/pending |
 
 The open items are in `signoff/pending`. Each case of the reviews is given
 with its fix and its test in "Design review", section 2.
