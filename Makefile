@@ -102,6 +102,7 @@ views: install
 	cp build/spice/*.spice spice/
 	cp build/xschem/*.sym xschem/
 	mkdir -p layout && cp build/layout/*.digest layout/
+	cp build/cells/sarlogic/sarlogic.final.v layout/
 	cp build/benches/comparator/offset.sp build/benches/comparator/timing.sp benches/comparator/
 	cp build/benches/kickback/kickback.sp benches/kickback/
 	cp build/benches/dac/steps.sp benches/dac/

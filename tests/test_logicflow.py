@@ -176,18 +176,20 @@ def test_missing_tool_is_named(monkeypatch, tool):
 
 
 @pytest.mark.parametrize("variable", ["FLOW_HOME", "PDK_ROOT"])
-@pytest.mark.parametrize("value", [None, "/nonexistent"])
-def test_missing_flow_or_kit_is_named(monkeypatch, variable, value):
+@pytest.mark.parametrize("value", [None, "empty"])
+def test_missing_flow_or_kit_is_named(monkeypatch, tmp_path, variable, value):
     monkeypatch.setattr(logicflow.shutil, "which", lambda name: "/bin/true")
-    monkeypatch.setenv("FLOW_HOME", "/opt/orfs/flow")
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / "Makefile").write_text("")
+    (tmp_path / "pdk" / "sky130A").mkdir(parents=True)
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    assert logicflow.tools()["FLOW_HOME"] == tmp_path / "flow"
     if value is None:
         monkeypatch.delenv(variable)
     else:
-        monkeypatch.setenv(variable, value)
-    if variable == "FLOW_HOME":
-        monkeypatch.setattr(logicflow.Path, "exists", lambda self: not str(self).startswith("/nonexistent")
-                            and (str(self).endswith("Makefile") or str(self).endswith("sky130A")))
+        monkeypatch.setenv(variable, str(tmp_path / value))
     with pytest.raises(logicflow.FlowError, match=rf"missing tool: \${variable}"):
         logicflow.tools()
 

@@ -25,7 +25,7 @@ are given in the following table.
 | `make wiring` | Extracts the comparator and the DAC block (`signoff extract`). It writes the wiring capacitance of each of the comparator's node pairs (build/reports/comparator-wiring.md, `python -m gimcap.comparator.wiring`) and the block's top-plate capacitances (build/reports/dac-top-plates.md, `python -m gimcap.sar.topplates`), which `signoff run` holds equal to the committed copies in doc/. |
 | `make tables` | Extracts the DAC block and the comparator (`signoff extract`) and writes one corner table a corner under build/tables (`python -m gimcap.adc.tables`), at the six corners of the specification, with no mismatch: each top plate's capacitance against its voltage, each decision step's charge, the held plates of DC inputs, each decision's residue at the next comparison and the held samples of a 64-point near-Nyquist sine 0.5 dB under the corner's full scale. It then prints the large-signal loop's DNL, INL and SNDR on each table (`python -m gimcap.adc.loop`). Part of `make` and `make test`, before `signoff run`. |
 | `make transfer` | Outside CI. Runs `make tables`, then finds at ss_cold and ff_hot, by bisection of DC inputs to 0.05 LSB, nine transition levels of the extracted DAC block and comparator under a stand-in SAR controller (`python -m gimcap.adc.transfer`, about 170 runs), and holds the loop's levels to them within 0.1 LSB. Its last line is TRANSFER PASS or TRANSFER FAIL. |
-| `make views` | Copies the netlists, symbols, layout digests, testbench decks, weight report, overstress report, wiring report and top-plate report of the last build over the committed ones, after a change meant to alter them, and draws the DAC block's floorplan picture (doc/dac-floorplan.png, `python -m gimcap.sar.floorplan`). |
+| `make views` | Copies the netlists, symbols, layout digests, the SAR logic's final netlist, testbench decks, weight report, overstress report, wiring report and top-plate report of the last build over the committed ones, after a change meant to alter them, and draws the DAC block's floorplan picture (doc/dac-floorplan.png, `python -m gimcap.sar.floorplan`). |
 | `make size` | The full comparator study (`python -m gimcap.comparator.study`), outside CI: each switching scheme in the order of preference, Optuna sizing at ss_cold and ff_hot, a 200-sample Monte Carlo of the chosen sizing at both corners, the offset prediction proof and pymoo's offset-power front. It writes doc/comparator-study.md, doc/comparator-front.png and .csv, doc/comparator-trials.csv, and the sizing view gimcap/comparator/strongarm.json with its schematic gimcap/comparator/strongarm.spice. CI runs a short study in pytest as a test of the code. |
 | `make mismatch` | Writes the mismatch study (doc/mismatch.md). It recomputes the flash-SAR paper's equations and fits the PDK's Pelgrom coefficients from its Monte Carlo models, 200 pairs a size. CI runs a reduced count. |
 | `make lock` | Copies the locked files of the specification into the project, by hand and never in CI. |
