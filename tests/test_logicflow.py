@@ -222,6 +222,22 @@ def test_flow_without_its_final_database_fails(monkeypatch, tmp_path):
         logicflow.place_and_route(tmp_path, found)
 
 
+def test_flow_runs_with_fixed_threads_and_without_an_outer_make(monkeypatch, tmp_path):
+    seen = {}
+
+    def flow(step, command, log, cwd, env=None):
+        seen.update(command=command, env=env)
+        raise logicflow.FlowError("stop")
+
+    monkeypatch.setenv("MAKEFLAGS", "-j8 -- NUM_CORES=8")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setattr(logicflow, "run_step", flow)
+    with pytest.raises(logicflow.FlowError, match="stop"):
+        logicflow.place_and_route(tmp_path, {"FLOW_HOME": Path("/opt/orfs/flow")})
+    assert "NUM_CORES=2" in seen["command"] and f"DESIGN_CONFIG={logicflow.FLOW_CONFIG}" in seen["command"]
+    assert "MAKEFLAGS" not in seen["env"] and "MAKELEVEL" not in seen["env"]
+
+
 def test_flow_with_an_empty_gds_fails(monkeypatch, tmp_path):
     results = tmp_path / "results" / "sky130hd" / "sarlogic" / "base"
 
@@ -291,6 +307,14 @@ def test_changed_master_fails():
     assert "mutex_end missing" in str(error.value)
 
 
+def test_flow_changes_named_both_ways():
+    synthesised = {"a": "sky130_fd_sc_hd__inv_1", "b": "sky130_fd_sc_hd__buf_1", "c": "sky130_fd_sc_hd__buf_1"}
+    final = {"a": "sky130_fd_sc_hd__inv_2", "c": "sky130_fd_sc_hd__buf_1", "rebuffer1": "sky130_fd_sc_hd__buf_4"}
+    assert logicflow.flow_changes(synthesised, final) == {"added": ["rebuffer1"], "removed": ["b"], "resized": ["a"]}
+    assert logicflow.flow_changes(final, synthesised) == {"added": ["b"], "removed": ["rebuffer1"], "resized": ["a"]}
+    assert logicflow.flow_changes(final, final) == {"added": [], "removed": [], "resized": []}
+
+
 def test_loop_bounds_from_localparams():
     text = ("localparam N = 3;\ngenerate for (i = 2; i <= N; i = i + 1) begin : row\n"
             "(* keep *) sky130_fd_sc_hd__inv_1 cell (.A(a), .Y(b));\n"
@@ -309,6 +333,7 @@ def test_loop_bounds_from_localparams():
     ("(* keep *) sky130_fd_sc_hd__inv_1 c (.A(a));\n(* keep *) sky130_fd_sc_hd__buf_1 c (.A(a));\n",
      "instance c drawn more than once"),
     ("module empty; endmodule\n", "no kept kit cell"),
+    ("if (1) begin : blk\n(* keep *) sky130_fd_sc_hd__inv_1 c (.A(a));\nend\n", "named block blk"),
 ])
 def test_garbled_rtl_fails(text, named):
     with pytest.raises(logicflow.FlowError, match=named):

@@ -55,7 +55,8 @@ class FlowError(RuntimeError):
 KEEP_TOKEN = re.compile(
     r"for\s*\(\s*(?P<var>\w+)\s*=\s*(?P<first>\w+)\s*;\s*\w+\s*<=\s*(?P<last>\w+)\s*;[^)]*\)\s*begin\s*:\s*(?P<label>\w+)"
     r"|(?P<end>\bend\b)(?!\w)"
-    r"|\bbegin\b(?!\s*:)(?P<begin>)"
+    r"|\bbegin\s*:\s*(?P<named>\w+)"
+    r"|\bbegin\b(?P<begin>)"
     r"|\(\*\s*keep\s*\*\)\s*(?P<master>sky130_fd_sc_hd__\w+)\s+(?P<name>\w+)\s*\(")
 
 
@@ -79,6 +80,8 @@ def kept_instances(text: str) -> list[tuple[str, str]]:
             node = (match.group("label"), value(match.group("first")), value(match.group("last")), [])
             stack[-1].append(node)
             stack.append(node[3])
+        elif match.group("named"):
+            raise FlowError(f"logic.v: named block {match.group('named')} is not a generate loop the list can unroll")
         elif match.group("begin") is not None:
             stack.append(stack[-1])
         elif match.group("end"):
@@ -322,8 +325,11 @@ def place_and_route(work: Path, found: dict[str, Path]) -> Path:
         shutil.rmtree(work / folder, ignore_errors=True)
     command = ["make", "-f", str(found["FLOW_HOME"] / "Makefile"), f"DESIGN_CONFIG={FLOW_CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}", "finish"]
+    # The flow's make must not take the flags or command-line variables of a
+    # make that runs the build, which would override the flow's own settings.
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     log = work / "flow.log"
-    run_step("OpenROAD flow (make finish)", command, log, work)
+    run_step("OpenROAD flow (make finish)", command, log, work, env)
     results = work / "results" / PLATFORM / TOP / "base"
     for name in ("6_final.odb", "6_final.gds"):
         output("OpenROAD flow (make finish)", results / name, log)
@@ -343,6 +349,13 @@ def finish(results: Path, cell_dir: Path, pdk_root: Path) -> tuple[Path, Path, P
     step = "CDL and final netlist (openroad finish.tcl)"
     run_step(step, ["openroad", "-exit", "-no_init", "-threads", "1", str(FINISH_TCL)], log, cell_dir, env)
     return output(step, cdl, log), output(step, verilog, log), output(step, counts, log)
+
+
+def flow_changes(synthesised: dict[str, str], final: dict[str, str]) -> dict[str, list[str]]:
+    """Logic instances that the flow added, removed or gave another master."""
+    return {"added": sorted(set(final) - set(synthesised)),
+            "removed": sorted(set(synthesised) - set(final)),
+            "resized": sorted(name for name in set(final) & set(synthesised) if final[name] != synthesised[name])}
 
 
 def read_counts(path: Path) -> dict[str, int]:
@@ -369,7 +382,7 @@ def draw(name: str, cell_dir: Path | str) -> devrow.Cell:
     times = {}
 
     start = time.monotonic()
-    synthesise(cell_dir / "flow" / "synth", found["PDK_ROOT"], kept)
+    synthesised = netlist_instances(synthesise(cell_dir / "flow" / "synth", found["PDK_ROOT"], kept).read_text())
     times["synthesis_s"] = round(time.monotonic() - start, 1)
 
     start = time.monotonic()
@@ -419,6 +432,7 @@ def draw(name: str, cell_dir: Path | str) -> devrow.Cell:
         "cells_total": len(final),
         "fill_and_tap": physical,
         "kept": len(kept),
+        "changed_by_flow": flow_changes(synthesised, final),
         **chain_lengths(final),
         "pins_copied": copied,
     }

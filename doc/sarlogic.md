@@ -23,7 +23,9 @@ Table 1 gives the block's size.
 Table 2 gives the logic cells by master. The 75 cells that the RTL
 instantiates are kept as drawn, and the synthesis adds the 32 flip-flops,
 the inverter of CLK for their resets and the OR of the eight open decisions
-(two nor4_1 and one nand2_1).
+(two nor4_1 and one nand2_1). The flow added, removed and resized no logic
+cell, so the final netlist holds the synthesised netlist's 111 instances
+with their masters.
 
 | Master | Cells | Master | Cells |
 |---|---|---|---|
@@ -84,8 +86,9 @@ reason for each.
 | OR_SEED | 42 | a fixed seed for detailed routing |
 | NUM_CORES | 2, set by the generator | a fixed thread count on every machine |
 
-The flow was run with 2 and with 3 threads on the same synthesised netlist.
-Both runs gave the same GDS digest (sha256 bd65e40b62fbaacd...).
+The flow was run with 2 and with 3 threads on the same synthesised netlist,
+and twice more with 2 threads from the generator. Every run gave the same
+GDS digest (sha256 bd65e40b62fbaacd...).
 
 Three mends follow the flow. They are needed because of the flow's views,
 not of the design.
@@ -118,7 +121,9 @@ with other work.
 | LVS against the CDL through the kit's cell subcircuits | 1492 devices and 29 ports match | signoff lvs |
 | extracted wiring capacitance | 997 fF | signoff pex |
 | synthesis | 1.8 s | generator, `taskset -c 0,1` |
-| flow from netlist to final GDS | 88.3 s | generator, `taskset -c 0,1` |
+| flow from netlist to final GDS | 88.3 s | generator alone, `taskset -c 0,1` |
+| flow from netlist to final GDS | 79.1 s | `make layout`, `taskset -c 0,1` |
+| `make layout`, every listed cell and the testbench decks | 194 s | `taskset -c 0,1` |
 | sign-off drc, lvs and pex of sarlogic alone | 20.8 s | `signoff run` with a list of sarlogic, `-j 1` on one core |
 
 ## 3. Not covered
