@@ -217,7 +217,7 @@ def test_step_that_cannot_start_fails(tmp_path):
 
 def test_flow_without_its_final_database_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logicflow, "run_step", lambda *args, **kwargs: 0.0)
-    found = {"FLOW_HOME": Path("/opt/orfs/flow")}
+    found = {"FLOW_HOME": Path("/opt/orfs/flow"), "yosys": Path("y"), "openroad": Path("o"), "klayout": Path("k")}
     with pytest.raises(logicflow.FlowError, match=r"left no 6_final.odb .*see .*flow.log"):
         logicflow.place_and_route(tmp_path, found)
 
@@ -232,9 +232,13 @@ def test_flow_runs_with_fixed_threads_and_without_an_outer_make(monkeypatch, tmp
     monkeypatch.setenv("MAKEFLAGS", "-j8 -- NUM_CORES=8")
     monkeypatch.setenv("MAKELEVEL", "1")
     monkeypatch.setattr(logicflow, "run_step", flow)
+    tools = {"FLOW_HOME": Path("/opt/orfs/flow"), "yosys": Path("/usr/bin/yosys"),
+             "openroad": Path("/usr/bin/openroad-here"), "klayout": Path("/usr/bin/klayout")}
     with pytest.raises(logicflow.FlowError, match="stop"):
-        logicflow.place_and_route(tmp_path, {"FLOW_HOME": Path("/opt/orfs/flow")})
-    assert "NUM_CORES=2" in seen["command"] and f"DESIGN_CONFIG={logicflow.FLOW_CONFIG}" in seen["command"]
+        logicflow.place_and_route(tmp_path, tools)
+    assert "NUM_CORES=2" in seen["command"] and "OPENROAD_EXE=/usr/bin/openroad-here" in seen["command"]
+    assert seen["env"]["XDG_RUNTIME_DIR"].startswith(str(tmp_path))
+    assert f"DESIGN_CONFIG={logicflow.FLOW_CONFIG}" in seen["command"]
     assert "MAKEFLAGS" not in seen["env"] and "MAKELEVEL" not in seen["env"]
 
 
@@ -248,8 +252,9 @@ def test_flow_with_an_empty_gds_fails(monkeypatch, tmp_path):
         return 0.0
 
     monkeypatch.setattr(logicflow, "run_step", flow)
+    found = {"FLOW_HOME": Path("/opt/orfs/flow"), "yosys": Path("y"), "openroad": Path("o"), "klayout": Path("k")}
     with pytest.raises(logicflow.FlowError, match="left no 6_final.gds"):
-        logicflow.place_and_route(tmp_path, {"FLOW_HOME": Path("/opt/orfs/flow")})
+        logicflow.place_and_route(tmp_path, found)
 
 
 def test_finish_without_its_cdl_fails(monkeypatch, tmp_path):

@@ -324,10 +324,15 @@ def place_and_route(work: Path, found: dict[str, Path]) -> Path:
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / folder, ignore_errors=True)
     command = ["make", "-f", str(found["FLOW_HOME"] / "Makefile"), f"DESIGN_CONFIG={FLOW_CONFIG}",
-               f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}", "finish"]
+               f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}", f"YOSYS_EXE={found['yosys']}",
+               f"OPENROAD_EXE={found['openroad']}", f"KLAYOUT_CMD={found['klayout']}", "finish"]
     # The flow's make must not take the flags or command-line variables of a
     # make that runs the build, which would override the flow's own settings.
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    # the GUI's image step wants a runtime folder; kept inside the build
+    runtime = work / "runtime"
+    runtime.mkdir(mode=0o700, parents=True, exist_ok=True)
+    env["XDG_RUNTIME_DIR"] = str(runtime)
     log = work / "flow.log"
     run_step("OpenROAD flow (make finish)", command, log, work, env)
     results = work / "results" / PLATFORM / TOP / "base"

@@ -86,9 +86,9 @@ reason for each.
 | OR_SEED | 42 | a fixed seed for detailed routing |
 | NUM_CORES | 2, set by the generator | a fixed thread count on every machine |
 
-The flow was run with 2 and with 3 threads on the same synthesised netlist,
-and twice more with 2 threads from the generator. Every run gave the same
-GDS digest (sha256 bd65e40b62fbaacd...).
+The flow was run once with 3 threads on a synthesised netlist and three
+times with 2 threads from the generator. Every run gave the same GDS digest
+(sha256 bd65e40b62fbaacd...).
 
 Three mends follow the flow. They are needed because of the flow's views,
 not of the design.
@@ -113,7 +113,7 @@ not of the design.
 Table 5 gives the results of sign-off and the run times. The sign-off
 figures come from `signoff run signoff/sar8.toml --only drc,lvs,pex` on the
 build of commit 348578b. The times were measured on an 8-core machine shared
-with other work.
+with other work, so they spread widely.
 
 | Result | Value | Run |
 |---|---|---|
@@ -121,8 +121,7 @@ with other work.
 | LVS against the CDL through the kit's cell subcircuits | 1492 devices and 29 ports match | signoff lvs |
 | extracted wiring capacitance | 997 fF | signoff pex |
 | synthesis | 1.8 s | generator, `taskset -c 0,1` |
-| flow from netlist to final GDS | 88.3 s | generator alone, `taskset -c 0,1` |
-| flow from netlist to final GDS | 79.1 s | `make layout`, `taskset -c 0,1` |
+| flow from netlist to final GDS | 55.7, 79.1 and 88.3 s in three runs | generator, `taskset -c 0,1` |
 | `make layout`, every listed cell and the testbench decks | 194 s | `taskset -c 0,1` |
 | sign-off drc, lvs and pex of sarlogic alone | 20.8 s | `signoff run` with a list of sarlogic, `-j 1` on one core |
 
