@@ -20,9 +20,9 @@ PY := PYTHONPATH=$(ROOT) $(GIMCAP_PYTHON)
 CAPARRAYS = cells=$$($(PY) -m gimcap.build --list caparray)
 
 .PHONY: all test install pytest layout rules extract weights overstress wiring tables signoff views transfer mismatch \
-        size lock clean
+        size lock clean equivalence
 
-all: install layout rules weights overstress wiring tables signoff
+all: install layout equivalence rules weights overstress wiring tables signoff
 
 # ---- make test -------------------------------------------------------------
 
@@ -32,6 +32,7 @@ test:
 	$(STAGE) install $(MAKE) install
 	$(STAGE) pytest  $(MAKE) pytest
 	$(STAGE) layouts $(MAKE) layout
+	$(STAGE) equivalence $(MAKE) -o layout equivalence
 	$(STAGE) rules   $(MAKE) -o layout rules
 	$(STAGE) weights $(MAKE) -o layout weights
 	$(STAGE) overstress $(MAKE) -o layout overstress
@@ -63,6 +64,10 @@ layout: install
 	$(PY) -m gimcap.adc.steps --write build/benches/dac/steps.sp
 	$(PY) -m gimcap.adc.transfer --write build/benches/transfer/transfer.sp
 	$(PY) -m gimcap.adc.tables --write build/benches/tables
+
+# the SAR logic's RTL against the flow's final netlist; last line EQUIVALENCE PASS or FAIL
+equivalence: install layout
+	$(PY) -m gimcap.sar.equivalence build/cells/sarlogic/sarlogic.final.v --log build/reports/equivalence.log
 
 # the dummy and guard-ring rule on every listed cell
 rules: install layout

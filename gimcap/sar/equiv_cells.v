@@ -46,7 +46,8 @@ endmodule
 // ---- register cuts ----------------------------------------------------------
 
 // Every register of both sides becomes one of these black boxes before the
-// proof, so SAT never models a clock (its flip-flop model ignores the pin).
+// proof, so SAT never models a clock. Yosys's sequential proofs (equiv_simple
+// -seq, equiv_induct) took two flip-flops on different clocks as equal.
 
 (* blackbox *)
 module gimcap_cut_dff_p (input C, input D, output Q);

@@ -68,14 +68,33 @@ def strip_power(text: str) -> str:
 
 def parse_counts(log: str) -> dict[str, int]:
     counts = {}
-    for name, value in re.findall(r"^@@ count (\w+)\s*\n(?:.*\n)*?(\d+) objects\.", log, re.M):
+    for name in re.findall(r"^@@ count (\w+)$", log, re.M):
         if name in counts:
             raise EquivalenceError(f"count {name} printed twice")
-        counts[name] = int(value)
+        value = re.search(rf"^@@ count {name}\n(\d+) objects\.$", log, re.M)
+        if not value:
+            raise EquivalenceError(f"count {name} has no number of objects")
+        counts[name] = int(value.group(1))
     missing = [name for name in COUNTS if name not in counts]
     if missing:
         raise EquivalenceError(f"no count of {', '.join(missing)} in the yosys log")
     return counts
+
+
+def parse_loops(log: str) -> None:
+    """The check that no logic loop is left once the points cut the design."""
+    section = re.search(r"^@@ loops\n(?:.*\n)*?^@@ status$", log, re.M)
+    if not section:
+        raise EquivalenceError("no loop check in the yosys log")
+    if not re.search(r"^Found and expected 0 SCCs\.$", section.group(0), re.M):
+        raise EquivalenceError("the loop check did not find the design free of loops")
+
+
+def unproven_points(log: str) -> list[str]:
+    """Gold names of the unproven points of the last equiv_status."""
+    section = log[log.rfind("@@ status"):]
+    return [re.sub(r"_gold$", "", gold).lstrip("\\")
+            for gold in re.findall(r"^\s*Unproven \$equiv \S+: (\S+) \S+$", section, re.M)]
 
 
 def parse_status(log: str) -> tuple[int, int]:
@@ -97,6 +116,8 @@ def parse_status(log: str) -> tuple[int, int]:
     listed = len(re.findall(r"^\s*Unproven \$equiv ", section, re.M))
     if listed != unproven:
         raise EquivalenceError(f"equiv_status lists {listed} unproven points, counts {unproven}")
+    if not unproven and not re.search(r"^\s*Equivalence successfully proven!$", section, re.M):
+        raise EquivalenceError("equiv_status counts no unproven point but does not say it proved them")
     return proven, unproven
 
 
@@ -110,6 +131,7 @@ def judge(log: str, returncode: int) -> Result:
         return Result(False, "yosys log ends before the end of the script")
     try:
         counts = parse_counts(log)
+        parse_loops(log)
         proven, unproven = parse_status(log)
     except EquivalenceError as error:
         return Result(False, str(error))
@@ -129,7 +151,9 @@ def judge(log: str, returncode: int) -> Result:
     elif proven == 0:
         result.reason = "no point proven"
     elif unproven:
-        result.reason = f"{unproven} of {proven + unproven} points unproven"
+        names = unproven_points(log)
+        shown = ", ".join(names[:3]) + (", ..." if len(names) > 3 else "")
+        result.reason = f"{unproven} of {proven + unproven} points unproven ({shown})"
     else:
         result.passed = True
     return result

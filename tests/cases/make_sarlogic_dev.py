@@ -53,7 +53,7 @@ def edit(text: str) -> str:
     text = text.replace("endmodule", buffers + physical + "endmodule")
 
     # power pins on every cell, supply ports on the module
-    text = re.sub(r"(\n  sky130_fd_sc_hd__\w+ \S+ \()", r"\1\n    " + POWER.replace("\\", "\\\\") + ",", text)
+    text = re.sub(r"(\n  sky130_fd_sc_hd__\w+ \S+\s+\()", r"\1\n    " + POWER.replace("\\", "\\\\") + ",", text)
     text = text.replace("(VDD),);", "(VDD)\n  );")
     text = text.replace("module sarlogic(", "module sarlogic(VDD, VSS, ", 1)
     text = text.replace("  wire CLK;", "  inout VDD;\n  inout VSS;\n  wire CLK;", 1)

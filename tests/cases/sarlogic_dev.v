@@ -389,46 +389,56 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .X(\clock_arm[9] )
   );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[1].delay  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(CKC),
     .X(\limit_d[1] )
   );
   sky130_fd_sc_hd__and2_1 \limit_chain[1].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit_d[1] ),
     .B(CKC),
     .X(\limit[1] )
   );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[2].delay  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit[1] ),
     .X(\limit_d[2] )
   );
   sky130_fd_sc_hd__and2_1 \limit_chain[2].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit_d[2] ),
     .B(CKC),
     .X(\limit[2] )
   );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[3].delay  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit[2] ),
     .X(\limit_d[3] )
   );
   sky130_fd_sc_hd__and2_1 \limit_chain[3].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit_d[3] ),
     .B(CKC),
     .X(\limit[3] )
   );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[4].delay  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit[3] ),
     .X(\limit_d[4] )
   );
   sky130_fd_sc_hd__and2_1 \limit_chain[4].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit_d[4] ),
     .B(CKC),
     .X(\limit[4] )
   );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[5].delay  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit[4] ),
     .X(\limit_d[5] )
   );
   sky130_fd_sc_hd__and2_1 \limit_chain[5].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit_d[5] ),
     .B(CKC),
     .X(\limit[5] )
@@ -458,19 +468,23 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .Y(mutex_b)
   );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \settle_chain[1].delay  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\settle[0] ),
     .X(\settle_d[1] )
   );
   sky130_fd_sc_hd__and2_1 \settle_chain[1].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\settle_d[1] ),
     .B(\settle[0] ),
     .X(\settle[1] )
   );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \settle_chain[2].delay  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\settle[1] ),
     .X(\settle_d[2] )
   );
   sky130_fd_sc_hd__and2_1 \settle_chain[2].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\settle_d[2] ),
     .B(\settle[0] ),
     .X(\settle[2] )
@@ -482,179 +496,210 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .Y(\settle[0] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[1].bit_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[1] ),
     .B(\arm[1] ),
     .C(grant_valid),
     .X(\clock_bit[1] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[1].dec_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\arm[2] ),
     .B(\arm[1] ),
     .C(ended_d),
     .X(\clock_dec[1] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[2].bit_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[2] ),
     .B(\arm[2] ),
     .C(grant_valid),
     .X(\clock_bit[2] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[2].dec_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\arm[3] ),
     .B(\arm[2] ),
     .C(ended_d),
     .X(\clock_dec[2] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[3].bit_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[3] ),
     .B(\arm[3] ),
     .C(grant_valid),
     .X(\clock_bit[3] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[3].dec_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\arm[4] ),
     .B(\arm[3] ),
     .C(ended_d),
     .X(\clock_dec[3] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[4].bit_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[4] ),
     .B(\arm[4] ),
     .C(grant_valid),
     .X(\clock_bit[4] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[4].dec_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\arm[5] ),
     .B(\arm[4] ),
     .C(ended_d),
     .X(\clock_dec[4] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[5].bit_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[5] ),
     .B(\arm[5] ),
     .C(grant_valid),
     .X(\clock_bit[5] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[5].dec_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\arm[6] ),
     .B(\arm[5] ),
     .C(ended_d),
     .X(\clock_dec[5] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[6].bit_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[6] ),
     .B(\arm[6] ),
     .C(grant_valid),
     .X(\clock_bit[6] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[6].dec_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\arm[7] ),
     .B(\arm[6] ),
     .C(ended_d),
     .X(\clock_dec[6] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[7].bit_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[7] ),
     .B(\arm[7] ),
     .C(grant_valid),
     .X(\clock_bit[7] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[7].dec_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\arm[8] ),
     .B(\arm[7] ),
     .C(ended_d),
     .X(\clock_dec[7] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[8].bit_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[8] ),
     .B(\arm[8] ),
     .C(grant_valid),
     .X(\clock_bit[8] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[8].dec_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\arm[9] ),
     .B(\arm[8] ),
     .C(ended_d),
     .X(\clock_dec[8] )
   );
   sky130_fd_sc_hd__nor3b_1 \stage_arm[2].arm_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(ended),
     .B(\dec[2] ),
     .C_N(\dec[1] ),
     .Y(\clock_arm[2] )
   );
   sky130_fd_sc_hd__nor3b_1 \stage_arm[3].arm_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(ended),
     .B(\dec[3] ),
     .C_N(\dec[2] ),
     .Y(\clock_arm[3] )
   );
   sky130_fd_sc_hd__nor3b_1 \stage_arm[4].arm_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(ended),
     .B(\dec[4] ),
     .C_N(\dec[3] ),
     .Y(\clock_arm[4] )
   );
   sky130_fd_sc_hd__nor3b_1 \stage_arm[5].arm_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(ended),
     .B(\dec[5] ),
     .C_N(\dec[4] ),
     .Y(\clock_arm[5] )
   );
   sky130_fd_sc_hd__nor3b_1 \stage_arm[6].arm_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(ended),
     .B(\dec[6] ),
     .C_N(\dec[5] ),
     .Y(\clock_arm[6] )
   );
   sky130_fd_sc_hd__nor3b_1 \stage_arm[7].arm_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(ended),
     .B(\dec[7] ),
     .C_N(\dec[6] ),
     .Y(\clock_arm[7] )
   );
   sky130_fd_sc_hd__nor3b_1 \stage_arm[8].arm_gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(ended),
     .B(\dec[8] ),
     .C_N(\dec[7] ),
     .Y(\clock_arm[8] )
   );
   sky130_fd_sc_hd__and2b_1 \stage_open[1].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[1] ),
     .B(\arm[1] ),
     .X(\open_k[1] )
   );
   sky130_fd_sc_hd__and2b_1 \stage_open[2].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[2] ),
     .B(\arm[2] ),
     .X(\open_k[2] )
   );
   sky130_fd_sc_hd__and2b_1 \stage_open[3].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[3] ),
     .B(\arm[3] ),
     .X(\open_k[3] )
   );
   sky130_fd_sc_hd__and2b_1 \stage_open[4].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[4] ),
     .B(\arm[4] ),
     .X(\open_k[4] )
   );
   sky130_fd_sc_hd__and2b_1 \stage_open[5].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[5] ),
     .B(\arm[5] ),
     .X(\open_k[5] )
   );
   sky130_fd_sc_hd__and2b_1 \stage_open[6].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[6] ),
     .B(\arm[6] ),
     .X(\open_k[6] )
   );
   sky130_fd_sc_hd__and2b_1 \stage_open[7].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[7] ),
     .B(\arm[7] ),
     .X(\open_k[7] )
   );
   sky130_fd_sc_hd__and2b_1 \stage_open[8].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[8] ),
     .B(\arm[8] ),
     .X(\open_k[8] )
@@ -665,71 +710,85 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .Y(\arm[1] )
   );
   sky130_fd_sc_hd__nor2b_2 \step[1].fire_n  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\bit_q[1] ),
     .B_N(\dec[1] ),
     .Y(FN[1])
   );
   sky130_fd_sc_hd__and2_2 \step[1].fire_p  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\dec[1] ),
     .B(\bit_q[1] ),
     .X(FP[1])
   );
   sky130_fd_sc_hd__nor2b_2 \step[2].fire_n  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\bit_q[2] ),
     .B_N(\dec[2] ),
     .Y(FN[2])
   );
   sky130_fd_sc_hd__and2_2 \step[2].fire_p  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\dec[2] ),
     .B(\bit_q[2] ),
     .X(FP[2])
   );
   sky130_fd_sc_hd__nor2b_2 \step[3].fire_n  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\bit_q[3] ),
     .B_N(\dec[3] ),
     .Y(FN[3])
   );
   sky130_fd_sc_hd__and2_2 \step[3].fire_p  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(net_dec3),
     .B(\bit_q[3] ),
     .X(FP[3])
   );
   sky130_fd_sc_hd__nor2b_2 \step[4].fire_n  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\bit_q[4] ),
     .B_N(\dec[4] ),
     .Y(FN[4])
   );
   sky130_fd_sc_hd__and2_2 \step[4].fire_p  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\dec[4] ),
     .B(\bit_q[4] ),
     .X(FP[4])
   );
   sky130_fd_sc_hd__nor2b_2 \step[5].fire_n  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\bit_q[5] ),
     .B_N(\dec[5] ),
     .Y(FN[5])
   );
   sky130_fd_sc_hd__and2_2 \step[5].fire_p  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\dec[5] ),
     .B(\bit_q[5] ),
     .X(FP[5])
   );
   sky130_fd_sc_hd__nor2b_2 \step[6].fire_n  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\bit_q[6] ),
     .B_N(\dec[6] ),
     .Y(FN[6])
   );
   sky130_fd_sc_hd__and2_2 \step[6].fire_p  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\dec[6] ),
     .B(\bit_q[6] ),
     .X(FP[6])
   );
   sky130_fd_sc_hd__nor2b_2 \step[7].fire_n  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\bit_q[7] ),
     .B_N(\dec[7] ),
     .Y(FN[7])
   );
   sky130_fd_sc_hd__and2_2 \step[7].fire_p  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\dec[7] ),
     .B(\bit_q[7] ),
     .X(FP[7])
