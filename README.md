@@ -19,6 +19,7 @@ are given in the following table.
 | `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction and overstress proofs, the comparator's wiring report, the corner tables and `signoff run signoff/sar8.toml`. |
 | `make test` | Runs pytest, then the same build, layout rule, proofs, corner tables and sign-off, each layout built once. `.ci/run` calls it. |
 | `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`), with a digest of each cell's flattened GDS (build/layout, `gimcap.digest`: bounding box, and shapes, area and sha256 a layer), and writes the comparator's offset, timing and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
+| `make equivalence` | Proves the SAR logic's RTL (gimcap/sar/logic.v) equivalent to the flow's final netlist build/cells/sarlogic/sarlogic.final.v with Yosys (`python -m gimcap.sar.equivalence`), registers cut and loops cut at paired points; timing is not proved. It fails naming the netlist when that is missing. Its last line is EQUIVALENCE PASS or EQUIVALENCE FAIL. |
 | `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell: a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
@@ -56,6 +57,7 @@ the first line of `signoff run` prints.
 | `signoff` (kind analog, kit sky130) | the project's sign-off: DRC (KLayout and Magic decks), LVS (Magic and netgen), extraction, the specification's rows and the faults |
 | Magic | draws the PDK's device layers from gimcap's Tcl (`magic -dnull -noconsole` on the PDK's magicrc) |
 | KLayout's Python module (`klayout.db`) | places and routes primitives |
+| Yosys | the SAR logic's equivalence proof (`make equivalence`) |
 | ngspice | every simulation, on the corner's section of libs.tech/combined written out as its include lines |
 | netgen | LVS, through signoff |
 | the SKY130 PDK in `$PDK_ROOT` (sky130A) | models, rules, device generators |
