@@ -15,13 +15,14 @@ module sarlogic (
     output wire       DONE
 );
 
-    localparam SETTLE_CELLS = 2;
+    localparam SETTLE_CELLS = 1;
     localparam LIMIT_CELLS  = 6;
 
     // ---- conversion start ---------------------------------------------------
 
     wire run;
     wire one;
+    wire active;
 
     (* keep *) sky130_fd_sc_hd__clkinv_2 start_inv (.A(CLK), .Y(run));
     (* keep *) sky130_fd_sc_hd__conb_1   tie (.HI(one), .LO());
@@ -40,14 +41,13 @@ module sarlogic (
 
     // ---- comparator handshake ----------------------------------------------
 
-    wire valid, no_valid, cmpp_d;
+    wire valid, cmpp_d;
     wire req_valid, req_limit;
     wire mutex_a, mutex_b;
     wire grant_valid, ended, ended_d;
 
     (* keep *) sky130_fd_sc_hd__xor2_1  valid_xor  (.A(CMPP), .B(CMPN), .X(valid));
-    (* keep *) sky130_fd_sc_hd__xnor2_1 valid_xnor (.A(CMPP), .B(CMPN), .Y(no_valid));
-    (* keep *) sky130_fd_sc_hd__buf_2   cmpp_buf   (.A(CMPP), .X(cmpp_d));
+    (* keep *) sky130_fd_sc_hd__buf_1   cmpp_buf   (.A(CMPP), .X(cmpp_d));
 
     // valid counts only while this block's own CKC is high
     (* keep *) sky130_fd_sc_hd__and2_1  valid_gate (.A(valid), .B(CKC), .X(req_valid));
@@ -82,13 +82,18 @@ module sarlogic (
         end
     endgenerate
 
-    // ---- settling delay: CKC low for SETTLE_CELLS delay stages -------------
+    // ---- settling delay: SETTLE_CELLS delay stages after the end ---------
 
+    // The wait starts when the delayed end has fallen, about when the step
+    // fires, and only while valid is low, so CKC can't rise before the
+    // comparator has reset. The last decision's stage still looks open until
+    // its flag is in, about 0.45 ns into the wait at ss, which is shorter than
+    // the chain.
     wire [SETTLE_CELLS:0] settle;
     wire [SETTLE_CELLS:1] settle_d;
     wire settled;
 
-    (* keep *) sky130_fd_sc_hd__nor2_1 settle_start (.A(CKC), .B(CLK), .Y(settle[0]));
+    (* keep *) sky130_fd_sc_hd__nor4_1 settle_start (.A(CKC), .B(ended_d), .C(CLK), .D(valid), .Y(settle[0]));
     assign settled = settle[SETTLE_CELLS];
 
     generate
@@ -100,11 +105,12 @@ module sarlogic (
 
     // ---- comparator clock ---------------------------------------------------
 
-    // CKC rises when a decision is armed, the settling delay has passed and
-    // valid has fallen; it holds itself high until the decision ends. It
-    // falls on the mutex's end at once, not after the decision register.
+    // CKC rises when a decision is armed and the settling delay has passed,
+    // and holds itself high until the decision ends. Falling on the end, not
+    // on the requests, keeps the end pulse about three gates wide, enough
+    // to clock a register.
     wire [8:1] open_k;
-    wire active, ckc_hold;
+    wire ckc_hold;
 
     generate
         for (i = 1; i <= 8; i = i + 1) begin : stage_open
@@ -114,8 +120,8 @@ module sarlogic (
 
     assign active = |open_k;
 
-    (* keep *) sky130_fd_sc_hd__a21o_1 ckc_latch (.A1(settled), .A2(no_valid), .B1(CKC), .X(ckc_hold));
-    (* keep *) sky130_fd_sc_hd__and3b_4 ckc_drive (.A_N(ended), .B(active), .C(ckc_hold), .X(CKC));
+    (* keep *) sky130_fd_sc_hd__or2_1    ckc_latch (.A(settled), .B(CKC), .X(ckc_hold));
+    (* keep *) sky130_fd_sc_hd__and3b_2  ckc_drive (.A_N(ended), .B(active), .C(ckc_hold), .X(CKC));
 
     // ---- decision registers, each clocked once a conversion -----------------
 
