@@ -67,8 +67,9 @@ module sarlogic (
 
     // ---- time limit: CKC high for LIMIT_CELLS delay stages -----------------
 
-    // Every stage is gated by CKC, so the chain clears as soon as CKC falls
-    // and no pending edge reaches the next decision.
+    // Every second cell is gated by CKC, so the chain clears within two cells
+    // of CKC falling, sooner than CKC can rise again, and no pending edge
+    // reaches the next decision.
     wire [LIMIT_CELLS:0] limit;
     wire [LIMIT_CELLS:1] limit_d;
     assign limit[0]  = CKC;
@@ -78,7 +79,11 @@ module sarlogic (
     generate
         for (i = 1; i <= LIMIT_CELLS; i = i + 1) begin : limit_chain
             (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (.A(limit[i-1]), .X(limit_d[i]));
-            (* keep *) sky130_fd_sc_hd__and2_1          gate  (.A(limit_d[i]), .B(CKC), .X(limit[i]));
+            if (i % 2 == 0) begin : gated
+                (* keep *) sky130_fd_sc_hd__and2_1 gate (.A(limit_d[i]), .B(CKC), .X(limit[i]));
+            end else begin : open
+                assign limit[i] = limit_d[i];
+            end
         end
     endgenerate
 
@@ -132,15 +137,16 @@ module sarlogic (
 
     generate
         for (i = 1; i <= 8; i = i + 1) begin : stage
-            // the bit takes the valid grant of its own open decision only
-            (* keep *) sky130_fd_sc_hd__and3b_1 bit_gate (.A_N(dec[i]), .B(arm[i]), .C(grant_valid),
+            // the bit is set by the valid grant of its own open decision when
+            // CMPP answered, so its data input stays still
+            (* keep *) sky130_fd_sc_hd__and4b_1 bit_gate (.A_N(dec[i]), .B(arm[i]), .C(grant_valid), .D(cmpp_d),
                                                          .X(clock_bit[i]));
             (* keep *) sky130_fd_sc_hd__and3b_1 dec_gate (.A_N(arm[i+1]), .B(arm[i]), .C(ended_d),
                                                          .X(clock_dec[i]));
 
             always @(posedge clock_bit[i] or negedge run)
                 if (!run) bit_q[i] <= 1'b0;
-                else     bit_q[i] <= cmpp_d;
+                else     bit_q[i] <= one;
 
             always @(posedge clock_dec[i] or negedge run)
                 if (!run) dec[i] <= 1'b0;
