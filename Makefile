@@ -20,7 +20,7 @@ PY := PYTHONPATH=$(ROOT) $(GIMCAP_PYTHON)
 CAPARRAYS = cells=$$($(PY) -m gimcap.build --list caparray)
 
 .PHONY: all test install pytest layout rules extract weights overstress wiring tables signoff views transfer mismatch \
-        size lock clean
+        size logic logic-crossings lock clean
 
 all: install layout rules weights overstress wiring tables signoff
 
@@ -63,6 +63,7 @@ layout: install
 	$(PY) -m gimcap.adc.steps --write build/benches/dac/steps.sp
 	$(PY) -m gimcap.adc.transfer --write build/benches/transfer/transfer.sp
 	$(PY) -m gimcap.adc.tables --write build/benches/tables
+	$(PY) -m gimcap.sar.logicbench --write build/benches/sarlogic
 
 # the dummy and guard-ring rule on every listed cell
 rules: install layout
@@ -108,6 +109,8 @@ views: install
 	mkdir -p benches/transfer benches/tables
 	cp build/benches/transfer/transfer.sp benches/transfer/
 	cp build/benches/tables/*.sp benches/tables/
+	mkdir -p benches/sarlogic
+	cp build/benches/sarlogic/*.sp benches/sarlogic/
 	cp build/reports/weight-prediction.md build/reports/overstress.md build/reports/comparator-wiring.md \
 	  build/reports/dac-top-plates.md doc/
 	$(PY) -m gimcap.sar.floorplan build/gds/dac.gds doc/dac-floorplan.png --title "DAC block dac, scheme updown"
@@ -117,6 +120,18 @@ views: install
 transfer: install tables
 	$(PY) -m gimcap.adc.transfer --out build/transfer --tables build/tables --jobs $$(nproc) \
 	  --report build/reports/transfer.md
+
+# the SAR logic's full set on the extracted block: the conversions, every
+# decision withheld and answered late, at every corner and CLK high 9 and 11
+# ns, and 64 sine codes at ff_cold: 356 periods of one to three core-minutes
+logic: install layout
+	signoff extract signoff/sar8.toml sarlogic
+	$(PY) -m gimcap.sar.logicbench --full build/logic --jobs $$(nproc)
+
+# the CI withheld deck at the three crossings
+logic-crossings: install layout
+	signoff extract signoff/sar8.toml sarlogic
+	$(PY) -m gimcap.sar.logicbench --crossings build/logic-crossings --jobs 3
 
 # 200 pairs a size, seed 1: about a minute
 mismatch: install
