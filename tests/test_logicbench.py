@@ -150,7 +150,7 @@ def test_decks_carry_the_block_the_loads_and_no_models():
         text = lb.deck(name)
         assert text.startswith(lb.DECKS[name][0] + "\n")
         assert "sarlogic" in text and ".lib" not in text and ".include" not in text
-        assert "req_limit" in text and "wrdata logic.txt" in text
+        assert "v(xdut.limit[5])" in text and "wrdata logic.txt" in text
         assert ".param thigh_ns = 10" in text
         for k in range(1, 8):
             assert f"cfp{k} fp{k} 0 {lb.FP_LOAD_FF[k - 1]:.2f}f" in text

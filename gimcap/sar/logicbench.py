@@ -25,6 +25,9 @@ DECISIONS = 8
 CORNERS   = ("tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CROSSINGS = ("ss_cold_low_rc", "ff_hot_low_vdd_high_rc", "ff_cold_high_rc")
 NETLIST   = Path("build/extracted/sarlogic.spice")
+# req_limit of the RTL is the limit chain's last stage, limit[5], in the flow's
+# and the extracted netlists
+LIMIT_NET = "limit[5]"
 
 # ---- stand-in comparator and CDAC ---------------------------------------------
 FS_V        = 1.0      # residue vd = vin - sum (FP[k] - FN[k]) FS / 2^k
@@ -47,7 +50,7 @@ PERIOD_NS = 50.0
 THIGH_NS  = 10.0
 EDGE_NS   = 0.05
 MOVE_NS   = 0.1        # input ramp, placed in the middle of CLK high
-PRINT_PS  = 50.0
+PRINT_PS  = 20.0
 
 COLUMNS = (("ck", "ckc", "cmpp", "cmpn") + tuple(f"fp{k}" for k in range(1, STEPS + 1))
            + tuple(f"fn{k}" for k in range(1, STEPS + 1)) + tuple(f"dout{k}" for k in range(8))
@@ -250,8 +253,9 @@ def deck(name: str, record: list[Conversion] | None = None, print_ps: float = PR
               "blate  inlate 0 v = abs(v(count) - v(late)) < 0.5 ? 1 : 0",
               "awin   [inwith inlate] [swith slate] sb_half",
               "",
-              f"* a late answer: {LATE_NS:g} ns after the block's own time limit, probed inside it",
-              "blim   reqlim 0 v = v(xdut.req_limit)",
+              f"* a late answer: {LATE_NS:g} ns after the block's own time limit (req_limit, net",
+              f"* {LIMIT_NET} of the extracted block), probed inside it",
+              f"blim   reqlim 0 v = v(xdut.{LIMIT_NET})",
               "alimd  slimit slimitd sb_late",
               "alimg  [slimitd slimit] slimitg sb_and",
               "alate  sone slimitg NULL sclear slateok NULL sb_ff",

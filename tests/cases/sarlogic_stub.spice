@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* sarlogic_stub.spice: fixed CKC, FP[1] and req_limit, for the stand-in
+* sarlogic_stub.spice: fixed CKC, FP[1] and time limit, for the stand-in
 * ----------------------------------------------------------------------------
 .subckt sarlogic CLK CMPP CMPN CKC FP1 FP2 FP3 FP4 FP5 FP6 FP7 FN1 FN2 FN3 FN4 FN5 FN6 FN7 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DONE VDD VSS
 vckc CKC VSS pwl(
@@ -10,7 +10,7 @@ vckc CKC VSS pwl(
 vfp1 FP1 VSS pwl(
 + 0 0 13.775n 0 13.825n 1.8 49.975n 1.8 50.025n 0 63.775n 0 63.825n 1.8 99.975n 1.8
 + 100.025n 0 113.775n 0 113.825n 1.8 149.975n 1.8 150.025n 0)
-vreq req_limit VSS pwl(
+vreq limit[5] VSS pwl(
 + 0 0 17.975n 0 18.025n 1.8 18.975n 1.8 19.025n 0 67.975n 0 68.025n 1.8 68.975n 1.8
 + 69.025n 0 117.975n 0 118.025n 1.8 118.975n 1.8 119.025n 0)
 rfp2 FP2 VSS 1k
