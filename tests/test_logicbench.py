@@ -198,7 +198,7 @@ def test_a_limit_that_fires_on_a_normal_input_is_counted_and_voids_the_valid_fig
     codes[2] = int("".join(map(str, bits)), 2)
     run_of(NORMAL, codes, options={2: {"forced": (6,)}}).write(tmp_path / lb.WAVES)
     figures = lb.figures("logic", tmp_path, VDD, NORMAL)
-    assert figures["limits_fired"] == 1
+    assert figures["limits_fired"] == 1 and figures["limits_forced"] == 1
     assert figures["limit_ns"] == pytest.approx(4.0, abs=1e-3)
     assert "valid8_ns" not in figures and "valid8_fall_ns" not in figures
 
@@ -257,6 +257,7 @@ def test_withheld_and_late_decisions_give_the_hand_figures(tmp_path):
     assert figures["withheld_error_lsb"] == 1
     assert figures["late_error_lsb"] == 0
     assert figures["late_ckc_rises_min"] == 8 and figures["late_ckc_rises_max"] == 8
+    assert figures["limits_max"] == 1 and figures["forced_max"] == 1
     assert figures["limit_ns"] == pytest.approx(4.0, abs=1e-3)
     # seven decisions of 3 ns, one of 4.8 ns, DONE 0.5 ns after the last CKC fall
     assert figures["done_ns"] == pytest.approx(1.0 + 21.0 + 3.8 + 1.0 + 0.5, abs=1e-3)
@@ -427,3 +428,22 @@ def test_stand_in_answers_after_its_decision_time(tmp_path):
     rise10 = lb.rising_edges(time, waves["cmpp"], 0.1 * VDD)[0] * 1e9
     rise90 = lb.rising_edges(time, waves["cmpp"], 0.9 * VDD)[0] * 1e9
     assert rise90 - rise10 == pytest.approx(0.8 * lb.SLEW_NS, abs=0.02)
+
+
+def test_a_conversion_that_does_not_end_before_clk_rises_fails(tmp_path):
+    w = run_of(NORMAL)
+    del w.edges["ckc"][7]
+    w.write(tmp_path / lb.WAVES)
+    with pytest.raises(LogicBenchError, match="code127: 7 CKC rises, 8 expected, before CLK rose"):
+        lb.figures("logic", tmp_path, VDD, NORMAL)
+
+
+def test_a_limit_after_the_valid_is_counted_as_fired_not_forced(tmp_path):
+    record = NORMAL[:1]
+    w = run_of(record)
+    # decision 3's CKC rises at 17 ns and its valid comes at 17.5 ns
+    w.pulse("reqlim", 17.9, 18.0)
+    w.write(tmp_path / lb.WAVES)
+    figures = lb.figures("logic", tmp_path, VDD, record)
+    assert figures["limits_fired"] == 1 and figures["limits_forced"] == 0
+    assert figures["t_dec_ns"] == pytest.approx(0.5, abs=1e-3)

@@ -288,6 +288,7 @@ class Converted:
     ckc_rises: int
     valids: int
     limits: int
+    forced: int               # decisions whose limit rose before any valid
     valid8_ns: float          # CLK rising to the eighth valid; nan with fewer
     valid8_fall_ns: float     # CLK falling to the eighth valid
     done_ns: float            # CLK falling to DONE rising
@@ -333,7 +334,8 @@ def convert(time: np.ndarray, waves: dict[str, np.ndarray], record: list[Convers
         inside = lambda edges: edges[(edges > fall) & (edges < end)]
         ticks, seen, fired, finished = inside(ckc), inside(valid), inside(limit), inside(done)
         if len(ticks) < DECISIONS:
-            raise LogicBenchError(f"conversion {conversion.name}: {len(ticks)} CKC rises, {DECISIONS} expected")
+            raise LogicBenchError(f"conversion {conversion.name}: {len(ticks)} CKC rises, {DECISIONS} expected, "
+                                  f"before CLK rose ({len(fired)} time limits fired)")
         if len(finished) != 1:
             raise LogicBenchError(f"conversion {conversion.name}: {len(finished)} DONE rises, one expected")
         edges = []
@@ -357,18 +359,19 @@ def convert(time: np.ndarray, waves: dict[str, np.ndarray], record: list[Convers
             bits.append(int(level > 0.5))
         code = int("".join(map(str, bits)), 2)
 
-        decision, limits_ns = [], []
+        decision, limits_ns, forced_count = [], [], 0
         for i, tick in enumerate(ticks):
             following = ticks[i + 1] if i + 1 < len(ticks) else end
             answer = seen[(seen > tick) & (seen < following)]
             forced = fired[(fired > tick) & (fired < following)]
-            if len(answer) and not len(forced):
+            if len(answer):
                 decision.append(float(answer[0] - tick) * 1e9)
             if len(forced):
                 limits_ns.append(float(forced[0] - tick) * 1e9)
+                forced_count += int(not len(answer) or forced[0] < answer[0])
         eighth = float(seen[DECISIONS - 1]) if len(seen) >= DECISIONS else math.nan
         out.append(Converted(name=conversion.name, code=code, ideal=ideal_code(conversion.vin_v),
-                             ckc_rises=len(ticks), valids=len(seen), limits=len(fired),
+                             ckc_rises=len(ticks), valids=len(seen), limits=len(fired), forced=forced_count,
                              valid8_ns=(eighth - begin) * 1e9, valid8_fall_ns=(eighth - fall) * 1e9,
                              done_ns=float(finished[0] - fall) * 1e9, settle_ns=min(settle),
                              decision_ns=decision, limit_ns=limits_ns))
@@ -416,6 +419,7 @@ def summary(name: str, done: list[Converted], record: list[Conversion], power: f
         out["code_error_lsb"] = float(max(c.error_lsb for c in done))
         out["settle_ns"] = min(c.settle_ns for c in done)
         out["limits_fired"] = float(sum(c.limits for c in done))
+        out["limits_forced"] = float(sum(c.forced for c in done))
         out["ckc_rises_max"] = float(max(c.ckc_rises for c in done))
         out["done_ns"] = max(c.done_ns for c in done)
         forced = [t for c in done for t in c.limit_ns]
@@ -435,6 +439,7 @@ def summary(name: str, done: list[Converted], record: list[Conversion], power: f
         out["limit_max_ns"] = max(forced)
         out["done_ns"] = max(c.done_ns for c in withheld + late)
         out["limits_max"] = float(max(c.limits for c in withheld + late))
+        out["forced_max"] = float(max(c.forced for c in withheld + late))
         out["settle_ns"] = min(c.settle_ns for c in withheld + late)
         if withheld:
             out["withheld_error_lsb"] = float(max(c.error_lsb for c in withheld))
