@@ -447,3 +447,34 @@ def test_a_limit_after_the_valid_is_counted_as_fired_not_forced(tmp_path):
     figures = lb.figures("logic", tmp_path, VDD, record)
     assert figures["limits_fired"] == 1 and figures["limits_forced"] == 0
     assert figures["t_dec_ns"] == pytest.approx(0.5, abs=1e-3)
+
+
+# ---- pin loads ------------------------------------------------------------------
+
+LOAD_STUB = """
+.subckt dac VINP VINN CLK FP1 FP2 FP3 FP4 FP5 FP6 FP7 FN1 FN2 FN3 FN4 FN5 FN6 FN7 TOPP TOPN VDD VSS
+c1 FP1 VSS 50f
+c2 FN3 VSS 20f
+r1 TOPP VSS 1g
+r2 TOPN VSS 1g
+.ends
+.subckt comparator CLK INP INN CMPP CMPN VDD VSS
+c1 CLK VSS 30f
+r1 CMPP VSS 1g
+r2 CMPN VSS 1g
+.ends
+"""
+
+
+def test_pin_loads_read_known_capacitors(tmp_path):
+    title, _, body = lb.loads_deck().partition("\n")
+    loads = lb.load_ff(spice.run(f"{title}\n.param vdd = {VDD}\n{LOAD_STUB}\n{body}", tmp_path), VDD)
+    assert loads["fp1"] == pytest.approx(50.0, rel=1e-3)
+    assert loads["fn3"] == pytest.approx(20.0, rel=1e-3)
+    assert loads["ckc"] == pytest.approx(30.0, rel=1e-3)
+    assert abs(loads["fp2"]) < 0.01
+
+
+def test_a_missing_charge_fails():
+    with pytest.raises(LogicBenchError, match="no charge of fp2"):
+        lb.load_ff({f"q_{p}": -1e-14 for p in ("fp1", "ckc")}, VDD)

@@ -540,7 +540,8 @@ def campaign(jobs: list[tuple[str, str, float]], records: dict, out: Path, netli
 # ---- loads ----------------------------------------------------------------------
 
 def loads_deck() -> str:
-    """Rising and falling 50 ps edges, one pin at a time, on the extracted dac and comparator."""
+    """A 50 ps rising edge on one pin at a time of the extracted dac and comparator; each pin's
+    charge q_PIN (its source's current is negative) over VDD is its load."""
     pins = [f"fp{k}" for k in range(1, STEPS + 1)] + [f"fn{k}" for k in range(1, STEPS + 1)]
     lines = ["pin capacitance of the dac block and the comparator"]
     lines += ["xdac vinp vinn ck " + " ".join(pins) + " topp topn vdd 0 dac",
@@ -553,10 +554,18 @@ def loads_deck() -> str:
     for i, pin in enumerate(pins + ["ckc"]):
         at = 2 + 4 * i
         lines.append(f"meas tran q_{pin} integ i(v{pin}) from={at - 0.1:g}n to={at + 3:g}n")
-        lines.append(f"let c_{pin}_ff = -q_{pin} / {{vdd}} * 1e15")
-        lines.append(f"print c_{pin}_ff")
+        lines.append(f"print q_{pin}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def load_ff(values: dict[str, float], vdd_v: float) -> dict[str, float]:
+    """Each pin's load in fF from the loads deck's charges."""
+    pins = [f"fp{k}" for k in range(1, STEPS + 1)] + [f"fn{k}" for k in range(1, STEPS + 1)] + ["ckc"]
+    missing = [pin for pin in pins if f"q_{pin}" not in values]
+    if missing:
+        raise LogicBenchError(f"the loads run printed no charge of {', '.join(missing)}")
+    return {pin: -values[f"q_{pin}"] / vdd_v * 1e15 for pin in pins}
 
 
 # ---- main ---------------------------------------------------------------------
@@ -570,11 +579,22 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--write", metavar="FOLDER", help="write every deck in this folder")
     parser.add_argument("--full", metavar="FOLDER", help="run the full set at every corner in this folder")
     parser.add_argument("--crossings", metavar="FOLDER", help="run the CI withheld deck at the crossings")
+    parser.add_argument("--loads", metavar="FOLDER", help="measure the pin loads at tt_cold in this folder")
     parser.add_argument("--netlist", action="append", default=None,
                         help=f"netlist of the block, repeatable (default: {NETLIST})")
     parser.add_argument("--jobs", type=int, default=1, help="parallel runs, one core each")
     args = parser.parse_args(argv)
     try:
+        if args.loads:
+            cells = (Path("build/extracted/dac.spice"), Path("build/extracted/comparator.spice"))
+            try:
+                entry = standin.corner("tt_cold")
+                values = standin.run(loads_deck(), entry, list(cells), Path(args.loads))
+            except (standin.StandinError, spice.SpiceError) as error:
+                raise LogicBenchError(str(error)) from None
+            for name, value in load_ff(values, float(entry["vdd"])).items():
+                print(f"{name}_ff = {value:.2f}")
+            return 0
         netlists = tuple(Path(p) for p in (args.netlist or [NETLIST]))
         if args.full:
             jobs = [(name, c, t) for c in CORNERS for t in FULL_THIGH_NS for name in ("logic", "logic_limit")]
