@@ -258,6 +258,8 @@ def test_withheld_and_late_decisions_give_the_hand_figures(tmp_path):
     assert figures["late_error_lsb"] == 0
     assert figures["late_ckc_rises_min"] == 8 and figures["late_ckc_rises_max"] == 8
     assert figures["limits_max"] == 1 and figures["forced_max"] == 1
+    # the late answer is left out of the stand-in's decision time
+    assert figures["t_dec_ns"] == pytest.approx(0.5, abs=1e-3)
     assert figures["limit_ns"] == pytest.approx(4.0, abs=1e-3)
     # seven decisions of 3 ns, one of 4.8 ns, DONE 0.5 ns after the last CKC fall
     assert figures["done_ns"] == pytest.approx(1.0 + 21.0 + 3.8 + 1.0 + 0.5, abs=1e-3)

@@ -364,11 +364,12 @@ def convert(time: np.ndarray, waves: dict[str, np.ndarray], record: list[Convers
             following = ticks[i + 1] if i + 1 < len(ticks) else end
             answer = seen[(seen > tick) & (seen < following)]
             forced = fired[(fired > tick) & (fired < following)]
-            if len(answer):
+            first = len(forced) and (not len(answer) or forced[0] < answer[0])
+            if len(answer) and not first:
                 decision.append(float(answer[0] - tick) * 1e9)
             if len(forced):
                 limits_ns.append(float(forced[0] - tick) * 1e9)
-                forced_count += int(not len(answer) or forced[0] < answer[0])
+                forced_count += int(first)
         eighth = float(seen[DECISIONS - 1]) if len(seen) >= DECISIONS else math.nan
         out.append(Converted(name=conversion.name, code=code, ideal=ideal_code(conversion.vin_v),
                              ckc_rises=len(ticks), valids=len(seen), limits=len(fired), forced=forced_count,

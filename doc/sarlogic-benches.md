@@ -49,8 +49,9 @@ the logic's power, the loads it drives included. Each FP and FN pin carries
 the DAC block's pin capacitance and CKC the comparator's CLK pin capacitance.
 Each was measured once as the charge drawn by a 50 ps rising edge on the pin,
 over VDD, on the extracted `dac` and `comparator` at tt_cold (`python -m
-gimcap.sar.logicbench`'s loads deck, run on commit 7667e40 after `signoff
-extract signoff/sar8.toml dac comparator`). Table 2 gives the values.
+gimcap.sar.logicbench --loads build/logic/loads2` on commit 4a2f939, after
+`signoff extract signoff/sar8.toml dac comparator`). Table 2 gives the
+values.
 
 | Pin | Step 1 | Step 2 | Step 3 | Step 4 | Step 5 | Step 6 | Step 7 |
 |---|---|---|---|---|---|---|---|
@@ -122,13 +123,18 @@ delay lines and behavioural sources cost more time steps, not fewer.
 Table 4 gives the figures of the runs on the extracted block. Each was run by
 `gimcap.sar.logicbench.run_deck` on build/extracted/sarlogic.spice (`signoff
 extract signoff/sar8.toml sarlogic` after `make layout`, commit 83b65a0, the
-flow of branch logic-flow at 042bd80), at a 20 ps print step, one core a run.
+flow of branch logic-flow at 042bd80), at a 20 ps print step, one core a run,
+and its figures were read again from the same waveforms by the post script
+of the commit that holds this section.
 
 | Corner | Deck and inputs | CLK high (ns) | Figures | Cost (s) |
 |---|---|---|---|---|
 | ss_cold | logic_limit, decision 1 withheld | 11 | fails: 6 of 8 CKC rises before CLK rose; each decision ended with its time limit firing | 131 |
 | ss_cold | logic, code 127 | 9 | fails: 7 of 8 CKC rises before CLK rose; the time limit fired at every decision | 126 |
-| ff_cold | logic_power, four sine codes | 11 | power_uw 411.8, code_error_lsb 0, limits_fired 28, limits_forced 0, valid8_ns 43.99, valid8_fall_ns 32.99, settle_ns 1.783, done_ns 36.81, limit_ns 2.723, t_dec_ns 0.519 | 539 |
+| ff_cold | logic_power, four sine codes | 11 | power_uw 411.8, code_error_lsb 0, limits_fired 28, limits_forced 0, valid8_ns 43.99, valid8_fall_ns 32.99, settle_ns 1.783, done_ns 36.81, limit_ns 2.723, t_dec_ns 0.516 | 539 |
+| ff_cold | logic_limit, decision 1 answered late | 11 | late_error_lsb 0, late_ckc_rises_min and _max 8, done_ns 38.74; the late valid came 0.12 ns after req_limit and 1.92 ns before CKC fell | 150 |
+| ff_cold | logic_limit, decision 4 answered late | 11 | late_error_lsb 0, late_ckc_rises_min and _max 8, done_ns 38.77 | 144 |
+| ff_cold | logic_limit, decision 8 withheld | 11 | withheld_error_lsb 1, done_ns 38.85, limit_ns 2.723 | 162 |
 | ff_cold | logic_limit, decision 1 withheld, by `signoff sim signoff/sar8.toml logic_limit --corner ff_cold --at thigh_ns=11` | 11 | done_ns 38.73, withheld_error_lsb 1, limit_ns 2.726, settle_ns 1.785; rows done_with_limit and logic_withheld_error met | 147 (wall) |
 | ff_cold_high_rc | logic_limit, decision 1 withheld | 11 | done_ns 38.73, withheld_error_lsb 1, limit_ns 2.726, settle_ns 1.785, 7 limits in the conversion of which 1 forced | 150 |
 | ss_cold_low_rc | logic_limit, decision 1 withheld | 11 | fails: 6 of 8 CKC rises before CLK rose | 110 |
@@ -156,7 +162,7 @@ kit, and the extracted wiring capacitance is a fixed value, so the corner's
 high R and C do not reach it.
 
 The stand-in's decision time at the block's pins (t_dec_ns) is 0.51 to 0.52
-ns in the runs, against the stated 0.5 ns; the bridges' sampling of CKC
+ns in the runs, against the stated 0.5 ns (the late answers left out); the bridges' sampling of CKC
 accounts for the difference.
 
 The CI share measured is 131 s for the withheld conversion at ss_cold and
