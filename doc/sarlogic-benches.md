@@ -34,9 +34,9 @@ Table 1 gives its stated times.
 
 The XSPICE bridges see CKC at the first time step after it crosses VDD/2, so
 the answers come up to one print step late. The stand-in's own test on a stub
-block puts them 10 ps late at a 20 ps step. Each delayed copy of CKC is gated
+block holds them within 25 ps of the stated times. Each delayed copy of CKC is gated
 by CKC itself, since an XSPICE delay keeps a pending edge after its input has
-turned back (kit notes). The stand-in counts the CKC rises since CLK fell, and
+turned back ("Notes on the kit and tools"). The stand-in counts the CKC rises since CLK fell, and
 withholds or delays the answer of one chosen decision of each conversion. A
 late answer is timed from the block's own time limit, req_limit of the RTL,
 which is net limit[5] of the flow's and the extracted netlists and is probed
@@ -69,7 +69,7 @@ CLK high before it. Table 3 gives the cases.
 
 | Deck | Inputs | Figures |
 |---|---|---|
-| logic | centres of codes 127, 128 and 85 | valid8_ns, valid8_fall_ns, code_error_lsb, settle_ns, limits_fired, limits_forced, done_ns, limit_ns, t_dec_ns |
+| logic (`make logic` only) | centres of codes 127, 128 and 85 | valid8_ns, valid8_fall_ns, code_error_lsb, settle_ns, limits_fired, limits_forced, done_ns, limit_ns, t_dec_ns |
 | logic_limit | for each decision k, 0.1 mV above the transition that k resolves with k withheld, and 0.1 mV below it with k answered late | withheld_error_lsb, late_error_lsb, late_ckc_rises_min and _max, done_ns, limit_ns, limits_max, forced_max, settle_ns |
 | logic_power | consecutive samples of a 31/64 sine 0.5 LSB inside full scale | power_uw and the logic deck's figures |
 
@@ -114,8 +114,8 @@ at ss_cold: every CKC, CMPP and req_limit edge of the period agreed within
 0.04 ns, and the 10 ps run cost 205 s against 131 s. Raising the print step
 above 50 ps gains little, since the block's own edges set the time steps; a
 relative tolerance of 3e-3 in place of 1e-3 cut the cost of a period by 58 %
-on a synthesised netlist, but moved the eighth valid by 0.6 ns, so it is not
-used. XSPICE gates make ngspice lower trtol to 1; an analog stand-in built of
+on a netlist synthesised here for development (not committed), but moved the
+eighth valid by 0.6 ns, so it is not used. XSPICE gates make ngspice lower trtol to 1; an analog stand-in built of
 delay lines and behavioural sources cost more time steps, not fewer.
 
 ## 2. Results
@@ -141,29 +141,32 @@ of the commit that holds this section.
 | ff_hot_low_vdd_high_rc | logic_limit, decision 1 withheld | 11 | fails: 7 of 8 CKC rises before CLK rose; only the withheld decision's limit fired, each other decision took 5.1 to 5.2 ns | 142 |
 | tt_cold | logic, codes 127 and 128 | 11 | fails: the eighth CKC rise 49.25 ns into the period, its valid after CLK rose, no DONE; the limit fired at seven of eight decisions, each after the valid | 285 |
 
-At ss_cold the block does not finish a conversion in the CLK low time. A run
-with the block's inner nets probed (decision 2, CLK high 10 ns) gives the
-cause: the stand-in answers 0.5 ns after CKC rises, req_valid follows 0.35 ns
-later, and CKC falls 3.05 ns after req_valid (ended 0.45 ns, ended_d 0.52 ns,
-clock_dec[2] 0.31 ns, dec[2] 0.60 ns, active 0.80 ns, CKC 0.28 ns), so a
-decision lasts about 3.9 ns, as long as the time limit, which fires at the
-same instant. With the settling delay a decision takes about 6.3 ns, and
+At ss_cold the block does not finish a conversion in the CLK low time. A
+copy of the logic_limit deck with behavioural probes on the block's inner
+nets, run at ss_cold to 30 ns with CLK high 10 ns and not committed, gives the
+cause at decision 2: the stand-in answers 0.5 ns after CKC rises, req_valid
+follows 0.35 ns later, and CKC falls 3.05 ns after req_valid (mutex_a 0.09
+ns, ended 0.45 ns, ended_d 0.52 ns, clock_dec[2] 0.31 ns, dec[2] 0.60 ns,
+active 0.80 ns, CKC 0.28 ns), so a decision lasts about 3.9 ns, as long as
+the time limit, which fires at the same instant. With the settling delay a decision takes about 6.3 ns, and
 eight take about 50 ns. At ff_cold the codes are right and no decision is
 forced, but the limit still fires after the valid at seven of eight
 decisions, so the logic's own end path, not the comparator, sets the
 decision time. At tt_cold the same holds and the eighth valid comes after
-CLK rises. The power at ff_cold is 2.7 times the
-150 uW share. These are findings on the block, for the review of the SAR
-logic, and the binding rows fail with them.
+CLK rises. The power at ff_cold is 2.7 times the 150 uW share; the loads
+that the block drives account for about 28 uW of it (the capacitances of
+Table 2 charged once a conversion, CKC eight times). These are findings on
+the block, for the review of the SAR logic, and the binding rows fail with
+them.
 
 The run at ff_cold and the crossing ff_cold_high_rc give the same figures to
 every printed digit: the block holds no resistor or capacitor device of the
 kit, and the extracted wiring capacitance is a fixed value, so the corner's
 high R and C do not reach it.
 
-The stand-in's decision time at the block's pins (t_dec_ns) is 0.51 to 0.52
-ns in the runs, against the stated 0.5 ns (the late answers left out); the bridges' sampling of CKC
-accounts for the difference.
+The stand-in's decision time at the block's pins (t_dec_ns, the late answers
+left out) is 0.51 to 0.52 ns in the runs, against the stated 0.5 ns; the
+bridges' sampling of CKC accounts for the difference.
 
 The CI share measured is 131 s for the withheld conversion at ss_cold and
 539 s for the four sine codes at ff_cold: 670 s, 11.2 core-minutes, past the
