@@ -20,7 +20,6 @@ module sarlogic (CKC,
 
  wire _00_;
  wire _01_;
- wire _02_;
  wire active;
  wire \arm[1] ;
  wire \arm[2] ;
@@ -82,13 +81,10 @@ module sarlogic (CKC,
  wire \limit[4] ;
  wire \limit[5] ;
  wire \limit_d[1] ;
- wire \limit_d[2] ;
  wire \limit_d[3] ;
- wire \limit_d[4] ;
  wire \limit_d[5] ;
  wire mutex_a;
  wire mutex_b;
- wire no_valid;
  wire one;
  wire \open_k[1] ;
  wire \open_k[2] ;
@@ -101,191 +97,181 @@ module sarlogic (CKC,
  wire req_valid;
  wire \settle[0] ;
  wire \settle[1] ;
- wire \settle[2] ;
  wire \settle_d[1] ;
- wire \settle_d[2] ;
  wire valid;
 
- sky130_fd_sc_hd__clkinv_1 _03_ (.A(CLK),
-    .Y(_00_));
- sky130_fd_sc_hd__nor4_1 _04_ (.A(\open_k[5] ),
+ sky130_fd_sc_hd__nor4_1 _02_ (.A(\open_k[5] ),
     .B(\open_k[6] ),
     .C(\open_k[3] ),
     .D(\open_k[4] ),
-    .Y(_01_));
- sky130_fd_sc_hd__nor4_1 _05_ (.A(\open_k[1] ),
+    .Y(_00_));
+ sky130_fd_sc_hd__nor4_1 _03_ (.A(\open_k[1] ),
     .B(\open_k[2] ),
     .C(\open_k[7] ),
     .D(\open_k[8] ),
-    .Y(_02_));
- sky130_fd_sc_hd__nand2_1 _06_ (.A(_01_),
-    .B(_02_),
+    .Y(_01_));
+ sky130_fd_sc_hd__nand2_1 _04_ (.A(_00_),
+    .B(_01_),
     .Y(active));
- sky130_fd_sc_hd__dfrtp_1 _07_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _05_ (.D(one),
     .Q(\arm[9] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_arm[9] ));
- sky130_fd_sc_hd__dfrtp_1 _08_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _06_ (.D(one),
     .Q(\arm[8] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_arm[8] ));
- sky130_fd_sc_hd__dfrtp_1 _09_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _07_ (.D(one),
     .Q(\arm[7] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_arm[7] ));
- sky130_fd_sc_hd__dfrtp_1 _10_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _08_ (.D(one),
     .Q(\arm[6] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_arm[6] ));
- sky130_fd_sc_hd__dfrtp_1 _11_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _09_ (.D(one),
     .Q(\arm[5] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_arm[5] ));
- sky130_fd_sc_hd__dfrtp_1 _12_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _10_ (.D(one),
     .Q(\arm[4] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_arm[4] ));
- sky130_fd_sc_hd__dfrtp_1 _13_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _11_ (.D(one),
     .Q(\arm[3] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_arm[3] ));
- sky130_fd_sc_hd__dfrtp_1 _14_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _12_ (.D(one),
     .Q(\arm[2] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_arm[2] ));
- sky130_fd_sc_hd__dfrtp_1 _15_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _13_ (.D(one),
     .Q(\dec[8] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_dec[8] ));
- sky130_fd_sc_hd__dfrtp_1 _16_ (.D(cmpp_d),
+ sky130_fd_sc_hd__dfrtp_1 _14_ (.D(one),
     .Q(\bit_q[8] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_bit[8] ));
- sky130_fd_sc_hd__dfrtp_1 _17_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _15_ (.D(one),
     .Q(\dec[7] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_dec[7] ));
- sky130_fd_sc_hd__dfrtp_1 _18_ (.D(cmpp_d),
+ sky130_fd_sc_hd__dfrtp_1 _16_ (.D(one),
     .Q(\bit_q[7] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_bit[7] ));
- sky130_fd_sc_hd__dfrtp_1 _19_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _17_ (.D(one),
     .Q(\dec[6] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_dec[6] ));
- sky130_fd_sc_hd__dfrtp_1 _20_ (.D(cmpp_d),
+ sky130_fd_sc_hd__dfrtp_1 _18_ (.D(one),
     .Q(\bit_q[6] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_bit[6] ));
- sky130_fd_sc_hd__dfrtp_1 _21_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _19_ (.D(one),
     .Q(\dec[5] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_dec[5] ));
- sky130_fd_sc_hd__dfrtp_1 _22_ (.D(cmpp_d),
+ sky130_fd_sc_hd__dfrtp_1 _20_ (.D(one),
     .Q(\bit_q[5] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_bit[5] ));
- sky130_fd_sc_hd__dfrtp_1 _23_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _21_ (.D(one),
     .Q(\dec[4] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_dec[4] ));
- sky130_fd_sc_hd__dfrtp_1 _24_ (.D(cmpp_d),
+ sky130_fd_sc_hd__dfrtp_1 _22_ (.D(one),
     .Q(\bit_q[4] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_bit[4] ));
- sky130_fd_sc_hd__dfrtp_1 _25_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _23_ (.D(one),
     .Q(\dec[3] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_dec[3] ));
- sky130_fd_sc_hd__dfrtp_1 _26_ (.D(cmpp_d),
+ sky130_fd_sc_hd__dfrtp_1 _24_ (.D(one),
     .Q(\bit_q[3] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_bit[3] ));
- sky130_fd_sc_hd__dfrtp_1 _27_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _25_ (.D(one),
     .Q(\dec[2] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_dec[2] ));
- sky130_fd_sc_hd__dfrtp_1 _28_ (.D(cmpp_d),
+ sky130_fd_sc_hd__dfrtp_1 _26_ (.D(one),
     .Q(\bit_q[2] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_bit[2] ));
- sky130_fd_sc_hd__dfrtp_1 _29_ (.D(one),
+ sky130_fd_sc_hd__dfrtp_1 _27_ (.D(one),
     .Q(\dec[1] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_dec[1] ));
- sky130_fd_sc_hd__dfrtp_1 _30_ (.D(cmpp_d),
+ sky130_fd_sc_hd__dfrtp_1 _28_ (.D(one),
     .Q(\bit_q[1] ),
-    .RESET_B(_00_),
+    .RESET_B(\arm[1] ),
     .CLK(\clock_bit[1] ));
- sky130_fd_sc_hd__dfxtp_1 _31_ (.D(\bit_q[8] ),
+ sky130_fd_sc_hd__dfxtp_1 _29_ (.D(\bit_q[8] ),
     .Q(DOUT[0]),
     .CLK(\arm[9] ));
- sky130_fd_sc_hd__dfxtp_1 _32_ (.D(\bit_q[7] ),
+ sky130_fd_sc_hd__dfxtp_1 _30_ (.D(\bit_q[7] ),
     .Q(DOUT[1]),
     .CLK(\arm[9] ));
- sky130_fd_sc_hd__dfxtp_1 _33_ (.D(\bit_q[6] ),
+ sky130_fd_sc_hd__dfxtp_1 _31_ (.D(\bit_q[6] ),
     .Q(DOUT[2]),
     .CLK(\arm[9] ));
- sky130_fd_sc_hd__dfxtp_1 _34_ (.D(\bit_q[5] ),
+ sky130_fd_sc_hd__dfxtp_1 _32_ (.D(\bit_q[5] ),
     .Q(DOUT[3]),
     .CLK(\arm[9] ));
- sky130_fd_sc_hd__dfxtp_1 _35_ (.D(\bit_q[4] ),
+ sky130_fd_sc_hd__dfxtp_1 _33_ (.D(\bit_q[4] ),
     .Q(DOUT[4]),
     .CLK(\arm[9] ));
- sky130_fd_sc_hd__dfxtp_1 _36_ (.D(\bit_q[3] ),
+ sky130_fd_sc_hd__dfxtp_1 _34_ (.D(\bit_q[3] ),
     .Q(DOUT[5]),
     .CLK(\arm[9] ));
- sky130_fd_sc_hd__dfxtp_1 _37_ (.D(\bit_q[2] ),
+ sky130_fd_sc_hd__dfxtp_1 _35_ (.D(\bit_q[2] ),
     .Q(DOUT[6]),
     .CLK(\arm[9] ));
- sky130_fd_sc_hd__dfxtp_1 _38_ (.D(\bit_q[1] ),
+ sky130_fd_sc_hd__dfxtp_1 _36_ (.D(\bit_q[1] ),
     .Q(DOUT[7]),
     .CLK(\arm[9] ));
- sky130_fd_sc_hd__and2_4 ckc_drive (.A(active),
-    .B(ckc_hold),
+ sky130_fd_sc_hd__and3b_4 ckc_drive (.A_N(ended),
+    .B(active),
+    .C(ckc_hold),
     .X(CKC));
- sky130_fd_sc_hd__a21o_1 ckc_latch (.A1(\settle[2] ),
-    .A2(no_valid),
-    .B1(CKC),
+ sky130_fd_sc_hd__or2_1 ckc_latch (.A(\settle[1] ),
+    .B(CKC),
     .X(ckc_hold));
  sky130_fd_sc_hd__buf_2 cmpp_buf (.A(CMPP),
     .X(cmpp_d));
  sky130_fd_sc_hd__clkdlybuf4s50_1 done_delay (.A(\arm[9] ),
     .X(DONE));
- sky130_fd_sc_hd__buf_1 end_buf (.A(ended),
+ sky130_fd_sc_hd__clkdlybuf4s15_2 end_delay (.A(ended),
     .X(ended_d));
+ sky130_fd_sc_hd__or2_4 end_or (.A(req_valid),
+    .B(\limit[5] ),
+    .X(ended));
  sky130_fd_sc_hd__and2b_1 last_gate (.A_N(ended),
     .B(\dec[8] ),
     .X(\clock_arm[9] ));
  sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[1].delay  (.A(CKC),
     .X(\limit_d[1] ));
- sky130_fd_sc_hd__and2_1 \limit_chain[1].gate  (.A(\limit_d[1] ),
-    .B(CKC),
-    .X(\limit[1] ));
  sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[2].delay  (.A(\limit[1] ),
-    .X(\limit_d[2] ));
- sky130_fd_sc_hd__and2_1 \limit_chain[2].gate  (.A(\limit_d[2] ),
-    .B(CKC),
     .X(\limit[2] ));
  sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[3].delay  (.A(\limit[2] ),
     .X(\limit_d[3] ));
- sky130_fd_sc_hd__and2_1 \limit_chain[3].gate  (.A(\limit_d[3] ),
-    .B(CKC),
-    .X(\limit[3] ));
  sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[4].delay  (.A(\limit[3] ),
-    .X(\limit_d[4] ));
- sky130_fd_sc_hd__and2_1 \limit_chain[4].gate  (.A(\limit_d[4] ),
-    .B(CKC),
     .X(\limit[4] ));
  sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[5].delay  (.A(\limit[4] ),
     .X(\limit_d[5] ));
- sky130_fd_sc_hd__and2_1 \limit_chain[5].gate  (.A(\limit_d[5] ),
+ sky130_fd_sc_hd__and2_1 \limit_gate[1].gate  (.A(\limit_d[1] ),
+    .B(CKC),
+    .X(\limit[1] ));
+ sky130_fd_sc_hd__and2_1 \limit_gate[2].gate  (.A(\limit_d[3] ),
+    .B(CKC),
+    .X(\limit[3] ));
+ sky130_fd_sc_hd__and2_1 \limit_gate[3].gate  (.A(\limit_d[5] ),
     .B(CKC),
     .X(\limit[5] ));
- sky130_fd_sc_hd__nand2_1 mutex_end (.A(mutex_a),
-    .B(mutex_b),
-    .Y(ended));
- sky130_fd_sc_hd__nor2b_1 mutex_grant (.A(mutex_a),
+ sky130_fd_sc_hd__nor2b_2 mutex_grant (.A(mutex_a),
     .B_N(mutex_b),
     .Y(grant_valid));
  sky130_fd_sc_hd__nand2_1 mutex_nand_a (.A(req_valid),
@@ -299,73 +285,78 @@ module sarlogic (CKC,
  sky130_fd_sc_hd__and2_1 \settle_chain[1].gate  (.A(\settle_d[1] ),
     .B(\settle[0] ),
     .X(\settle[1] ));
- sky130_fd_sc_hd__clkdlybuf4s50_1 \settle_chain[2].delay  (.A(\settle[1] ),
-    .X(\settle_d[2] ));
- sky130_fd_sc_hd__and2_1 \settle_chain[2].gate  (.A(\settle_d[2] ),
-    .B(\settle[0] ),
-    .X(\settle[2] ));
- sky130_fd_sc_hd__nor2_1 settle_start (.A(CKC),
-    .B(CLK),
+ sky130_fd_sc_hd__nor4_2 settle_start (.A(CKC),
+    .B(ended),
+    .C(CLK),
+    .D(valid),
     .Y(\settle[0] ));
- sky130_fd_sc_hd__and3b_1 \stage[1].bit_gate  (.A_N(\dec[1] ),
+ sky130_fd_sc_hd__and4b_1 \stage[1].bit_gate  (.A_N(\dec[1] ),
     .B(\arm[1] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[1] ));
  sky130_fd_sc_hd__and3b_1 \stage[1].dec_gate  (.A_N(\arm[2] ),
     .B(\arm[1] ),
     .C(ended_d),
     .X(\clock_dec[1] ));
- sky130_fd_sc_hd__and3b_1 \stage[2].bit_gate  (.A_N(\dec[2] ),
+ sky130_fd_sc_hd__and4b_1 \stage[2].bit_gate  (.A_N(\dec[2] ),
     .B(\arm[2] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[2] ));
  sky130_fd_sc_hd__and3b_1 \stage[2].dec_gate  (.A_N(\arm[3] ),
     .B(\arm[2] ),
     .C(ended_d),
     .X(\clock_dec[2] ));
- sky130_fd_sc_hd__and3b_1 \stage[3].bit_gate  (.A_N(\dec[3] ),
+ sky130_fd_sc_hd__and4b_1 \stage[3].bit_gate  (.A_N(\dec[3] ),
     .B(\arm[3] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[3] ));
  sky130_fd_sc_hd__and3b_1 \stage[3].dec_gate  (.A_N(\arm[4] ),
     .B(\arm[3] ),
     .C(ended_d),
     .X(\clock_dec[3] ));
- sky130_fd_sc_hd__and3b_1 \stage[4].bit_gate  (.A_N(\dec[4] ),
+ sky130_fd_sc_hd__and4b_1 \stage[4].bit_gate  (.A_N(\dec[4] ),
     .B(\arm[4] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[4] ));
  sky130_fd_sc_hd__and3b_1 \stage[4].dec_gate  (.A_N(\arm[5] ),
     .B(\arm[4] ),
     .C(ended_d),
     .X(\clock_dec[4] ));
- sky130_fd_sc_hd__and3b_1 \stage[5].bit_gate  (.A_N(\dec[5] ),
+ sky130_fd_sc_hd__and4b_1 \stage[5].bit_gate  (.A_N(\dec[5] ),
     .B(\arm[5] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[5] ));
  sky130_fd_sc_hd__and3b_1 \stage[5].dec_gate  (.A_N(\arm[6] ),
     .B(\arm[5] ),
     .C(ended_d),
     .X(\clock_dec[5] ));
- sky130_fd_sc_hd__and3b_1 \stage[6].bit_gate  (.A_N(\dec[6] ),
+ sky130_fd_sc_hd__and4b_1 \stage[6].bit_gate  (.A_N(\dec[6] ),
     .B(\arm[6] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[6] ));
  sky130_fd_sc_hd__and3b_1 \stage[6].dec_gate  (.A_N(\arm[7] ),
     .B(\arm[6] ),
     .C(ended_d),
     .X(\clock_dec[6] ));
- sky130_fd_sc_hd__and3b_1 \stage[7].bit_gate  (.A_N(\dec[7] ),
+ sky130_fd_sc_hd__and4b_1 \stage[7].bit_gate  (.A_N(\dec[7] ),
     .B(\arm[7] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[7] ));
  sky130_fd_sc_hd__and3b_1 \stage[7].dec_gate  (.A_N(\arm[8] ),
     .B(\arm[7] ),
     .C(ended_d),
     .X(\clock_dec[7] ));
- sky130_fd_sc_hd__and3b_1 \stage[8].bit_gate  (.A_N(\dec[8] ),
+ sky130_fd_sc_hd__and4b_1 \stage[8].bit_gate  (.A_N(\dec[8] ),
     .B(\arm[8] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[8] ));
  sky130_fd_sc_hd__and3b_1 \stage[8].dec_gate  (.A_N(\arm[9] ),
     .B(\arm[8] ),
@@ -471,10 +462,7 @@ module sarlogic (CKC,
  sky130_fd_sc_hd__and2_1 valid_gate (.A(valid),
     .B(CKC),
     .X(req_valid));
- sky130_fd_sc_hd__xnor2_1 valid_xnor (.A(CMPP),
-    .B(CMPN),
-    .Y(no_valid));
- sky130_fd_sc_hd__xor2_1 valid_xor (.A(CMPP),
+ sky130_fd_sc_hd__xor2_2 valid_xor (.A(CMPP),
     .B(CMPN),
     .X(valid));
 endmodule

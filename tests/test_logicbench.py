@@ -480,3 +480,16 @@ def test_pin_loads_read_known_capacitors(tmp_path):
 def test_a_missing_charge_fails():
     with pytest.raises(LogicBenchError, match="no charge of fp2"):
         lb.load_ff({f"q_{p}": -1e-14 for p in ("fp1", "ckc")}, VDD)
+
+
+# ---- bounds of make logic by corner --------------------------------------------
+
+@pytest.mark.parametrize("corner, settle, misses", [("ss_hot", 0.617, 1), ("ss_hot", 0.619, 0),
+                                                    ("ff_cold", 0.276, 1), ("ff_cold", 0.278, 0)])
+def test_settling_is_judged_against_the_dac_step_of_its_corner(corner, settle, misses):
+    assert len(lb.judge({"settle_ns": settle}, corner)) == misses
+
+
+def test_a_corner_without_a_dac_step_fails():
+    with pytest.raises(lb.LogicBenchError, match="no DAC step time for corner nokit_cold"):
+        lb.judge({"settle_ns": 1.0}, "nokit_cold")

@@ -282,13 +282,13 @@ def test_other_name_fails(tmp_path):
 def test_keep_list_matches_the_rtl_instances():
     kept = logicflow.kept_instances(RTL_TEXT)
     drawn = re.findall(r"\(\*\s*keep\s*\*\)\s*(sky130_fd_sc_hd__\w+)", RTL_TEXT)
-    # one line in a loop draws one cell a pass: 2 + 4 + 4 + 1 outside, 5 x 2 limit, 1 + 2 x 2 settle,
-    # 8 open, 2 clock gates, 8 x 2 registers' gates, 7 arm, 1 last, 7 x 2 steps, 1 done
-    assert len(kept) == 75
-    assert len(drawn) == 26
+    # one line in a loop draws one cell a pass: 2 + 3 + 3 + 2 outside, 5 limit cells and 3 gates,
+    # 1 + 2 settle, 8 open, 2 CKC gates, 8 x 2 registers' gates, 7 arm, 1 last, 7 x 2 steps, 1 done
+    assert len(kept) == 70
+    assert len(drawn) == 25
     assert {master for _, master in kept} == set(drawn)
-    assert [name for name, _ in kept if name.startswith("limit_chain")] == \
-        [f"limit_chain[{k}].{part}" for k in range(1, 6) for part in ("delay", "gate")]
+    assert [name for name, _ in kept if name.startswith("limit_")] == \
+        [f"limit_chain[{k}].delay" for k in range(1, 6)] + [f"limit_gate[{k}].gate" for k in range(1, 4)]
     assert [name for name, _ in kept if name.startswith("stage_arm")] == [f"stage_arm[{k}].arm_gate" for k in range(2, 9)]
 
 
@@ -305,11 +305,11 @@ def test_changed_master_fails():
     kept = logicflow.kept_instances(RTL_TEXT)
     final = logicflow.netlist_instances(FINAL_V.read_text())
     final["limit_chain[3].delay"] = "sky130_fd_sc_hd__buf_1"
-    del final["mutex_end"]
+    del final["end_or"]
     with pytest.raises(logicflow.FlowError) as error:
         logicflow.check_kept(kept, final, "final")
     assert "limit_chain[3].delay is sky130_fd_sc_hd__buf_1" in str(error.value)
-    assert "mutex_end missing" in str(error.value)
+    assert "end_or missing" in str(error.value)
 
 
 def test_flow_changes_named_both_ways():
@@ -375,7 +375,7 @@ def test_cell_counts_of_the_final_netlist_equal_the_cdl():
     instances = re.findall(r"^X\S+ .*?(sky130_fd_sc_hd__\w+)\s*$", SPICE.read_text(), re.M)
     cdl = {master: instances.count(master) for master in set(instances) if master != logicflow.TAP_MASTER}
     assert cdl == final
-    assert sum(final.values()) == 111
+    assert sum(final.values()) == 105
 
 
 def test_digest_box_is_the_flow_die_area():
@@ -406,3 +406,34 @@ def test_rule_with_only_a_logic_cell_fails(tmp_path, monkeypatch, capsys):
     assert rules.main(["--config", str(config), "--build", str(tmp_path)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["blk: not judged (generator kind logic, a standard-cell block)", "RULES FAIL (no cell to judge)"]
+
+
+# ---- reuse of an earlier run ----------------------------------------------------
+
+def earlier_run(folder: Path, stamp: str = "abc") -> Path:
+    for ext in ("gds", "spice", "sym", "final.v"):
+        (folder / f"sarlogic.{ext}").write_text(ext)
+    (folder / "sarlogic.json").write_text('{"cells_total": 105}')
+    (folder / "inputs.sha256").write_text(stamp + "\n")
+    return folder
+
+
+def test_an_earlier_run_from_the_same_inputs_is_reused(tmp_path):
+    cell = logicflow.reuse("sarlogic", earlier_run(tmp_path), "abc")
+    assert cell.meta == {"cells_total": 105} and cell.spice == "spice"
+
+
+@pytest.mark.parametrize("change", ["stamp", "missing view", "no stamp"])
+def test_an_earlier_run_is_not_reused_after_a_change(tmp_path, change):
+    folder = earlier_run(tmp_path)
+    if change == "stamp":
+        assert logicflow.reuse("sarlogic", folder, "abd") is None
+        return
+    (folder / ("sarlogic.final.v" if change == "missing view" else "inputs.sha256")).unlink()
+    assert logicflow.reuse("sarlogic", folder, "abc") is None
+
+
+def test_the_inputs_digest_follows_the_tools_and_kit():
+    found = {"yosys": Path("/a/yosys"), "PDK_ROOT": Path("/pdk")}
+    assert logicflow.inputs_digest(found) == logicflow.inputs_digest(dict(found))
+    assert logicflow.inputs_digest(found) != logicflow.inputs_digest(dict(found, PDK_ROOT=Path("/other")))

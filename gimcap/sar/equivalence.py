@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import shutil
@@ -121,7 +122,100 @@ def parse_status(log: str) -> tuple[int, int]:
     return proven, unproven
 
 
-def judge(log: str, returncode: int) -> Result:
+def net_names(module: dict) -> dict:
+    """Each bit's top-level name, the least of its names without a hierarchy dot."""
+    names: dict = {}
+    for name, net in module["netnames"].items():
+        if net.get("hide_name") or "." in name:
+            continue
+        bits = net["bits"]
+        vector = len(bits) > 1 or "offset" in net
+        for i, bit in enumerate(bits):
+            label = f"{name}[{i + net.get('offset', 0)}]" if vector else name
+            if bit not in names or label < names[bit]:
+                names[bit] = label
+    return names
+
+
+def registers(module: dict) -> dict[str, tuple]:
+    """Each register by its output's name: the names of its clock, data and reset nets."""
+    names = net_names(module)
+    # an unnamed net from an inverter, as the register legalisation draws one
+    inverted = {cell["connections"]["Y"][0]: cell["connections"]["A"][0]
+                for cell in module["cells"].values() if cell["type"] == "$_NOT_"}
+
+    def label(bit, pin: str, depth: int = 0) -> str:
+        if isinstance(bit, str):
+            return f"constant {bit}"
+        if bit in names:
+            return names[bit]
+        if bit in inverted and depth < 4:
+            return "not " + label(inverted[bit], pin, depth + 1)
+        raise EquivalenceError(f"a register's {pin} net has no top-level name")
+
+    def name(pins: dict, pin: str) -> str:
+        return label(pins[pin][0], pin)
+
+    out = {}
+    for cell in module["cells"].values():
+        if cell["type"] not in ("$_DFF_P_", "$_DFF_PP0_"):
+            continue
+        pins = cell["connections"]
+        q = name(pins, "Q")
+        if q in out:
+            raise EquivalenceError(f"two registers drive {q}")
+        out[q] = (name(pins, "C"), name(pins, "D"), name(pins, "R") if "R" in pins else None)
+    return out
+
+
+def compare_registers(dump: dict) -> str:
+    """The first register whose clock, data or reset net differs between the RTL and the netlist."""
+    try:
+        gold, gate = (registers(dump["modules"][side]) for side in ("gold", "gate"))
+    except KeyError as error:
+        raise EquivalenceError(f"the register dump has no {error}") from None
+    for q in sorted(set(gold) | set(gate)):
+        if q not in gate:
+            return f"register {q} of the RTL is not in the netlist"
+        if q not in gold:
+            return f"register {q} of the netlist is not in the RTL"
+        for pin, a, b in zip(("clock", "data", "reset"), gold[q], gate[q]):
+            if a != b:
+                return f"register {q}: {pin} {a} in the RTL, {b} in the netlist"
+    return ""
+
+
+def compare_kept(dump: dict) -> str:
+    """The first kit cell drawn in the RTL whose master or pin nets differ in the netlist.
+
+    The combinational proof cuts the loops of these cells at their paired
+    points, so their wiring is compared here by net name, pin by pin."""
+    try:
+        gold, gate = dump["modules"]["gold"], dump["modules"]["gate"]
+    except KeyError as error:
+        raise EquivalenceError(f"the kept-cell dump has no {error}") from None
+    gold_names, gate_names = net_names(gold), net_names(gate)
+
+    def nets(names: dict, pins: dict) -> dict:
+        return {pin: tuple(bit if isinstance(bit, str) else names.get(bit, "unnamed") for bit in bits)
+                for pin, bits in pins.items() if pin not in POWER_PINS and bits}
+
+    for name, cell in sorted(gold["cells"].items()):
+        if not cell["type"].startswith("sky130_fd_sc_hd__"):
+            continue
+        other = gate["cells"].get(name)
+        if other is None:
+            return f"kept cell {name} of the RTL is not in the netlist"
+        if other["type"] != cell["type"]:
+            return f"kept cell {name}: {cell['type']} in the RTL, {other['type']} in the netlist"
+        a, b = nets(gold_names, cell["connections"]), nets(gate_names, other["connections"])
+        for pin in sorted(set(a) | set(b)):
+            if a.get(pin) != b.get(pin):
+                return f"kept cell {name}: pin {pin} on {a.get(pin)} in the RTL, {b.get(pin)} in the netlist"
+    return ""
+
+
+def judge(log: str, returncode: int, dump: dict | None = None, kept: dict | None = None) -> Result:
     """Verdict on one yosys run's log."""
     if returncode != 0:
         errors = re.findall(r"^ERROR: (.*)$", log, re.M)
@@ -148,6 +242,14 @@ def judge(log: str, returncode: int) -> Result:
     elif counts["kit_gate"] > COUNT_RATIO_MAX * gold:
         result.reason = (f"{counts['kit_gate']} logic cells in the netlist, more than "
                          f"{COUNT_RATIO_MAX:g} times the RTL's {gold}")
+    elif dump is None:
+        result.reason = "no register dump"
+    elif compare_registers(dump):
+        result.reason = compare_registers(dump)
+    elif kept is None:
+        result.reason = "no kept-cell dump"
+    elif compare_kept(kept):
+        result.reason = compare_kept(kept)
     elif proven == 0:
         result.reason = "no point proven"
     elif unproven:
@@ -210,7 +312,13 @@ def _prove(rtl: Path, netlist: Path, work: Path | None, log_path: Path | None) -
         if log_path:
             Path(log_path).parent.mkdir(parents=True, exist_ok=True)
             Path(log_path).write_text(log + run.stderr)
-    return judge(log + run.stderr, run.returncode)
+        dumps = []
+        for dump_file in (folder / "registers.json", folder / "kept.json"):
+            try:
+                dumps.append(json.loads(dump_file.read_text()) if dump_file.is_file() else None)
+            except json.JSONDecodeError:
+                raise EquivalenceError(f"{dump_file.name} can't be read") from None
+    return judge(log + run.stderr, run.returncode, *dumps)
 
 
 def main(argv: list[str] | None = None) -> int:

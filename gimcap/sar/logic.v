@@ -16,7 +16,9 @@ module sarlogic (
 );
 
     localparam SETTLE_CELLS = 1;
-    localparam LIMIT_CELLS  = 6;
+    localparam LIMIT_CELLS  = 5;
+    localparam LIMIT_GATES  = 3;     // after the odd cells
+    localparam LIMIT_OPEN   = 2;     // the even cells
 
     // ---- conversion start ---------------------------------------------------
 
@@ -46,8 +48,8 @@ module sarlogic (
     wire mutex_a, mutex_b;
     wire grant_valid, ended, ended_d;
 
-    (* keep *) sky130_fd_sc_hd__xor2_1  valid_xor  (.A(CMPP), .B(CMPN), .X(valid));
-    (* keep *) sky130_fd_sc_hd__buf_1   cmpp_buf   (.A(CMPP), .X(cmpp_d));
+    (* keep *) sky130_fd_sc_hd__xor2_2  valid_xor  (.A(CMPP), .B(CMPN), .X(valid));
+    (* keep *) sky130_fd_sc_hd__buf_2   cmpp_buf   (.A(CMPP), .X(cmpp_d));
 
     // valid counts only while this block's own CKC is high
     (* keep *) sky130_fd_sc_hd__and2_1  valid_gate (.A(valid), .B(CKC), .X(req_valid));
@@ -56,20 +58,20 @@ module sarlogic (
     // when valid came first.
     (* keep *) sky130_fd_sc_hd__nand2_1 mutex_nand_a (.A(req_valid), .B(mutex_b), .Y(mutex_a));
     (* keep *) sky130_fd_sc_hd__nand2_1 mutex_nand_b (.A(req_limit), .B(mutex_a), .Y(mutex_b));
-    (* keep *) sky130_fd_sc_hd__nor2b_1 mutex_grant  (.A(mutex_a), .B_N(mutex_b), .Y(grant_valid));
+    (* keep *) sky130_fd_sc_hd__nor2b_2 mutex_grant  (.A(mutex_a), .B_N(mutex_b), .Y(grant_valid));
 
     // The decision ends on either request, not on the element's outputs,
     // which can pass the grant over when both requests fall together.
-    (* keep *) sky130_fd_sc_hd__or2_1   end_or (.A(req_valid), .B(req_limit), .X(ended));
+    (* keep *) sky130_fd_sc_hd__or2_4   end_or (.A(req_valid), .B(req_limit), .X(ended));
 
     // the decision flag is clocked after the bit, so FP and FN rise glitch-free
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s15_1 end_delay (.A(ended), .X(ended_d));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s15_2 end_delay (.A(ended), .X(ended_d));
 
     // ---- time limit: CKC high for LIMIT_CELLS delay stages -----------------
 
-    // Every second cell is gated by CKC, so the chain clears within two cells
-    // of CKC falling, sooner than CKC can rise again, and no pending edge
-    // reaches the next decision.
+    // The first, the last and every second cell between are gated by CKC, so
+    // the chain clears within two cells of CKC falling, sooner than CKC can
+    // rise again, and no pending edge reaches the next decision.
     wire [LIMIT_CELLS:0] limit;
     wire [LIMIT_CELLS:1] limit_d;
     assign limit[0]  = CKC;
@@ -79,26 +81,26 @@ module sarlogic (
     generate
         for (i = 1; i <= LIMIT_CELLS; i = i + 1) begin : limit_chain
             (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (.A(limit[i-1]), .X(limit_d[i]));
-            if (i % 2 == 0) begin : gated
-                (* keep *) sky130_fd_sc_hd__and2_1 gate (.A(limit_d[i]), .B(CKC), .X(limit[i]));
-            end else begin : open
-                assign limit[i] = limit_d[i];
-            end
+        end
+        for (i = 1; i <= LIMIT_GATES; i = i + 1) begin : limit_gate
+            (* keep *) sky130_fd_sc_hd__and2_1 gate (.A(limit_d[2*i-1]), .B(CKC), .X(limit[2*i-1]));
+        end
+        for (i = 1; i <= LIMIT_OPEN; i = i + 1) begin : limit_open
+            assign limit[2*i] = limit_d[2*i];
         end
     endgenerate
 
     // ---- settling delay: SETTLE_CELLS delay stages after the end ---------
 
-    // The wait starts when the delayed end has fallen, about when the step
-    // fires, and only while valid is low, so CKC can't rise before the
-    // comparator has reset. The last decision's stage still looks open until
-    // its flag is in, about 0.45 ns into the wait at ss, which is shorter than
-    // the chain.
+    // The wait starts when the end has fallen and only while valid is low,
+    // so CKC can't rise before the comparator has reset. The last decision's
+    // stage looks open until its flag is in, about 0.8 ns into the wait at
+    // ss after extraction; the chain and the gates after it take 1.5 ns.
     wire [SETTLE_CELLS:0] settle;
     wire [SETTLE_CELLS:1] settle_d;
     wire settled;
 
-    (* keep *) sky130_fd_sc_hd__nor4_1 settle_start (.A(CKC), .B(ended_d), .C(CLK), .D(valid), .Y(settle[0]));
+    (* keep *) sky130_fd_sc_hd__nor4_2 settle_start (.A(CKC), .B(ended), .C(CLK), .D(valid), .Y(settle[0]));
     assign settled = settle[SETTLE_CELLS];
 
     generate
@@ -126,7 +128,7 @@ module sarlogic (
     assign active = |open_k;
 
     (* keep *) sky130_fd_sc_hd__or2_1    ckc_latch (.A(settled), .B(CKC), .X(ckc_hold));
-    (* keep *) sky130_fd_sc_hd__and3b_2  ckc_drive (.A_N(ended), .B(active), .C(ckc_hold), .X(CKC));
+    (* keep *) sky130_fd_sc_hd__and3b_4  ckc_drive (.A_N(ended), .B(active), .C(ckc_hold), .X(CKC));
 
     // ---- decision registers, each clocked once a conversion -----------------
 

@@ -7,6 +7,7 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import re
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
@@ -25,9 +26,18 @@ DECISIONS = 8
 CORNERS   = ("tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CROSSINGS = ("ss_cold_low_rc", "ff_hot_low_vdd_high_rc", "ff_cold_high_rc")
 NETLIST   = Path("build/extracted/sarlogic.spice")
-# req_limit of the RTL is the limit chain's last stage, limit[5], in the flow's
-# and the extracted netlists
-LIMIT_NET = "limit[5]"
+RTL       = Path(__file__).resolve().parent / "logic.v"
+
+
+def limit_net(rtl: Path = RTL) -> str:
+    """req_limit of the RTL, the limit chain's last stage in the flow's and the extracted netlists."""
+    found = re.findall(r"localparam\s+LIMIT_CELLS\s*=\s*(\d+)\s*;", rtl.read_text()) if rtl.is_file() else []
+    if len(found) != 1:
+        raise ValueError(f"{rtl}: no single localparam LIMIT_CELLS")
+    return f"limit[{found[0]}]"
+
+
+LIMIT_NET = limit_net()
 
 # ---- stand-in comparator and CDAC ---------------------------------------------
 FS_V        = 1.0      # residue vd = vin - sum (FP[k] - FN[k]) FS / 2^k
@@ -457,10 +467,12 @@ def summary(name: str, done: list[Converted], record: list[Conversion], power: f
 
 # ---- runs outside signoff ----------------------------------------------------
 
-# the CI set: one withheld decision at ss_cold, four sine codes at ff_cold
+# The CI set: one withheld decision at ss_cold, two sine codes at ff_cold. A
+# period costs about two core-minutes after extraction, so the four codes of
+# the power figure are run by `make logic` only.
 CI_RECORDS = {"logic": lambda: normal_record(),
               "logic_limit": lambda: withheld_record((1,), ()),
-              "logic_power": lambda: sine_record(4)}
+              "logic_power": lambda: sine_record(2)}
 
 # the full set of `make logic`, at every corner and both CLK high times
 FULL_RECORDS = {"logic": lambda: normal_record(),
@@ -468,8 +480,13 @@ FULL_RECORDS = {"logic": lambda: normal_record(),
                 "logic_power": lambda: sine_record(64)}
 FULL_THIGH_NS = (9.0, 11.0)
 
-# bounds of `make logic`: figure, least, greatest
-BOUNDS = {"code_error_lsb": (None, 0), "limits_fired": (None, 0), "settle_ns": (0.618, None),
+# The DAC block's slowest step to 1 mV by corner, ns: datasheet "DAC block
+# (dac)", Tables 6 and 8. The settling delay must exceed it at its corner.
+STEP_NS = {"tt_cold": 0.355, "tt_hot": 0.459, "ss_cold": 0.459, "ss_hot": 0.618, "ff_cold": 0.277,
+           "ff_hot": 0.367, "ss_cold_low_rc": 0.394, "ff_hot_low_vdd_high_rc": 0.467, "ff_cold_high_rc": 0.322}
+
+# bounds of `make logic`: figure, least, greatest; settle_ns by corner
+BOUNDS = {"code_error_lsb": (None, 0), "limits_fired": (None, 0),
           "valid8_ns": (None, 50), "valid8_fall_ns": (None, 39), "withheld_error_lsb": (None, 1),
           "late_error_lsb": (None, 1), "late_ckc_rises_min": (8, None), "late_ckc_rises_max": (None, 8),
           "done_ns": (None, 39), "power_uw": (None, 150)}
@@ -492,10 +509,12 @@ def run_deck(name: str, corner_name: str, run_dir: Path, netlists: tuple[Path, .
     return values
 
 
-def judge(values: dict[str, float]) -> list[str]:
-    """Figures past the bounds of `make logic`."""
+def judge(values: dict[str, float], corner_name: str) -> list[str]:
+    """Figures past the bounds of `make logic` at a corner."""
+    if corner_name not in STEP_NS:
+        raise LogicBenchError(f"no DAC step time for corner {corner_name}")
     out = []
-    for name, (least, greatest) in BOUNDS.items():
+    for name, (least, greatest) in dict(BOUNDS, settle_ns=(STEP_NS[corner_name], None)).items():
         if name not in values:
             continue
         if least is not None and values[name] < least:
@@ -531,7 +550,7 @@ def campaign(jobs: list[tuple[str, str, float]], records: dict, out: Path, netli
                 continue
             for figure, value in result.items():
                 print(f"{tag}: {figure} = {value:.4f}")
-            for miss in judge(result):
+            for miss in judge(result, corner_name):
                 print(f"{tag}: FAIL {miss}")
                 ok = False
     print("LOGIC PASS" if ok else "LOGIC FAIL")

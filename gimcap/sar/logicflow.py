@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import re
@@ -376,6 +377,27 @@ def read_counts(path: Path) -> dict[str, int]:
     return counts
 
 
+def inputs_digest(found: dict) -> str:
+    """sha256 of every source the flow reads and of the tool and kit folders it runs from."""
+    digest = hashlib.sha256()
+    for path in sorted([RTL, Path(__file__).resolve(), HERE / "synth.ys", *sorted((HERE / "flow").glob("*"))]):
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    for key in sorted(found):
+        digest.update(f"{key}={found[key]}\0".encode())
+    return digest.hexdigest()
+
+
+def reuse(name: str, cell_dir: Path, stamp: str) -> devrow.Cell | None:
+    """The views of an earlier run from the same inputs, so that a fault's copy of the
+    build, whose patch touches no logic source, skips the flow."""
+    files = [cell_dir / f"{name}.{ext}" for ext in ("gds", "spice", "sym", "json", "final.v")]
+    stamp_file = cell_dir / "inputs.sha256"
+    if not stamp_file.is_file() or stamp_file.read_text().strip() != stamp or not all(f.is_file() for f in files):
+        return None
+    meta = json.loads(files[3].read_text())
+    return devrow.Cell(name, files[0], files[1].read_text(), files[2].read_text(), meta)
+
+
 def draw(name: str, cell_dir: Path | str) -> devrow.Cell:
     """sarlogic into cell_dir: NAME.gds, NAME.spice (CDL), NAME.sym, NAME.json and NAME.final.v."""
     if name != TOP:
@@ -383,6 +405,11 @@ def draw(name: str, cell_dir: Path | str) -> devrow.Cell:
     cell_dir = Path(cell_dir).resolve()
     cell_dir.mkdir(parents=True, exist_ok=True)
     found = tools()
+    stamp = inputs_digest(found)
+    earlier = reuse(name, cell_dir, stamp)
+    if earlier is not None:
+        return earlier
+    (cell_dir / "inputs.sha256").unlink(missing_ok=True)
     kept = kept_instances(RTL.read_text())
     times = {}
 
@@ -445,4 +472,5 @@ def draw(name: str, cell_dir: Path | str) -> devrow.Cell:
     (cell_dir / f"{name}.sym").write_text(symbol)
     (cell_dir / f"{name}.json").write_text(json.dumps(meta, indent=1) + "\n")
     (cell_dir / "times.json").write_text(json.dumps(times, indent=1) + "\n")
+    (cell_dir / "inputs.sha256").write_text(stamp + "\n")
     return devrow.Cell(name, gds, spice, symbol, meta)

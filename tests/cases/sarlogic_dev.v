@@ -26,7 +26,6 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
   wire DONE;
   wire _00_;
   wire _01_;
-  wire _02_;
   wire active;
   wire \arm[1] ;
   wire \arm[2] ;
@@ -88,13 +87,10 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
   wire \limit[4] ;
   wire \limit[5] ;
   wire \limit_d[1] ;
-  wire \limit_d[2] ;
   wire \limit_d[3] ;
-  wire \limit_d[4] ;
   wire \limit_d[5] ;
   wire mutex_a;
   wire mutex_b;
-  wire no_valid;
   wire one;
   wire \open_k[1] ;
   wire \open_k[2] ;
@@ -107,264 +103,257 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
   wire req_valid;
   wire \settle[0] ;
   wire \settle[1] ;
-  wire \settle[2] ;
   wire \settle_d[1] ;
-  wire \settle_d[2] ;
   wire valid;
-  sky130_fd_sc_hd__clkinv_1 _03_ (
-    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(CLK),
-    .Y(_00_)
-  );
-  sky130_fd_sc_hd__nor4_1 _04_ (
+  sky130_fd_sc_hd__nor4_1 _02_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\open_k[5] ),
     .B(\open_k[6] ),
     .C(\open_k[3] ),
     .D(\open_k[4] ),
-    .Y(_01_)
+    .Y(_00_)
   );
-  sky130_fd_sc_hd__nor4_1 _05_ (
+  sky130_fd_sc_hd__nor4_1 _03_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\open_k[1] ),
     .B(\open_k[2] ),
     .C(\open_k[7] ),
     .D(\open_k[8] ),
-    .Y(_02_)
+    .Y(_01_)
   );
-  sky130_fd_sc_hd__nand2_1 _06_ (
+  sky130_fd_sc_hd__nand2_1 _04_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(_01_),
-    .B(_02_),
+    .A(_00_),
+    .B(_01_),
     .Y(active)
   );
-  sky130_fd_sc_hd__dfrtp_1 _07_ (
+  sky130_fd_sc_hd__dfrtp_1 _05_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_arm[9] ),
     .D(one),
     .Q(\arm[9] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _08_ (
+  sky130_fd_sc_hd__dfrtp_1 _06_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_arm[8] ),
     .D(one),
     .Q(\arm[8] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _09_ (
+  sky130_fd_sc_hd__dfrtp_1 _07_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_arm[7] ),
     .D(one),
     .Q(\arm[7] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _10_ (
+  sky130_fd_sc_hd__dfrtp_1 _08_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_arm[6] ),
     .D(one),
     .Q(\arm[6] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _11_ (
+  sky130_fd_sc_hd__dfrtp_1 _09_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_arm[5] ),
     .D(one),
     .Q(\arm[5] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _12_ (
+  sky130_fd_sc_hd__dfrtp_1 _10_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_arm[4] ),
     .D(one),
     .Q(\arm[4] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _13_ (
+  sky130_fd_sc_hd__dfrtp_1 _11_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_arm[3] ),
     .D(one),
     .Q(\arm[3] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _14_ (
+  sky130_fd_sc_hd__dfrtp_1 _12_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_arm[2] ),
     .D(one),
     .Q(\arm[2] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _15_ (
+  sky130_fd_sc_hd__dfrtp_1 _13_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_dec[8] ),
     .D(one),
     .Q(\dec[8] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _16_ (
+  sky130_fd_sc_hd__dfrtp_1 _14_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_bit[8] ),
-    .D(cmpp_d),
+    .D(one),
     .Q(\bit_q[8] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _17_ (
+  sky130_fd_sc_hd__dfrtp_1 _15_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_dec[7] ),
     .D(one),
     .Q(\dec[7] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _18_ (
+  sky130_fd_sc_hd__dfrtp_1 _16_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_bit[7] ),
-    .D(cmpp_d),
+    .D(one),
     .Q(\bit_q[7] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _19_ (
+  sky130_fd_sc_hd__dfrtp_1 _17_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_dec[6] ),
     .D(one),
     .Q(\dec[6] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _20_ (
+  sky130_fd_sc_hd__dfrtp_1 _18_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_bit[6] ),
-    .D(cmpp_d),
+    .D(one),
     .Q(\bit_q[6] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _21_ (
+  sky130_fd_sc_hd__dfrtp_1 _19_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_dec[5] ),
     .D(one),
     .Q(\dec[5] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_2 _22_ (
+  sky130_fd_sc_hd__dfrtp_2 _20_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_bit[5] ),
-    .D(cmpp_d),
+    .D(one),
     .Q(\bit_q[5] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _23_ (
+  sky130_fd_sc_hd__dfrtp_1 _21_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_dec[4] ),
     .D(one),
     .Q(\dec[4] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _24_ (
+  sky130_fd_sc_hd__dfrtp_1 _22_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_bit[4] ),
-    .D(cmpp_d),
+    .D(one),
     .Q(\bit_q[4] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _25_ (
+  sky130_fd_sc_hd__dfrtp_1 _23_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_dec[3] ),
     .D(one),
     .Q(\dec[3] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _26_ (
+  sky130_fd_sc_hd__dfrtp_1 _24_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_bit[3] ),
-    .D(cmpp_d),
+    .D(one),
     .Q(\bit_q[3] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _27_ (
+  sky130_fd_sc_hd__dfrtp_1 _25_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_dec[2] ),
     .D(one),
     .Q(\dec[2] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _28_ (
+  sky130_fd_sc_hd__dfrtp_1 _26_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_bit[2] ),
-    .D(cmpp_d),
+    .D(one),
     .Q(\bit_q[2] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _29_ (
+  sky130_fd_sc_hd__dfrtp_1 _27_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_dec[1] ),
     .D(one),
     .Q(\dec[1] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfrtp_1 _30_ (
+  sky130_fd_sc_hd__dfrtp_1 _28_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\clock_bit[1] ),
-    .D(cmpp_d),
+    .D(one),
     .Q(\bit_q[1] ),
-    .RESET_B(_00_)
+    .RESET_B(\arm[1] )
   );
-  sky130_fd_sc_hd__dfxtp_1 _31_ (
+  sky130_fd_sc_hd__dfxtp_1 _29_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\arm[9] ),
     .D(\bit_q[8] ),
     .Q(DOUT[0])
   );
-  sky130_fd_sc_hd__dfxtp_1 _32_ (
+  sky130_fd_sc_hd__dfxtp_1 _30_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\arm[9] ),
     .D(\bit_q[7] ),
     .Q(DOUT[1])
   );
-  sky130_fd_sc_hd__dfxtp_1 _33_ (
+  sky130_fd_sc_hd__dfxtp_1 _31_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\arm[9] ),
     .D(\bit_q[6] ),
     .Q(DOUT[2])
   );
-  sky130_fd_sc_hd__dfxtp_1 _34_ (
+  sky130_fd_sc_hd__dfxtp_1 _32_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\arm[9] ),
     .D(\bit_q[5] ),
     .Q(DOUT[3])
   );
-  sky130_fd_sc_hd__dfxtp_1 _35_ (
+  sky130_fd_sc_hd__dfxtp_1 _33_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\arm[9] ),
     .D(\bit_q[4] ),
     .Q(DOUT[4])
   );
-  sky130_fd_sc_hd__dfxtp_1 _36_ (
+  sky130_fd_sc_hd__dfxtp_1 _34_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\arm[9] ),
     .D(\bit_q[3] ),
     .Q(DOUT[5])
   );
-  sky130_fd_sc_hd__dfxtp_1 _37_ (
+  sky130_fd_sc_hd__dfxtp_1 _35_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\arm[9] ),
     .D(\bit_q[2] ),
     .Q(DOUT[6])
   );
-  sky130_fd_sc_hd__dfxtp_1 _38_ (
+  sky130_fd_sc_hd__dfxtp_1 _36_ (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .CLK(\arm[9] ),
     .D(\bit_q[1] ),
     .Q(DOUT[7])
   );
-  sky130_fd_sc_hd__and2_4 ckc_drive (
+  sky130_fd_sc_hd__and3b_4 ckc_drive (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(active),
-    .B(ckc_hold),
+    .A_N(ended),
+    .B(active),
+    .C(ckc_hold),
     .X(CKC)
   );
-  sky130_fd_sc_hd__a21o_1 ckc_latch (
+  sky130_fd_sc_hd__or2_1 ckc_latch (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A1(\settle[2] ),
-    .A2(no_valid),
-    .B1(CKC),
+    .A(\settle[1] ),
+    .B(CKC),
     .X(ckc_hold)
   );
   sky130_fd_sc_hd__buf_2 cmpp_buf (
@@ -377,10 +366,16 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .A(\arm[9] ),
     .X(DONE)
   );
-  sky130_fd_sc_hd__buf_1 end_buf (
+  sky130_fd_sc_hd__clkdlybuf4s15_2 end_delay (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(ended),
     .X(ended_d)
+  );
+  sky130_fd_sc_hd__or2_4 end_or (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
+    .A(req_valid),
+    .B(\limit[5] ),
+    .X(ended)
   );
   sky130_fd_sc_hd__and2b_1 last_gate (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
@@ -393,21 +388,9 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .A(CKC),
     .X(\limit_d[1] )
   );
-  sky130_fd_sc_hd__and2_1 \limit_chain[1].gate  (
-    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(\limit_d[1] ),
-    .B(CKC),
-    .X(\limit[1] )
-  );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[2].delay  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit[1] ),
-    .X(\limit_d[2] )
-  );
-  sky130_fd_sc_hd__and2_1 \limit_chain[2].gate  (
-    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(\limit_d[2] ),
-    .B(CKC),
     .X(\limit[2] )
   );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[3].delay  (
@@ -415,21 +398,9 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .A(\limit[2] ),
     .X(\limit_d[3] )
   );
-  sky130_fd_sc_hd__and2_1 \limit_chain[3].gate  (
-    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(\limit_d[3] ),
-    .B(CKC),
-    .X(\limit[3] )
-  );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[4].delay  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit[3] ),
-    .X(\limit_d[4] )
-  );
-  sky130_fd_sc_hd__and2_1 \limit_chain[4].gate  (
-    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(\limit_d[4] ),
-    .B(CKC),
     .X(\limit[4] )
   );
   sky130_fd_sc_hd__clkdlybuf4s50_1 \limit_chain[5].delay  (
@@ -437,19 +408,25 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .A(\limit[4] ),
     .X(\limit_d[5] )
   );
-  sky130_fd_sc_hd__and2_1 \limit_chain[5].gate  (
+  sky130_fd_sc_hd__and2_1 \limit_gate[1].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
+    .A(\limit_d[1] ),
+    .B(CKC),
+    .X(\limit[1] )
+  );
+  sky130_fd_sc_hd__and2_1 \limit_gate[2].gate  (
+    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
+    .A(\limit_d[3] ),
+    .B(CKC),
+    .X(\limit[3] )
+  );
+  sky130_fd_sc_hd__and2_1 \limit_gate[3].gate  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(\limit_d[5] ),
     .B(CKC),
     .X(\limit[5] )
   );
-  sky130_fd_sc_hd__nand2_1 mutex_end (
-    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(mutex_a),
-    .B(mutex_b),
-    .Y(ended)
-  );
-  sky130_fd_sc_hd__nor2b_1 mutex_grant (
+  sky130_fd_sc_hd__nor2b_2 mutex_grant (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(mutex_a),
     .B_N(mutex_b),
@@ -478,28 +455,20 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .B(\settle[0] ),
     .X(\settle[1] )
   );
-  sky130_fd_sc_hd__clkdlybuf4s50_1 \settle_chain[2].delay  (
-    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(\settle[1] ),
-    .X(\settle_d[2] )
-  );
-  sky130_fd_sc_hd__and2_1 \settle_chain[2].gate  (
-    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(\settle_d[2] ),
-    .B(\settle[0] ),
-    .X(\settle[2] )
-  );
-  sky130_fd_sc_hd__nor2_1 settle_start (
+  sky130_fd_sc_hd__nor4_2 settle_start (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(CKC),
-    .B(CLK),
+    .B(ended),
+    .C(CLK),
+    .D(valid),
     .Y(\settle[0] )
   );
-  sky130_fd_sc_hd__and3b_1 \stage[1].bit_gate  (
+  sky130_fd_sc_hd__and4b_1 \stage[1].bit_gate  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[1] ),
     .B(\arm[1] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[1] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[1].dec_gate  (
@@ -509,11 +478,12 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .C(ended_d),
     .X(\clock_dec[1] )
   );
-  sky130_fd_sc_hd__and3b_1 \stage[2].bit_gate  (
+  sky130_fd_sc_hd__and4b_1 \stage[2].bit_gate  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[2] ),
     .B(\arm[2] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[2] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[2].dec_gate  (
@@ -523,11 +493,12 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .C(ended_d),
     .X(\clock_dec[2] )
   );
-  sky130_fd_sc_hd__and3b_1 \stage[3].bit_gate  (
+  sky130_fd_sc_hd__and4b_1 \stage[3].bit_gate  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[3] ),
     .B(\arm[3] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[3] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[3].dec_gate  (
@@ -537,11 +508,12 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .C(ended_d),
     .X(\clock_dec[3] )
   );
-  sky130_fd_sc_hd__and3b_1 \stage[4].bit_gate  (
+  sky130_fd_sc_hd__and4b_1 \stage[4].bit_gate  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[4] ),
     .B(\arm[4] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[4] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[4].dec_gate  (
@@ -551,11 +523,12 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .C(ended_d),
     .X(\clock_dec[4] )
   );
-  sky130_fd_sc_hd__and3b_1 \stage[5].bit_gate  (
+  sky130_fd_sc_hd__and4b_1 \stage[5].bit_gate  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[5] ),
     .B(\arm[5] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[5] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[5].dec_gate  (
@@ -565,11 +538,12 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .C(ended_d),
     .X(\clock_dec[5] )
   );
-  sky130_fd_sc_hd__and3b_1 \stage[6].bit_gate  (
+  sky130_fd_sc_hd__and4b_1 \stage[6].bit_gate  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[6] ),
     .B(\arm[6] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[6] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[6].dec_gate  (
@@ -579,11 +553,12 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .C(ended_d),
     .X(\clock_dec[6] )
   );
-  sky130_fd_sc_hd__and3b_1 \stage[7].bit_gate  (
+  sky130_fd_sc_hd__and4b_1 \stage[7].bit_gate  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[7] ),
     .B(\arm[7] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[7] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[7].dec_gate  (
@@ -593,11 +568,12 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .C(ended_d),
     .X(\clock_dec[7] )
   );
-  sky130_fd_sc_hd__and3b_1 \stage[8].bit_gate  (
+  sky130_fd_sc_hd__and4b_1 \stage[8].bit_gate  (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A_N(\dec[8] ),
     .B(\arm[8] ),
     .C(grant_valid),
+    .D(cmpp_d),
     .X(\clock_bit[8] )
   );
   sky130_fd_sc_hd__and3b_1 \stage[8].dec_gate  (
@@ -803,13 +779,7 @@ module sarlogic(VDD, VSS, CLK, CMPP, CMPN, CKC, FP, FN, DOUT, DONE);
     .B(CKC),
     .X(req_valid)
   );
-  sky130_fd_sc_hd__xnor2_1 valid_xnor (
-    .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
-    .A(net_cmpp),
-    .B(CMPN),
-    .Y(no_valid)
-  );
-  sky130_fd_sc_hd__xor2_1 valid_xor (
+  sky130_fd_sc_hd__xor2_2 valid_xor (
     .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD),
     .A(net_cmpp),
     .B(CMPN),

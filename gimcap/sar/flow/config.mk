@@ -14,9 +14,9 @@ export GIMCAP_KEEP_LIST    = $(WORK_HOME)/synth/keep.txt
 
 # ---- floorplan --------------------------------------------------------------
 
-export DIE_AREA            = 0 0 60.72 59.84
-export CORE_AREA           = 5.06 5.44 55.66 54.4
-export PLACE_DENSITY       = 0.70
+export DIE_AREA            = 0 0 54.28 54.40
+export CORE_AREA           = 5.06 5.44 49.22 48.96
+export PLACE_DENSITY       = 0.85
 export IO_CONSTRAINTS      = $(CONFIG_DIR)pins.tcl
 export PDN_TCL             = $(CONFIG_DIR)pdn.tcl
 export MAX_ROUTING_LAYER   = met4

@@ -16,10 +16,10 @@ are given in the following table.
 
 | Command | Does |
 |---|---|
-| `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, runs the layout rule, the weight-prediction and overstress proofs, the comparator's wiring report, the corner tables and `signoff run signoff/sar8.toml`. |
-| `make test` | Runs pytest, then the same build, layout rule, proofs, corner tables and sign-off, each layout built once. `.ci/run` calls it. |
+| `make` | The main job. Installs the pinned packages in `.venv`, builds every layout and netlist from source, proves the SAR logic's routed netlist equivalent to its RTL, runs the layout rule, the weight-prediction and overstress proofs, the comparator's wiring report, the corner tables and `signoff run signoff/sar8.toml`. |
+| `make test` | Runs pytest, then the same build, equivalence proof, layout rule, proofs, corner tables and sign-off, each layout built once. `.ci/run` calls it. |
 | `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`; sarlogic through Yosys and the OpenROAD flow, with its final netlist in build/cells/sarlogic/sarlogic.final.v), with a digest of each cell's flattened GDS (build/layout, `gimcap.digest`: bounding box, and shapes, area and sha256 a layer), and writes the comparator's offset, timing and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
-| `make equivalence` | Proves the SAR logic's RTL (gimcap/sar/logic.v) equivalent to the flow's final netlist build/cells/sarlogic/sarlogic.final.v with Yosys (`python -m gimcap.sar.equivalence`), registers cut and loops cut at paired points; timing is not proved. It fails naming the netlist when that is missing. Its last line is EQUIVALENCE PASS or EQUIVALENCE FAIL. |
+| `make equivalence` | Proves the SAR logic's RTL (gimcap/sar/logic.v) equivalent to the flow's final netlist build/cells/sarlogic/sarlogic.final.v with Yosys (`python -m gimcap.sar.equivalence`): every output and named net the same function of the ports and register outputs, registers cut and loops cut at paired points; each register's clock, data and reset nets and each kit cell drawn in the RTL compared by net name; timing is not proved. It fails naming the netlist when that is missing. Its last line is EQUIVALENCE PASS or EQUIVALENCE FAIL. |
 | `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell whose generator kind is not logic (the standard-cell block sarlogic is left out and named as such): a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
@@ -88,7 +88,7 @@ The following table gives each part, where it is and its state.
 | StrongARM comparator: schematic, offset testbench, offset model, sizing study | gimcap/comparator/, gimcap/comparator/strongarm.json, gimcap/comparator/strongarm.spice, doc/comparator-study.md | sized and accepted on the schematic by `make size` |
 | `comparator`: the StrongARM laid out | gimcap/comparator/layout.py, spice/, xschem/, benches/comparator, benches/kickback, doc/comparator.md, doc/comparator-wiring.md | input pair from the differential-pair primitive, mirror-symmetric latch rows, the tail held at VDD in reset by a precharge pfet a side; DRC, LVS and extraction pass; the layout rule passes; the offset rows are met at six corners with 40 samples; the fault narrow_input_device fails offset_3sigma; the kickback misses its stretch row |
 | `dac`: the DAC block | gimcap/sar/dac.py, gimcap/sar/topplates.py, gimcap/sar/floorplan.py, spice/dac.spice, xschem/dac.sym, benches/dac, doc/dac.md, doc/dac-top-plates.md, doc/dac-floorplan.png | the cdac, two reference banks (one mirrored) and two sampling switches placed and routed for the chosen switching scheme; DRC, LVS and extraction pass; the layout rule passes; tracking, decision-step and reference-energy testbenches on the extracted block |
-| `sarlogic`: the SAR logic block | gimcap/sar/logic.v, gimcap/sar/synth.ys, gimcap/sar/flow/, gimcap/sar/logicflow.py, spice/sarlogic.spice, xschem/sarlogic.sym, layout/sarlogic.final.v, doc/sarlogic.md | Yosys onto sky130_fd_sc_hd, placed and routed by the OpenROAD flow (sky130hd) with its ports unbuffered and every kept instance untouched; DRC, LVS and extraction pass; testbenches under a stand-in comparator and CDAC (gimcap/sar/logicbench.py, benches/sarlogic, doc/sarlogic-benches.md); the equivalence proof is not built |
+| `sarlogic`: the SAR logic block | gimcap/sar/logic.v, gimcap/sar/synth.ys, gimcap/sar/flow/, gimcap/sar/logicflow.py, spice/sarlogic.spice, xschem/sarlogic.sym, layout/sarlogic.final.v, doc/sarlogic.md | Yosys onto sky130_fd_sc_hd, placed and routed by the OpenROAD flow (sky130hd) with its ports unbuffered and every kept instance untouched; DRC, LVS and extraction pass; proved equivalent to its RTL (gimcap/sar/equivalence.py); testbenches under a stand-in comparator and CDAC (gimcap/sar/logicbench.py, benches/sarlogic); with one decision timed out at ss_cold DONE rises within the 39 ns CLK low time; the logic's power at ff_cold misses its 150 uW share (signoff/pending) |
 | the ADC laid out whole, its testbenches | not built | on signoff/pending |
 
 The open items are in `signoff/pending`. Each case of the reviews is given
@@ -102,5 +102,5 @@ benches/     testbenches of the primitives, switches, comparator and DAC block, 
 signoff/     sar8.toml (the one list of cells, views, faults), sar8.limits.toml (locked copy), pending
 spice/ xschem/  generated subcircuits and symbols of the signed-off cells (checked against the build)
 tests/       pytest; cases/ (written here), fixtures/ (from elsewhere), faults/ (planted bugs)
-doc/         design review, datasheets (CDAC, primitives, switches, comparator, DAC block, static transfer), weight-prediction, overstress and wiring reports, mismatch study
+doc/         design review, datasheets (CDAC, primitives, switches, comparator, DAC block, SAR logic, static transfer), weight-prediction, overstress and wiring reports, mismatch study
 ```
