@@ -15,7 +15,8 @@ the review of the plan for the SAR logic and the DAC block (K1 to K8). Case
 L1 comes from the third review of the built cells and case M2 from the review
 of the plan for the transfer study, the top and the ADC's testbenches; the
 other cases of those two reviews (L2, M1, M3 to M5) wait for the parts they
-concern and are not listed yet.
+concern and are not listed yet. Cases N1 to N9 were found while the SAR
+logic block was built (section 10).
 Where a part that covers a case is not built yet, the last column reads
 "Owed:" with the name of that part, and that part of the case has no test
 yet. A figure names the run that made it.
@@ -107,7 +108,11 @@ Table 1 gives every case with its fix and its cover.
        1 LSB of error at most. For each decision k the conversion testbench
        adds an input 0.1 mV from the transition it resolves, and one at exactly
        zero. R3 to R5 refine the fix.
-     - Owed: SAR logic and conversion testbench.
+     - Each decision has its own time limit, and the logic's testbench
+       withholds valid at decision 1 at ss_cold in ``signoff run`` (row
+       done_with_limit, 37.66 ns against 39 ns) and at the five other corners
+       and three crossings outside CI (SAR logic datasheet, section 4). Owed:
+       the 0.1 mV and zero inputs of the conversion testbench.
    * - F6
      - The asynchronous loop has no DAC settling time.
      - high
@@ -128,15 +133,19 @@ Table 1 gives every case with its fix and its cover.
      - The power is allocated as logic 120 uW (each bit register clocked once),
        comparator 100 uW, CDAC and reference drivers 100 uW, sampling switches
        50 uW and a margin of at least 100 uW.
-     - Owed: SAR logic (logic power at ff_cold beside conversion power).
+     - The logic testbench prints the logic's power at ff_cold (stretch row
+       logic_power): 349 uW on four sine codes, over the 150 uW share (N5).
+       Owed: the conversion power beside it.
    * - F8
      - LVS of the OpenROAD logic block cannot match the Yosys netlist.
      - medium
      - The schematic of the block is OpenROAD's final netlist in SPICE with the
        PDK's cell subcircuits. A Yosys equivalence run of the RTL against that
        netlist is the second description.
-     - Owed: SAR logic (cell counts, ``signoff run --only lvs`` and the
-       equivalence run).
+     - LVS passes in every ``signoff run``; the flow changed no logic cell
+       (``tests/test_logicflow.py`` counts the final netlist against the
+       CDL); ``make equivalence`` in CI proves the RTL equal to the final
+       netlist, and a planted gate change fails it (N3).
    * - F9
      - The adc testbench cannot reach the inner nets it measures.
      - medium
@@ -201,7 +210,9 @@ Table 1 gives every case with its fix and its cover.
      - The figure is measured to the eighth valid of the comparator, as the
        specification's decisions row reads, and the testbench fails if a
        timeout fires.
-     - Owed: SAR logic and conversion testbench.
+     - The logic testbench counts the limits that fired on normal inputs
+       (row logic_limits_fired, none at ff_cold in CI). Owed: the
+       conversion testbench's decisions row.
    * - R4
      - One timeout at the end of the period gives errors of up to 31 LSB (codes
        10010000 and 01100000 against 127 or 128, arithmetic of the case), and
@@ -209,13 +220,18 @@ Table 1 gives every case with its fix and its cover.
      - high
      - A time limit for each decision forces that decision alone. A test
        withholds valid at each decision.
-     - Owed: SAR logic.
+     - CI withholds decision 1 at ss_cold: the code is 1 LSB from the ideal
+       and the later decisions resolve (row logic_withheld_error). ``make
+       logic`` withholds each decision at every corner; it was not run on
+       the final block.
    * - R5
      - The CLK high time is not stated.
      - medium
      - The CLK high time is stated with its tolerance, the timeout is sized for
        the shortest low time, and the conversion testbench runs at both limits.
-     - Owed: SAR logic, conversion testbench and the datasheet of sar8.
+     - The logic's rows run with CLK high 11 ns, the shortest low time
+       (39 ns), and ``make logic`` at 9 and 11 ns. Owed: the conversion
+       testbench and the datasheet of sar8.
    * - G1
      - TOPP and TOPN leave the CDAC at its outer corners, 115 um apart, with
        about 60 um of route on each comparator input.
@@ -296,7 +312,7 @@ Table 1 gives every case with its fix and its cover.
        FET" and "1.8V PMOS FET"), and states its position on gate-to-body
        voltage. The switch is sized for linearity at ff_hot with the protection
        in place.
-     - The proof (``make overstress``) reports |Vgb| of every device and
+     - The proof (``make overstress``) reports the magnitude of Vgb of every device and
        judges none, since the PDK's page gives no gate-to-body limit; the
        largest is 3.29 V, the main switch's with its channel inverted
        (doc/overstress.md). With the protection in place the tracking SNDR is
@@ -479,7 +495,11 @@ Table 1 gives every case with its fix and its cover.
      - high
      - Valid accepted only while the logic's CKC is high, valid and the limit
        in one mutual-exclusion element.
-     - Owed: the SAR logic block and its testbench.
+     - Late answers 0.1 ns after the limit at decisions 1 and 4 at ff_cold on
+       an earlier block, and at 0.1 and 0.25 ns at ss_cold on a Yosys
+       netlist outside the project: eight CKC rises and the code within 1
+       LSB. ``make logic`` answers each decision late; not run on the final
+       block.
    * - K3
      - The steps settle about 26 % slower cold than hot at ff while the delay
        cells change about 2 %, so a delay sized at ff_hot would leave about
@@ -491,15 +511,19 @@ Table 1 gives every case with its fix and its cover.
        at the crossing ff_cold with high R and C. The SAR logic's settling
        delay must exceed the largest at each corner.
      - The decision-step testbench in ``signoff run`` and the crossing run
-       (DAC datasheet, sections 7 and 9). Owed: the settling delay of the
-       SAR logic against it.
+       (DAC datasheet, sections 7 and 9). The logic's settling wait as built
+       is 1.7 to 2.4 times that step at each corner and crossing (rows
+       logic_settle_ss and logic_settle_ff in CI; SAR logic datasheet,
+       Table 3). The crossings' R and C do not reach the extracted logic
+       (N7).
    * - K4
      - A one-hot sequencer clocked at every decision takes 105 to 124 uW of
        core power at ff by the Liberty tables, past the logic's share.
      - high
      - Every register clocked once a conversion; shares of logic 150 uW,
        CDAC and drivers 80 uW.
-     - Owed: the SAR logic block's power row.
+     - Each register's clock gate opens in its own decision only (SAR logic
+       datasheet, section 1). The power is still over the share (N5).
    * - K5
      - A whole-ADC transient costs about 35 s of one core a 50 ns period, so
        the planned sequences take hours a corner.
@@ -513,20 +537,26 @@ Table 1 gives every case with its fix and its cover.
      - high
      - The limit's lower bound is the 0.1 mV decision; the testbenches print
        the count of limits fired.
-     - Owed: the SAR logic block and its testbench.
+     - The limit as built exceeds the comparator's 0.1 mV decision and the
+       0.47 ns input path by 1.0 ns or more at every corner and crossing
+       (SAR logic datasheet, Table 3); row logic_limits_fired.
    * - K7
      - With valid as CMPP or CMPN, both outputs high would raise FP[k] and
        FN[k] together, and one plate would reach 2.69 V.
      - high
      - Valid is CMPP xor CMPN, and one stored bit a decision gives both FP
        and FN.
-     - Owed: the SAR logic block.
+     - The RTL (gimcap/sar/logic.v) and the equivalence proof; the pin that
+       stays low peaks at 11 mV when its pair fires (a run outside the
+       project at ss_hot, on a Yosys netlist of an earlier form of the
+       RTL).
    * - K8
      - The flow's port buffers (about 1.3 ns a decision loop at ss) make
        eight decisions take 37 to 42 ns, past the 39 ns low time.
      - high
      - Ports unbuffered.
-     - Owed: the SAR logic block.
+     - DONT_BUFFER_PORTS=1 in the flow; the flow added no cell
+       (``tests/test_logicflow.py``); row done_with_limit.
    * - L1
      - The extracted DAC block and comparator, converting under a stand-in
        controller outside the project, gave the code centres at the MSB carry
@@ -1337,3 +1367,103 @@ gives the cases it found.
        converter's power.
      - The stretch rows reference_power and sampling_power of every
        ``signoff run``.
+
+10. SAR logic
+=============
+
+Building the SAR logic block found the cases of Table 11. The datasheet "SAR
+logic (sarlogic)" gives the runs.
+
+.. list-table:: Table 11. Cases found in building the SAR logic
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - N1
+     - The model bin of dlygate4sd3_1's 0.42 x 0.5 um pfet_01v8_hvt fails
+       BSIM's parameter check at ss, -40 C. With the check off, as every run
+       has it, the cell gave 0.26 ns at ss_cold against 0.41 ns at tt_cold,
+       so a delay chain of it would be shortest at the slow corner.
+     - high
+     - The chains use clkdlybuf4s50_1 (0.47 ns at ss_cold, 0.35 ns at
+       ff_cold, one cell with 5 fF, a deck outside the project).
+     - The kept-instance list of ``tests/test_logicflow.py`` (the masters of
+       the chains).
+   * - N2
+     - With the end of a decision taken from the outputs of the
+       mutual-exclusion element, both requests falling together can pass the
+       grant over, so the end glitches low and high and the next stage is
+       armed and decided at once.
+     - high
+     - The end is the OR of the two requests; the element only chooses
+       whether the bit is clocked.
+     - Runs outside the project on a Yosys netlist of an earlier form of the
+       RTL with this end: at ss_cold answers 2.95 to 3.15 ns after CKC rose
+       against a limit of about 3.2 ns, and 0.1 and 0.25 ns after the limit,
+       and at ff_cold 2.2 ns after CKC rose; eight CKC rises each. Owed: the
+       late answers of ``make logic`` on the final block.
+   * - N3
+     - The combinational equivalence proof with cut registers passed a
+       register moved to the next decision's clock gate and one half of the
+       mutual-exclusion element fed back onto itself.
+     - high
+     - Each register is compared by its clock, data and reset nets, and each
+       kit cell of the RTL by its master and pin nets.
+     - ``tests/test_equivalence.py`` (both changes and three more fail, a
+       planted gate change fails the proof itself).
+   * - N4
+     - After extraction the first sized block took about 5.3 ns a decision at
+       ss_cold (1.5 times the schematic), and a conversion with one decision
+       forced did not end within the 39 ns CLK low time.
+     - high
+     - Stronger drivers on the nets every stage shares, a denser die, a
+       five-cell limit and the settling wait from the end: 37.66 ns.
+     - Row done_with_limit in ``signoff run``.
+   * - N5
+     - The logic draws 349 uW at ff_cold after extraction, 2.3 times its 150
+       uW share: the delay chains cost about 165 fJ for each ns they time,
+       the nets shared by the eight stages charge every stage at every
+       decision, and the extraction doubles the schematic's figure.
+     - high
+     - None yet. The row is printed as a stretch row, and
+       gimcap:cell:sar_logic stays on the open list. Candidates: the
+       comparator's clock buffer in the comparator cell, whose energy figure
+       already counts it (about 16 uW), one decoded net a group of stages in
+       place of eight gate inputs, and shorter timed intervals.
+     - Stretch row logic_power in ``signoff run``.
+   * - N6
+     - A period of the extracted logic costs about 2 to 2.5 minutes of one
+       core, four times the plan's figure, so the planned CI set would take 11
+       core-minutes of the 7.
+     - medium
+     - CI runs one withheld decision at ss_cold and two sine codes at
+       ff_cold; ``make logic`` runs the rest.
+     - Table 4.
+   * - N7
+     - signoff extracts the wiring capacitance once, so the crossings' high
+       and low R and C leave the extracted logic unchanged.
+     - medium
+     - None in the project: the item stays open with a reason that starts
+       with "tool:". The device crossings were run.
+     - signoff/pending.
+   * - N8
+     - While the last decision's flag is on its way its stage still looks
+       open; at ss_cold the settling wait passes 0.19 ns after that window
+       closes.
+     - low
+     - None. A CKC rise inside the window finds the decision's bit gate
+       closed and at most wastes a cycle; the arm path, not the wait, sets
+       CKC's rise there.
+     - The probed run of the SAR logic datasheet, Table 4.
+   * - N9
+     - The flow is part of ``make layout``, which each fault's build and the
+       layout rule's faults run again.
+     - low
+     - The generator keeps a digest of the flow's inputs beside its views and
+       reuses them when a build's inputs are the same.
+     - ``tests/test_logicflow.py`` (reuse, a changed input, a missing view).
+

@@ -493,3 +493,12 @@ def test_settling_is_judged_against_the_dac_step_of_its_corner(corner, settle, m
 def test_a_corner_without_a_dac_step_fails():
     with pytest.raises(lb.LogicBenchError, match="no DAC step time for corner nokit_cold"):
         lb.judge({"settle_ns": 1.0}, "nokit_cold")
+
+
+def test_the_post_reads_back_as_many_conversions_as_the_committed_decks_hold():
+    root = Path(__file__).resolve().parents[1]
+    for name in ("logic_limit", "logic_power"):
+        text = (root / "benches/sarlogic" / f"{name}.sp").read_text()
+        assert text == lb.deck(name), name
+        assert len(lb.DECKS[name][1]()) == len(lb.CI_RECORDS[name]())
+    assert len(lb.DECKS["logic_power"][1]()) == 2

@@ -122,7 +122,7 @@ def sine_record(codes: int = 4, samples: int = 64, signal_bin: int = 31) -> list
 
 DECKS = {"logic":       ("sarlogic conversions", normal_record),
          "logic_limit": ("sarlogic withheld and late decisions", lambda: withheld_record((1,), ())),
-         "logic_power": ("sarlogic power on sine codes", sine_record)}
+         "logic_power": ("sarlogic power on sine codes", lambda: sine_record(2))}
 
 
 # ---- deck ---------------------------------------------------------------------
@@ -467,12 +467,11 @@ def summary(name: str, done: list[Converted], record: list[Conversion], power: f
 
 # ---- runs outside signoff ----------------------------------------------------
 
-# The CI set: one withheld decision at ss_cold, two sine codes at ff_cold. A
-# period costs about two core-minutes after extraction, so the four codes of
-# the power figure are run by `make logic` only.
-CI_RECORDS = {"logic": lambda: normal_record(),
-              "logic_limit": lambda: withheld_record((1,), ()),
-              "logic_power": lambda: sine_record(2)}
+# The CI set, the decks' own records, which their post script reads back: one
+# withheld decision at ss_cold, two sine codes at ff_cold. A period costs
+# about two core-minutes after extraction, so the four codes of the power
+# figure are run by `make logic` only.
+CI_RECORDS = {name: make for name, (_, make) in DECKS.items()}
 
 # the full set of `make logic`, at every corner and both CLK high times
 FULL_RECORDS = {"logic": lambda: normal_record(),
