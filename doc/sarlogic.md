@@ -5,7 +5,8 @@ controller of sar8, its synthesis onto sky130_fd_sc_hd, its layout by the
 OpenROAD flow, the proof that the routed netlist is the RTL, and its figures
 at transistor level after extraction under a stand-in of the comparator and
 the CDAC. The block and every figure of sections 4 to 9 come from commit
-2f6d5c6, whose committed layout digest the build of each run matched. Each
+2f6d5c6, whose committed layout digest the build of each run matched; commit
+eb27017 changed only the testbench's post script and the documents. Each
 table names its run.
 
 ## 1. Design
@@ -192,7 +193,7 @@ list.
 | Run | Codes | Power (uW) | Eighth valid from CLK rising (ns) | DONE from CLK falling (ns) | Settling wait (ns) |
 |---|---|---|---|---|---|
 | `signoff sim signoff/sar8.toml logic_power --corner ff_cold --at thigh_ns=11`, four sine codes | 4 | 349.0 | 32.98 | 24.36 | 0.586 |
-| CI run of commit 2f6d5c6 | 2 | see section 10 | | | |
+| CI run of commit eb27017 on a clean clone, two sine codes | 2 | 335.5 | 32.98 | 24.36 | 0.586 |
 
 The four codes were right, and no time limit fired (rows logic_code_error
 and logic_limits_fired). The stand-in's decision time at the pins was 0.512
@@ -323,11 +324,11 @@ Table 11 gives sign-off and the times.
 
 | Result | Value | Run |
 |---|---|---|
-| DRC, KLayout deck and Magic's full rules | no violation | CI run of commit 2f6d5c6 |
+| DRC, KLayout deck and Magic's full rules | no violation | CI run of commit eb27017 |
 | LVS against the CDL through the kit's cell subcircuits | pass | same |
 | extraction | pass | same |
 | synthesis and flow, netlist to final GDS | 2 min 27 s to 2 min 40 s for the whole `make layout` on 8 shared cores, of which the flow is most | three builds of the work tree |
-| the same block on 2 cores | see section 10 | CI run under `taskset -c 0,1` |
+| the same block on 2 cores | section 10 | CI run under `taskset -c 0,1` |
 
 The flow gave the same GDS digest on every build of the same inputs,
 including the committed one.
@@ -422,7 +423,7 @@ proved, nor power hookup, which LVS judges.
 
 On the committed final netlist the proof gives 70 kit cells in the RTL, 105
 logic cells and 32 registers on each side, 125 points proven and none
-unproven, in about 1 s of one core (CI run of commit 2f6d5c6). The planted
+unproven, in about 1 s of one core (CI run of commit eb27017). The planted
 fault tests/faults/logic_gate_swap.patch turns the nand2 that Yosys drew for
 the OR of the open decisions into a nor2 in a copy of that netlist, and the
 proof fails with 1 of 125 points unproven, at ckc_drive.B (pytest).
