@@ -15,7 +15,7 @@ the review of the plan for the SAR logic and the DAC block (K1 to K8). Case
 L1 comes from the third review of the built cells and case M2 from the review
 of the plan for the transfer study, the top and the ADC's testbenches; the
 other cases of those two reviews (L2, M1, M3 to M5) wait for the parts they
-concern and are not listed yet. Cases N1 to N9 were found while the SAR
+concern and are not listed yet. Cases N1 to N10 were found while the SAR
 logic block was built (section 10).
 Where a part that covers a case is not built yet, the last column reads
 "Owed:" with the name of that part, and that part of the case has no test
@@ -1427,14 +1427,19 @@ logic (sarlogic)" gives the runs.
      - The logic draws 349 uW at ff_cold after extraction, 2.3 times its 150
        uW share: the delay chains cost about 165 fJ for each ns they time,
        the nets shared by the eight stages charge every stage at every
-       decision, and the extraction doubles the schematic's figure.
+       decision, and the extraction adds three quarters to the schematic's
+       figure. The same deck on the final netlist with no wiring draws 190.3
+       uW, so the share is out of reach for this design.
      - high
-     - None yet. The row is printed as a stretch row, and
-       gimcap:cell:sar_logic stays on the open list. Candidates: the
-       comparator's clock buffer in the comparator cell, whose energy figure
-       already counts it (about 16 uW), one decoded net a group of stages in
-       place of eight gate inputs, and shorter timed intervals.
-     - Stretch row logic_power in ``signoff run``.
+     - None. Three sizings were recorded (schematic 198, 182 and 178 uW;
+       extracted 412, 329 and 349 uW). The row is printed as a stretch row,
+       gimcap:cell:sar_logic stays on the open list, and the allocation
+       needs a decision in the plan. Candidates not built, each narrowing
+       the gap only: one AND of the grant and CMPP for the bit gates (at
+       most 19.3 uW), the comparator's clock buffer in the comparator cell
+       (about 16 uW), shorter timed intervals.
+     - Stretch row logic_power in ``signoff run``; the wiring study of the
+       SAR logic datasheet, section 5 (outside the project).
    * - N6
      - A period of the extracted logic costs about 2 to 2.5 minutes of one
        core, four times the plan's figure, so the planned CI set would take 11
@@ -1466,4 +1471,14 @@ logic (sarlogic)" gives the runs.
      - The generator keeps a digest of the flow's inputs beside its views and
        reuses them when a build's inputs are the same.
      - ``tests/test_logicflow.py`` (reuse, a changed input, a missing view).
+   * - N10
+     - ``make logic`` and ``make logic-crossings`` stopped before their first
+       run: the functions that make each deck's record were lambdas, which
+       the pool can't send to a worker process. No test ran a campaign.
+     - medium
+     - Each record is made before the pool starts and sent as a list; the
+       two 64-code decks, the longest runs, start first.
+     - ``tests/test_logicbench.py`` (campaigns of both sets on two workers
+       with a fixed deck run, a figure past its bound, a missing netlist,
+       the order of the full set).
 

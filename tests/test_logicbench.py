@@ -502,3 +502,58 @@ def test_the_post_reads_back_as_many_conversions_as_the_committed_decks_hold():
         assert text == lb.deck(name), name
         assert len(lb.DECKS[name][1]()) == len(lb.CI_RECORDS[name]())
     assert len(lb.DECKS["logic_power"][1]()) == 2
+
+
+# ---- the campaigns of make logic and make logic-crossings ----------------------
+# The worker's deck run is replaced by one that returns fixed figures; the
+# workers are forked, so they see the replacement. Two workers make the pool
+# send each job to another process, as `make logic` does.
+
+def _fixed_run(name, corner_name, run_dir, netlists, record, print_ps, thigh_ns):
+    settle = 1.0 if corner_name != "ss_hot" else 0.5
+    return {"records": float(len(record)), "settle_ns": settle, "code_error_lsb": 0.0}
+
+
+def _campaign(tmp_path, monkeypatch, capsys, jobs, records):
+    netlist = tmp_path / "sarlogic.spice"
+    netlist.write_text("* stand-in netlist\n")
+    monkeypatch.setattr(lb, "run_deck", _fixed_run)
+    ok = lb.campaign(jobs, records, tmp_path / "runs", (netlist,), workers=2)
+    return ok, capsys.readouterr().out
+
+
+def test_the_full_set_sends_its_records_to_the_workers(tmp_path, monkeypatch, capsys):
+    jobs = [("logic_power", "ff_cold", 11.0), ("logic_limit", "ss_cold", 9.0), ("logic", "tt_cold", 11.0)]
+    ok, out = _campaign(tmp_path, monkeypatch, capsys, jobs, lb.FULL_RECORDS)
+    assert ok, out
+    assert "ff_cold thigh_ns=11 logic_power: records = 64.0000" in out
+    assert "ss_cold thigh_ns=9 logic_limit: records = 16.0000" in out
+    assert "tt_cold thigh_ns=11 logic: records = 3.0000" in out
+    assert out.rstrip().endswith("LOGIC PASS")
+
+
+def test_the_crossings_send_the_ci_records_to_the_workers(tmp_path, monkeypatch, capsys):
+    jobs = [("logic_limit", c, 11.0) for c in lb.CROSSINGS]
+    ok, out = _campaign(tmp_path, monkeypatch, capsys, jobs, lb.CI_RECORDS)
+    assert ok, out
+    assert out.count("logic_limit: records = 1.0000") == 3
+
+
+def test_a_figure_past_its_bound_fails_the_campaign(tmp_path, monkeypatch, capsys):
+    ok, out = _campaign(tmp_path, monkeypatch, capsys, [("logic", "ss_hot", 11.0)], lb.FULL_RECORDS)
+    assert not ok
+    assert "ss_hot thigh_ns=11 logic: FAIL settle_ns = 0.5000 under 0.618" in out
+    assert out.rstrip().endswith("LOGIC FAIL")
+
+
+def test_a_missing_netlist_fails_the_campaign(tmp_path):
+    with pytest.raises(LogicBenchError, match="netlist missing"):
+        lb.campaign([("logic", "tt_cold", 11.0)], lb.FULL_RECORDS, tmp_path, (tmp_path / "none.spice",), 2)
+
+
+def test_the_full_set_starts_with_its_longest_decks():
+    jobs = lb.full_jobs()
+    assert jobs[:2] == [("logic_power", "ff_cold", 9.0), ("logic_power", "ff_cold", 11.0)]
+    assert len(jobs) == 2 + 2 * 2 * len(lb.CORNERS)
+    periods = sum(len(lb.FULL_RECORDS[name]()) for name, _, _ in jobs)
+    assert periods == 356

@@ -491,6 +491,14 @@ BOUNDS = {"code_error_lsb": (None, 0), "limits_fired": (None, 0),
           "done_ns": (None, 39), "power_uw": (None, 150)}
 
 
+def full_jobs() -> list[tuple[str, str, float]]:
+    """The runs of `make logic`: deck, corner, CLK high. The two 64-code decks are the
+    longest, so they start first."""
+    jobs = [("logic_power", "ff_cold", t) for t in FULL_THIGH_NS]
+    jobs += [(name, c, t) for c in CORNERS for t in FULL_THIGH_NS for name in ("logic", "logic_limit")]
+    return jobs
+
+
 def run_deck(name: str, corner_name: str, run_dir: Path, netlists: tuple[Path, ...],
              record: list[Conversion] | None = None, print_ps: float = PRINT_PS,
              thigh_ns: float = THIGH_NS, root: Path = Path(".")) -> dict[str, float]:
@@ -524,24 +532,28 @@ def judge(values: dict[str, float], corner_name: str) -> list[str]:
 
 
 def _job(args: tuple) -> tuple[tuple, dict | str]:
-    name, corner_name, thigh, records, out, netlists, print_ps = args
+    name, corner_name, thigh, record, out, netlists, print_ps = args
     run_dir = Path(out) / f"{name}_{corner_name}_{thigh:g}"
     try:
-        return args[:3], run_deck(name, corner_name, run_dir, netlists, records[name](), print_ps, thigh)
+        return args[:3], run_deck(name, corner_name, run_dir, netlists, record, print_ps, thigh)
     except LogicBenchError as error:
         return args[:3], str(error)
 
 
 def campaign(jobs: list[tuple[str, str, float]], records: dict, out: Path, netlists: tuple[Path, ...],
              workers: int, print_ps: float = PRINT_PS) -> bool:
-    """Runs outside signoff, one ngspice thread a worker; prints every figure and the verdict."""
+    """Runs outside signoff, one ngspice thread a worker; prints every figure and the verdict.
+
+    records maps a deck to the function that makes its record. Each record is made here,
+    since a worker process can't be sent a lambda."""
     for path in netlists:
         if not Path(path).is_file():
             raise LogicBenchError(f"netlist missing: {path}")
+    made = {name: records[name]() for name in {n for n, _, _ in jobs}}
     ok = True
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for (name, corner_name, thigh), result in pool.map(
-                _job, [(n, c, t, records, out, netlists, print_ps) for n, c, t in jobs]):
+                _job, [(n, c, t, made[n], out, netlists, print_ps) for n, c, t in jobs]):
             tag = f"{corner_name} thigh_ns={thigh:g} {name}"
             if isinstance(result, str):
                 print(f"{tag}: FAIL {result}")
@@ -616,9 +628,7 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         netlists = tuple(Path(p) for p in (args.netlist or [NETLIST]))
         if args.full:
-            jobs = [(name, c, t) for c in CORNERS for t in FULL_THIGH_NS for name in ("logic", "logic_limit")]
-            jobs += [("logic_power", "ff_cold", t) for t in FULL_THIGH_NS]
-            return 0 if campaign(jobs, FULL_RECORDS, Path(args.full), netlists, args.jobs) else 1
+            return 0 if campaign(full_jobs(), FULL_RECORDS, Path(args.full), netlists, args.jobs) else 1
         if args.crossings:
             jobs = [("logic_limit", c, 11.0) for c in CROSSINGS]
             return 0 if campaign(jobs, CI_RECORDS, Path(args.crossings), netlists, args.jobs) else 1

@@ -186,7 +186,7 @@ wait started from the end instead of the delayed end. That gave Table 3.
 
 Table 5 gives the logic's power at 20 MS/s at ff_cold, with CLK high 11 ns,
 the block on its own supply and its loads on its pins (section 8). The plan
-allocates the logic 150 uW. The block misses the share by more than twice.
+allocates the logic 150 uW. The block draws more than twice the share.
 The row is printed by CI as a stretch row, and the item stays on the open
 list.
 
@@ -194,10 +194,40 @@ list.
 |---|---|---|---|---|---|
 | `signoff sim signoff/sar8.toml logic_power --corner ff_cold --at thigh_ns=11`, four sine codes | 4 | 349.0 | 32.98 | 24.36 | 0.586 |
 | CI run of commit eb27017 on a clean clone, two sine codes | 2 | 335.5 | 32.98 | 24.36 | 0.586 |
+| the CI deck outside the project on the extracted block, every node written | 2 | 335.5 | | | |
+| the same deck on the flow's final netlist through the kit's cell subcircuits, no wiring | 2 | 190.3 | | | |
 
 The four codes were right, and no time limit fired (rows logic_code_error
 and logic_limits_fired). The stand-in's decision time at the pins was 0.512
 ns against its stated 0.5 ns.
+
+The last two rows come from one study outside the project, on commit
+eb27017's build in the work tree: the CI's logic_power deck (ff_cold, CLK
+high 11 ns) with every node written, run once on the extracted block and
+once on the flow's final netlist (spice/sarlogic.spice) with the kit's cell
+subcircuits in place of the extraction. The extracted run gave the CI's
+figure. Without any wiring the block draws 190.3 uW, 27 % over the share.
+
+The study also split the wiring's part. For each extracted net it took the
+rising edges of the two conversions, from the nodes written, and the net's
+extracted capacitance, coupling included, and summed edges x C x VDD^2. That
+gives 125.8 uW of the 145.2 uW that the extraction adds; the rest is the
+cells' own layout. Of it:
+
+- 66.7 uW is on the 39 nets that rise at every decision (127 fF in all).
+  The three of them that reach every stage carry 21 to 25 fF each and come
+  to 36.1 uW: the valid grant (12.7 uW), the end (12.4 uW) and the delayed
+  end (11.1 uW).
+- 8.1 uW is on 5 nets that rise on about half the decisions, most of it the
+  comparator input to the eight bit gates (25 fF, 6.6 uW), which rises on
+  each decision that CMPP answers.
+- 40.5 uW is on the 334 nets that rise once or twice a conversion (728 fF),
+  among them the reset net of every register (80 fF, 5.2 uW) and the stage
+  nets.
+- 10.5 uW is on the pins' own wiring, CKC 6.5 uW of it.
+
+The schematic figure of Table 6's design (178 uW) and this one differ by
+the stronger drivers of commit 2f6d5c6.
 
 Table 6 splits the energy of one conversion at ff_cold by function. It comes
 from a deck outside the project, on a netlist synthesised here by Yosys from
@@ -225,9 +255,23 @@ they time at ff_cold (clkdlybuf4s50_1, the most frugal delay cell of the kit
 measured), and they time about 1.6 ns each decision. The nets shared by the
 eight stages (end, delayed end, grant, the comparator input) charge every
 stage's gate input at every decision. The extraction adds the cells' own
-layout and about 1.2 pF of wiring, which doubles the energy. The loads the
-block must drive, the comparator's clock input (30.5 fF eight times) and the
-DAC block's pins (180 fF once), come to about 28 uW.
+layout and 1.23 pF of wiring (the sum over nets, coupling counted at both
+ends), which adds three quarters to the energy. The loads the block must
+drive, the comparator's clock input (30.5 fF eight times) and the DAC block's
+pins (180 fF once), come to about 28 uW.
+
+The share is out of reach for this design. With no wiring at all it draws
+190 uW, and the wiring can be shortened but not removed. Three sizings were
+recorded against the share: at schematic level 198, 182 and 178 uW, and after
+extraction 412 uW (the first RTL), 329 uW and 349 uW (the final block, whose
+drivers were raised to meet the 39 ns row at ss_cold). The candidates left
+would narrow the gap, not close it: one AND of the grant and CMPP shared by
+the bit gates, which rises only on decisions that CMPP answers (at most the
+19.3 uW of the grant and CMPP nets), the comparator's clock buffer inside the
+comparator cell (about 16 uW), and shorter timed intervals, which the 39 ns
+row at ss_cold limits. The logic's allocation is the plan's (section 1,
+"Power allocation"), and the ADC's 500 uW row depends on it; it needs a
+decision in the plan. None of the candidates was built.
 
 ## 6. Layout
 
