@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .rules import layout as rules
+from . import gdsread
 
 GENERATOR = "gimcap.digest"
 
@@ -23,8 +23,8 @@ class DigestError(RuntimeError):
 def read(gds: Path | str, cell: str) -> tuple[db.Layout, db.Cell]:
     """The layout and its one top cell `cell`, read as the layout rule reads them."""
     try:
-        return rules.read_top(Path(gds), cell)
-    except rules.RuleError as error:
+        return gdsread.read_top(Path(gds), cell)
+    except gdsread.GdsError as error:
         raise DigestError(str(error)) from None
 
 

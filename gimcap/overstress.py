@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .adc import tracking
+from .waves import WaveError, read_wrdata
 
 # The PDK's "Device Details" page, sections "1.8V NMOS FET" and "1.8V PMOS FET":
 # VDS, VGS and VBS within 1.95 V (magnitudes) is where the models are valid.
@@ -116,8 +116,8 @@ def judge(time: np.ndarray, waves: dict[str, np.ndarray], devices: list[tuple[st
 def read_waves(path: Path | str, names: list[str]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Time and node voltages of a wrdata file written in the order of `names`."""
     try:
-        return tracking.read_wrdata(path, tuple(names))
-    except tracking.TrackingError as error:
+        return read_wrdata(path, tuple(names))
+    except WaveError as error:
         raise OverstressError(str(error)) from None
 
 

@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from ..sar import dac
-from .tracking import SAMPLES, SIGNAL_BIN, TrackingError, falling_edges, read_wrdata, rising_edges
+from ..waves import WaveError, falling_edges, read_wrdata, rising_edges
+from .tracking import SAMPLES, SIGNAL_BIN
 
 GENERATOR = "python -m gimcap.adc.steps"
 STEPS     = dac.STEPS
@@ -264,7 +265,7 @@ def settle_ns(time: np.ndarray, top: np.ndarray, fired: float, final_at: float, 
 def _read(path: Path, columns: tuple[str, ...]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     try:
         return read_wrdata(path, columns)
-    except TrackingError as error:
+    except WaveError as error:
         raise StepsError(str(error)) from None
 
 

@@ -16,6 +16,7 @@ import numpy as np
 
 from .. import spice
 from . import loop as sar_loop
+from ..waves import WaveError, falling_edges, read_wrdata, rising_edges
 from . import standin, steps, tracking
 from .standin import PINS, STEPS, StandinError, Timing
 
@@ -196,15 +197,15 @@ def read_steps(run_dir: Path, timing: Timing, plates: sar_loop.Plates, vdd_v: fl
                table_moves: dict[str, list]) -> dict[str, list]:
     columns = ("ck", "topp", "topn") + PINS
     try:
-        time_s, waves = tracking.read_wrdata(run_dir / "steps.txt", columns)
-    except tracking.TrackingError as error:
+        time_s, waves = read_wrdata(run_dir / "steps.txt", columns)
+    except WaveError as error:
         raise TablesError(str(error)) from None
     weights = {"P": [None] * STEPS, "N": [None] * STEPS}
     for n, bit in ((0, "1"), (1, "0")):
         for k in range(1, STEPS + 1):
             pin = steps.fired_pin(k, bit == "1")
             at = fire_ns(timing, n, k) * 1e-9
-            edges = tracking.rising_edges(time_s, waves[pin], vdd_v / 2)
+            edges = rising_edges(time_s, waves[pin], vdd_v / 2)
             if not np.any(np.abs(edges - at) < 0.1e-9):
                 raise TablesError(f"pin {pin} did not rise at {at * 1e9:.2f} ns")
             before = [float(np.interp(at - 0.1e-9, time_s, waves[p])) for p in ("topp", "topn")]
@@ -219,10 +220,10 @@ def read_hold(run_dir: Path, inputs_v: tuple[float, ...], timing: Timing, first_
     """The plates at decision 1's instant and once the switches have opened, for each level; and
     each plate's share of its input's movement while held."""
     try:
-        time_s, waves = tracking.read_wrdata(run_dir / "hold.txt", ("ck", "topp", "topn"))
-    except tracking.TrackingError as error:
+        time_s, waves = read_wrdata(run_dir / "hold.txt", ("ck", "topp", "topn"))
+    except WaveError as error:
         raise TablesError(str(error)) from None
-    falls = tracking.falling_edges(time_s, waves["ck"])
+    falls = falling_edges(time_s, waves["ck"])
     if len(falls) != len(inputs_v) + 1:
         raise TablesError(f"the hold run has {len(falls)} falling CLK edges, {len(inputs_v) + 1} expected")
     out = {"vin_v": list(inputs_v), "first_ns": first_ns}

@@ -12,6 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import waves as wavefile
+from ..waves import falling_edges, rising_edges  # noqa: F401  (read here by the ADC's benches)
+
 SAMPLES     = 64     # coherent record
 SIGNAL_BIN  = 31     # input at 31/64 of the sample rate
 HOLD_NS     = 5.0    # held value read this long after CLK falls
@@ -19,57 +22,17 @@ COLUMNS     = ("vinp", "vinn", "topp", "topn", "ck")
 GAIN_LIMITS = (0.9, 1.02)  # held over ideal fundamental; outside it the run is void
 
 
-class TrackingError(RuntimeError):
-    """The waveform data can't give a record of held samples."""
+# The waveform data can't give a record of held samples. It is the wave reader's
+# own error, so that a missing or garbled file and a short record are caught alike.
+TrackingError = wavefile.WaveError
 
 
 # ---- waveform data ---------------------------------------------------------
 
 def read_wrdata(path: Path | str, columns: tuple[str, ...] = COLUMNS) -> tuple[np.ndarray, dict[str, np.ndarray]]:
-    """Time and named columns of an ngspice wrdata file (time, value pairs)."""
-    path = Path(path)
-    if not path.is_file():
-        raise TrackingError(f"waveform data missing: {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise TrackingError(f"{path}:{number}: unparsed line {line[:60]!r}") from None
-        if len(values) != 2 * len(columns):
-            raise TrackingError(f"{path}:{number}: {len(values)} numbers, {2 * len(columns)} expected "
-                                f"for {', '.join(columns)}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise TrackingError(f"{path} holds no transient")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise TrackingError(f"{path} holds a value that is not a number")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise TrackingError(f"{path}: time runs backwards")
-    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(columns)}
-
-
-def falling_edges(time: np.ndarray, clock: np.ndarray) -> np.ndarray:
-    """Instants where the clock falls through half its high level."""
-    level = (np.max(clock) + np.min(clock)) / 2
-    above = clock > level
-    index = np.where(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = clock[index], clock[index + 1]
-    return t0 + (v0 - level) * (t1 - t0) / (v0 - v1)
-
-
-def rising_edges(time: np.ndarray, wave: np.ndarray, level: float) -> np.ndarray:
-    """Instants where a wave rises through `level`."""
-    above = wave > level
-    index = np.where(~above[:-1] & above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    """Time and named columns of an ngspice wrdata file (time, value pairs), the tracking
+    testbench's columns by default."""
+    return wavefile.read_wrdata(path, columns)
 
 
 # ---- record ----------------------------------------------------------------

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
-from ..adc import tracking
+from ..waves import WaveError, read_wrdata
 from . import netlist
 
 # Ideal sources and the accumulator are the testbench's only; the decision moves
@@ -196,8 +196,8 @@ COLUMNS = ("clk", "cmpp", "cmpn", "acc", "iddc", "iddk")
 def read_waves(path: Path, columns: tuple[str, ...] = COLUMNS) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """wrdata of the deck: time and one array a column; a missing, short or garbled file fails."""
     try:
-        time, waves = tracking.read_wrdata(path, columns)
-    except tracking.TrackingError as error:
+        time, waves = read_wrdata(path, columns)
+    except WaveError as error:
         raise BenchError(str(error)) from None
     if len(time) < 10:
         raise BenchError(f"{path}: {len(time)} time points; the run is void")

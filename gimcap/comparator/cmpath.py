@@ -6,6 +6,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from .. import netlists
+
 VDD_V = 1.8
 CM_START_V = VDD_V / 2
 DECISIONS = 8
@@ -70,16 +72,15 @@ COMPARATOR_INPUT_FF = 70.0
 def measure_top(cdac: Path, switch: Path, run_dir: Path) -> dict:
     """Capacitances of the P top plate from the extracted cells (tt, 27 C, AC, every other port
     at AC ground and DC 0 V): each P group, the rest of the CDAC, the switch's output."""
-    from ..adc import weights
-    ports = weights.subckt_ports(Path(cdac).read_text(), "cdac")
+    ports = netlists.subckt_ports(Path(cdac).read_text(), "cdac")
     if "TOPP" not in ports:
         raise PathError(f"{cdac}: cdac has no TOPP port")
-    to_top = weights.measure_group_cap_ff(cdac, "cdac", [(p, "TOPP") for p in ports if p != "TOPP"],
+    to_top = netlists.measure_group_cap_ff(cdac, "cdac", [(p, "TOPP") for p in ports if p != "TOPP"],
                                           Path(run_dir) / "cdac", positive=False)
     groups = {g: to_top[f"BP_{g}"] for g in GROUPS}
     other_cdac = sum(v for p, v in to_top.items() if p not in {f"BP_{g}" for g in GROUPS})
-    switch_ports = weights.subckt_ports(Path(switch).read_text(), "sampswitch")
-    to_out = weights.measure_group_cap_ff(switch, "sampswitch", [(p, "VOUT") for p in switch_ports if p != "VOUT"],
+    switch_ports = netlists.subckt_ports(Path(switch).read_text(), "sampswitch")
+    to_out = netlists.measure_group_cap_ff(switch, "sampswitch", [(p, "VOUT") for p in switch_ports if p != "VOUT"],
                                           Path(run_dir) / "sampswitch", positive=False)
     switch_ff = sum(to_out.values())
     total = sum(groups.values()) + other_cdac + switch_ff + COMPARATOR_INPUT_FF

@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from .. import build, pdk
+from .. import build, gdsread, pdk
 
 # ---- layers and limits -----------------------------------------------------
 
@@ -23,7 +23,6 @@ LAYERS = {name: pdk.LAYERS[name] for name in ("nwell", "diff", "tap", "poly", "l
 # Magic's own ring leaves about 0.6 um from a hole corner to its nearest cut.
 CONTACT_REACH_UM = 1.0
 SAMPLE_STEP_UM   = 0.05   # spacing of the points tested along a ring's hole
-GDS_HEADER       = b"\x00\x06\x00\x02"   # HEADER record that opens a GDS stream
 
 RING_KINDS = {
     "nfet": "tap and psdm outside n-well",
@@ -57,25 +56,10 @@ ARRAY_KEYS = {"name", "matched_um"}
 
 def read_top(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
     """The layout of `gds` and its one top cell, which must be named `cell`."""
-    if not gds.is_file():
-        raise RuleError(f"{gds}: no such GDS file")
-    with gds.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise RuleError(f"{gds} is not a GDS stream (no HEADER record at its start)")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise RuleError(f"{gds} can't be read as GDS: {str(error).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if not tops:
-        raise RuleError(f"{gds} holds no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops))
-        raise RuleError(f"{gds} holds {len(tops)} top cells ({names}), not one")
-    if tops[0].name != cell:
-        raise RuleError(f"{gds}: the top cell is {tops[0].name}, not {cell}")
-    return layout, tops[0]
+        return gdsread.read_top(gds, cell)
+    except gdsread.GdsError as error:
+        raise RuleError(str(error)) from None
 
 
 def read_box(value, where: str) -> tuple[float, float, float, float]:

@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt                          # noqa: E402
 from matplotlib.patches import Rectangle                 # noqa: E402
 
 from .. import pdk                                       # noqa: E402
-from ..rules import layout as rules                      # noqa: E402
+from .. import gdsread                                   # noqa: E402
 
 GENERATOR = "gimcap.sar.floorplan"
 
@@ -26,7 +26,7 @@ WIRES = {"met2": "#2ca02c", "met3": "#1f77b4", "met4": "#d62728"}
 
 def draw(gds: Path | str, cell: str, png: Path | str, title: str) -> None:
     """Instances as outlined boxes with their cell names, the top cell's wiring and labels over them."""
-    layout, top = rules.read_top(Path(gds), cell)
+    layout, top = gdsread.read_top(Path(gds), cell)
     dbu = layout.dbu
     figure, axes = plt.subplots(figsize=(10, 10 * top.dbbox().height() / top.dbbox().width() + 0.6), dpi=110)
 
@@ -78,7 +78,7 @@ def main(argv: list[str] | None = None) -> int:
     cell = args.cell or Path(args.gds).stem
     try:
         draw(args.gds, cell, args.png, args.title or cell)
-    except rules.RuleError as error:
+    except gdsread.GdsError as error:
         print(f"gimcap.sar.floorplan: {error}", file=sys.stderr)
         return 1
     return 0

@@ -17,8 +17,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
-from ..adc import standin
-from ..adc.tracking import TrackingError, falling_edges, read_wrdata, rising_edges
+from .. import decks
+from ..waves import WaveError, falling_edges, read_wrdata, rising_edges
 
 GENERATOR = "python -m gimcap.sar.logicbench"
 STEPS     = 7
@@ -166,7 +166,7 @@ def _high(v: str) -> str:
 
 
 def comment(text: str) -> list[str]:
-    return standin.comment(text)
+    return decks.comment(text)
 
 
 def deck(name: str, record: list[Conversion] | None = None, print_ps: float = PRINT_PS) -> str:
@@ -178,8 +178,8 @@ def deck(name: str, record: list[Conversion] | None = None, print_ps: float = PR
         raise LogicBenchError("a record needs a conversion")
     stop = stop_ns(len(record))
     half_slew = SLEW_NS / 2
-    lines = standin.banner(title, f"{name}.sp", GENERATOR)
-    lines += [standin.section("programme")]
+    lines = decks.banner(title, f"{name}.sp", GENERATOR)
+    lines += [decks.section("programme")]
     lines += comment(f"{len(record)} conversions at 20 MS/s, CLK high thigh_ns (50 ps edges). The "
                      "run starts with CLK high, which resets every register of the block, in place of "
                      "a discarded first conversion. The input of each conversion moves in the middle "
@@ -189,7 +189,7 @@ def deck(name: str, record: list[Conversion] | None = None, print_ps: float = PR
         lines.append(f"*   {c.name}: vin {c.vin_v * 1e3:+.4f} mV, code {ideal_code(c.vin_v)}{extra}")
     lines += ["", ".param thigh_ns = 10", ""]
 
-    lines += [standin.section("device under test")]
+    lines += [decks.section("device under test")]
     lines += comment("The block on its own supply; every FP and FN pin carries the DAC block's pin "
                      "capacitance and CKC the comparator's CLK pin capacitance, measured as the charge "
                      "of a 50 ps rising edge over VDD on the extracted cells at tt_cold.")
@@ -203,7 +203,7 @@ def deck(name: str, record: list[Conversion] | None = None, print_ps: float = PR
         lines.append(f"cfn{k} fn{k} 0 {FN_LOAD_FF[k - 1]:.2f}f")
     lines += [f"cckc ckc 0 {CKC_LOAD_FF:.2f}f", ""]
 
-    lines += [standin.section("clock and input")]
+    lines += [decks.section("clock and input")]
     lines += [f"vck ck 0 pulse({{vdd}} 0 {{thigh_ns * 1n - {EDGE_NS / 2:g}n}} {EDGE_NS:g}n {EDGE_NS:g}n "
               f"{{{PERIOD_NS - EDGE_NS:g}n - thigh_ns * 1n}} {PERIOD_NS:g}n)"]
     lines += _pwl("vin vin 0", _steps([f"{c.vin_v:.9g}" for c in record], stop))
@@ -211,13 +211,13 @@ def deck(name: str, record: list[Conversion] | None = None, print_ps: float = PR
     lines += _pwl("vlate late 0", _steps([str(c.late) for c in record], stop))
     lines += [""]
 
-    lines += [standin.section("stand-in CDAC")]
+    lines += [decks.section("stand-in CDAC")]
     lines += comment(f"Residue vd = vin - sum (FP[k] - FN[k]) FS / 2^k, FS = {FS_V:g} V, each pin read "
                      "as 0 to 1 of VDD.")
     terms = " ".join(f"- (v(fp{k}) - v(fn{k})) / vdd * {FS_V / 2 ** k:.9g}" for k in range(1, STEPS + 1))
     lines += [f"bres vd 0 v = v(vin) {terms}", ""]
 
-    lines += [standin.section("stand-in comparator")]
+    lines += [decks.section("stand-in comparator")]
     lines += comment(f"CMPP (vd > 0) or CMPN rises {T_DEC_NS:g} ns after CKC rises and both fall "
                      f"{T_RESET_NS:g} ns after CKC falls, 50 % to 50 %, with {SLEW_NS * 1e3:g} ps "
                      "edges. The sign of vd is taken when the answer is ready. Each delayed copy of "
@@ -282,7 +282,7 @@ def deck(name: str, record: list[Conversion] | None = None, print_ps: float = PR
               ""]
 
     columns = " ".join("i(vddl)" if c == "idd" else f"v({c})" for c in COLUMNS)
-    lines += [standin.section("run")]
+    lines += [decks.section("run")]
     lines += comment(f"A {print_ps:g} ps print step, which is also the largest time step.")
     lines += [".control", f"tran {print_ps:g}p {stop:g}n", f"wrdata {WAVES} {columns}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -314,7 +314,7 @@ class Converted:
 def read(path: Path | str) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     try:
         return read_wrdata(path, COLUMNS)
-    except TrackingError as error:
+    except WaveError as error:
         raise LogicBenchError(str(error)) from None
 
 
@@ -503,13 +503,13 @@ def run_deck(name: str, corner_name: str, run_dir: Path, netlists: tuple[Path, .
              record: list[Conversion] | None = None, print_ps: float = PRINT_PS,
              thigh_ns: float = THIGH_NS, root: Path = Path(".")) -> dict[str, float]:
     """A deck at a corner on the given netlists: its figures and its cost in seconds of one core."""
-    entry = standin.corner(corner_name, root)
+    entry = decks.corner(corner_name, root)
     record = record if record is not None else DECKS[name][1]()
     text = deck(name, record, print_ps).replace(".param thigh_ns = 10", f".param thigh_ns = {thigh_ns:g}")
     wall = clock.time()
     try:
-        standin.run(text, entry, list(netlists), run_dir)
-    except (standin.StandinError, spice.SpiceError) as error:
+        decks.run(text, entry, list(netlists), run_dir)
+    except (decks.DeckError, spice.SpiceError) as error:
         raise LogicBenchError(str(error)) from None
     values = figures(name, run_dir, float(entry["vdd"]), record)
     values["cost_s"] = clock.time() - wall
@@ -619,9 +619,9 @@ def main(argv: list[str] | None = None) -> int:
         if args.loads:
             cells = (Path("build/extracted/dac.spice"), Path("build/extracted/comparator.spice"))
             try:
-                entry = standin.corner("tt_cold")
-                values = standin.run(loads_deck(), entry, list(cells), Path(args.loads))
-            except (standin.StandinError, spice.SpiceError) as error:
+                entry = decks.corner("tt_cold")
+                values = decks.run(loads_deck(), entry, list(cells), Path(args.loads))
+            except (decks.DeckError, spice.SpiceError) as error:
                 raise LogicBenchError(str(error)) from None
             for name, value in load_ff(values, float(entry["vdd"])).items():
                 print(f"{name}_ff = {value:.2f}")

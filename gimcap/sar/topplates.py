@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from .. import spice
-from ..adc import weights
+from .. import netlists
 from . import dac
 
 FREQ_HZ  = 1e6
@@ -25,7 +25,7 @@ class TopPlateError(RuntimeError):
 def deck(netlist: Path, cell: str = "dac", section: str = "tt", temp_c: float = 27.0) -> str:
     """Hold: VDD up, CLK and every FP, FN low, inputs and top plates at VCM; AC on one top plate at a time."""
     netlist = Path(netlist)
-    ports = weights.subckt_ports(netlist.read_text(), cell)
+    ports = netlists.subckt_ports(netlist.read_text(), cell)
     if ports != dac.PORTS:
         raise TopPlateError(f"{netlist}: {cell} has ports {' '.join(ports)}, not the block's {' '.join(dac.PORTS)}")
     lines = [f"* top-plate capacitances of {cell} in hold, AC at {FREQ_HZ:g} Hz",
@@ -65,7 +65,7 @@ def measure(netlist: Path | str, run_dir: Path | str) -> dict[str, float]:
         if not out[name] > 0:
             raise TopPlateError(f"{name} = {out[name]} fF: a total capacitance must be positive")
     for name in ("k_topp", "k_topn"):
-        if out[name] < -weights.COUPLING_FLOOR_FF:
+        if out[name] < -netlists.COUPLING_FLOOR_FF:
             raise TopPlateError(f"{name} = {out[name]} fF: a coupling must not be negative")
         out[name] = max(out[name], 0.0)
     return out
@@ -107,7 +107,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         figures = measure(args.netlist, args.run_dir)
-        _, pairs = weights.wiring_ff(Path(args.netlist).read_text(), "dac")
+        _, pairs = netlists.wiring_ff(Path(args.netlist).read_text(), "dac")
     except (TopPlateError, spice.SpiceError, ValueError, FileNotFoundError) as error:
         print(f"gimcap.sar.topplates: {error}", file=sys.stderr)
         return 1
