@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # decks.py: corners, model headers and runs of transistor-level decks
 # ----------------------------------------------------------------------------
-# A low module: the blocks' testbenches and the ADC's stand-in decks take a
-# corner, its header and the run of a deck on extracted cells from here, and
-# it imports only gimcap.spice.
 
 from __future__ import annotations
 

@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # gdsread.py: a built cell's GDS and its one top cell
 # ----------------------------------------------------------------------------
-# A low module: the layout rule, the digest and the floorplan read GDS through
-# it and it imports nothing of gimcap, so none of them imports another.
 
 from __future__ import annotations
 

@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # netlists.py: ports and parasitic capacitors of SPICE subcircuits
 # ----------------------------------------------------------------------------
-# A low module: the weights, the comparator's common-mode path and the
-# top-plate report read and measure netlists through it, and it imports only
-# gimcap.spice.
 
 from __future__ import annotations
 

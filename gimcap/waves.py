@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # waves.py: ngspice wrdata files and the edges of their waves
 # ----------------------------------------------------------------------------
-# A low module: every testbench's post script reads its waves through it, and
-# it imports nothing of gimcap, so the blocks' benches import nothing above
-# them to read a run.
 
 from __future__ import annotations
 

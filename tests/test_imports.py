@@ -1,9 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_imports.py: the import graph of gimcap runs one way
 # ----------------------------------------------------------------------------
-# The graph is read from the source with ast, not by importing, so a module
-# that is never imported by a test is judged too. An edge is an import of a
-# module of the package, or of a name that is one.
+# Read from the source with ast, not by importing, so that a module no test
+# imports is judged too.
 
 import ast
 from pathlib import Path

@@ -1,10 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_lowmodules.py: the reading modules that every user imports downwards
 # ----------------------------------------------------------------------------
-# waves, gdsread, netlists and decks took their code from the tracking
-# testbench, the layout rule, the weights and the stand-in. These tests call
-# them directly, and hold the old names to the same objects and the same
-# errors, so that the move changed no behaviour.
+# The old names must stay the same objects, so the move changes no behaviour.
 
 from pathlib import Path
 
