@@ -747,7 +747,7 @@ section 7. The 2-core runs were made under
 
 .. list-table:: Table 4. Wall time of each CI stage
    :header-rows: 1
-   :widths: 20 9 10 10 10 10 10 10 10 10
+   :widths: 18 8 8 8 8 8 8 8 8 8 8
 
    * - Stage
      - 8 cores, first build of the CDAC
@@ -758,6 +758,7 @@ section 7. The 2-core runs were made under
      - 2 cores, with the comparator study (commit 5c051a6)
      - 2 cores, with the comparator cell (commit 1ad31d5)
      - 2 cores, with the transfer study (commit 38e4afa)
+     - 2 cores, with the SAR logic (commit 1dd41f5)
      - Target, 2 cores
    * - install (venv of requirements.lock)
      - 27 s
@@ -768,6 +769,7 @@ section 7. The 2-core runs were made under
      - 22 s
      - 25 s
      - 23 s
+     - 28 s
      - 4 min with pytest
    * - pytest
      - 1 s (tests of the loop only)
@@ -782,6 +784,7 @@ section 7. The 2-core runs were made under
      - 157 s (728 tests; 27 s more than at 5c051a6, where the comparator
        cell's 59 tests are the change)
      - 230 s (901 tests)
+     - 271 s (1068 tests)
      - with install
    * - layouts
      - 2 s
@@ -794,7 +797,20 @@ section 7. The 2-core runs were made under
      - 28 s
      - 34 s (nine cells)
      - 72 s (ten cells and the decks of the transfer study)
+     - 155 s (eleven cells; the SAR logic's synthesis and flow are
+       most of it)
      - 6 min (every layout and netlist, logic block included)
+   * - equivalence (``make equivalence``: the Yosys proof of the SAR logic)
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - 1 s
+     - not budgeted
    * - rules (``make rules``)
      - not built
      - not built
@@ -804,6 +820,7 @@ section 7. The 2-core runs were made under
      - under 1 s
      - under 1 s
      - 1 s
+     - 2 s
      - not budgeted
    * - weights (``signoff extract``, 2 ngspice runs of 24 and 5 AC analyses, and
        the TOPP to TOPN coupling)
@@ -815,6 +832,7 @@ section 7. The 2-core runs were made under
      - 2 s
      - 2 s
      - 2 s
+     - 3 s
      - not budgeted
    * - overstress (``make overstress``: ``signoff extract`` of two cells and
        four ngspice runs of 313 ns, two at a time)
@@ -826,6 +844,7 @@ section 7. The 2-core runs were made under
      - 31 s
      - 31 s
      - 33 s
+     - 41 s
      - not budgeted
    * - wiring (``make wiring``: ``signoff extract`` of the comparator and its
        wiring report)
@@ -837,6 +856,7 @@ section 7. The 2-core runs were made under
      - not built
      - 1 s
      - 3 s
+     - 5 s
      - not budgeted
    * - tables (``make tables``: ``signoff extract`` of two cells and five decks
        at six corners, two at a time)
@@ -849,6 +869,7 @@ section 7. The 2-core runs were made under
      - not built
      - 188 s (163 s on commit f8459b0 after the hold and steps decks were
        shortened, alone on the machine)
+     - 213 s
      - 3 min (corner tables)
    * - signoff run
      - 12 s (drc, lvs, pex of 2 cells, rebuilt views, 2 faults)
@@ -864,6 +885,9 @@ section 7. The 2-core runs were made under
        which narrow_input_device's 240 runs are 525 s)
      - 1289 s: drc, lvs, pex of 10 cells (34 s), the testbenches (522 s),
        5 faults (766 s)
+     - 1724 s: drc, lvs, pex of 11 cells (51 s), the testbenches (951
+       s, of which the SAR logic's two decks 321 s and 178 s), 5 faults
+       (773 s)
      - 6 min (drc, lvs, pex of every cell) and 17 min (faults)
    * - adc, comparator and conversion testbenches
      - not built
@@ -874,6 +898,7 @@ section 7. The 2-core runs were made under
      - not built (the study runs outside CI)
      - comparator in the signoff run; adc and conversion not built
      - comparator in the signoff run; adc and conversion not built
+     - SAR logic in the signoff run; adc and conversion not built
      - 18 min
    * - total
      - 52 s
@@ -884,7 +909,17 @@ section 7. The 2-core runs were made under
      - 585 s
      - 1392 s
      - 1841 s
+     - 2444 s
      - 51 min
+
+The CI run of commit 1dd41f5 adds the SAR logic: its synthesis and flow in
+the layouts, the equivalence proof, and its two testbenches and its cell in
+the signoff run. It ran on cores 0 and 1 while ``make logic`` kept the other
+six cores busy, and took 2444 s, 41 minutes of the 60. The logic's two decks
+took 321 s (two sine codes at ff_cold) and 178 s (one withheld decision at
+ss_cold) of one core, as the times of the run folders give them: 8.3
+core-minutes, over the 7 that the logic's testbenches were given. Install and
+pytest took 299 s, over the plan's 3 minutes.
 
 The CI run of commit 38e4afa adds the corner tables (``make tables``), 188
 s on 2 cores; alone on the machine under ``taskset -c 0,1`` the stage took

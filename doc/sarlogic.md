@@ -255,8 +255,9 @@ they time at ff_cold (clkdlybuf4s50_1, the most frugal delay cell of the kit
 measured), and they time about 1.6 ns each decision. The nets shared by the
 eight stages (end, delayed end, grant, the comparator input) charge every
 stage's gate input at every decision. The extraction adds the cells' own
-layout and 1.23 pF of wiring (the sum over nets, coupling counted at both
-ends), which adds three quarters to the energy. The loads the block must
+layout and 954.3 fF of wiring (signoff's pex figure; 1.23 pF summed over the
+nets, each coupling counted at both of its nets), which adds three quarters
+to the energy. The loads the block must
 drive, the comparator's clock input (30.5 fF eight times) and the DAC block's
 pins (180 fF once), come to about 28 uW.
 
@@ -372,7 +373,7 @@ Table 11 gives sign-off and the times.
 | LVS against the CDL through the kit's cell subcircuits | pass | same |
 | extraction | pass | same |
 | synthesis and flow, netlist to final GDS | 2 min 27 s to 2 min 40 s for the whole `make layout` on 8 shared cores, of which the flow is most | three builds of the work tree |
-| the same block on 2 cores | section 10 | CI run under `taskset -c 0,1` |
+| the same block on 2 cores | 155 s for the whole `make layout` (section 10) | CI run of commit 1dd41f5 under `taskset -c 0,1` |
 
 The flow gave the same GDS digest on every build of the same inputs,
 including the committed one.
@@ -474,9 +475,23 @@ proof fails with 1 of 125 points unproven, at ckc_drive.B (pytest).
 
 ## 10. CI figures and cost
 
-The CI run of commit 2f6d5c6 on a clean clone under `taskset -c 0,1` gave the
-figures and stage times in the design review, section 4. Its logic figures
-are those of Tables 3 and 5 at ss_cold and ff_cold.
+The CI run of commit 1dd41f5 (the block of commit 2f6d5c6) on a clean clone
+under `taskset -c 0,1` gave the logic figures of Tables 3 and 5 at ss_cold
+and ff_cold to every printed digit, while `make logic` ran on the other six
+cores. Table 14 gives the block's share of that run. The stage times of the
+whole run are in the design review, section 4.
+
+| Item | Time on 2 cores |
+|---|---|
+| `make layout`, eleven cells, the SAR logic's synthesis and flow included | 155 s |
+| `make equivalence` | 1 s |
+| drc, lvs and pex of the eleven cells in the signoff run | 13, 19 and 19 s |
+| logic_power, two sine codes at ff_cold | 321 s of one core |
+| logic_limit, one withheld decision at ss_cold | 178 s of one core |
+| the whole CI run | 2444 s |
+
+The two decks took 8.3 core-minutes, over the 7 that the testbenches were
+given. signoff's pex gave the block 954.3 fF of wiring and no resistors.
 
 ## 11. Not covered
 
