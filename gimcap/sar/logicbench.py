@@ -16,8 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import spice
-from .. import decks
+from .. import decks, spice
 from ..waves import WaveError, falling_edges, read_wrdata, rising_edges
 
 GENERATOR = "python -m gimcap.sar.logicbench"

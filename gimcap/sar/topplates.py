@@ -8,8 +8,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .. import spice
-from .. import netlists
+from .. import netlists, spice
 from . import dac
 
 FREQ_HZ  = 1e6
