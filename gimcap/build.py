@@ -13,7 +13,7 @@ from pathlib import Path
 from . import digest
 from .comparator import layout as comparator
 from .primitives import library, switches
-from .sar import cdac, dac, logicflow
+from .sar import cdac, dac, logicflow, top
 
 CONFIG = Path("signoff/sar8.toml")
 
@@ -24,6 +24,7 @@ GENERATORS.update({"sampswitch": ("switch", switches.draw_sampling), "refswitch"
 GENERATORS["comparator"] = ("comparator", comparator.draw)
 GENERATORS["dac"] = ("block", dac.draw)
 GENERATORS["sarlogic"] = ("logic", logicflow.draw)
+GENERATORS["sar8"] = ("top", top.draw)
 
 
 class BuildError(RuntimeError):
@@ -87,7 +88,7 @@ def build(out: Path | str, config: Path | str = CONFIG, generators: dict = GENER
         cell_dir = out / "cells" / name
         try:
             layout = generator(name, cell_dir)
-        except logicflow.FlowError as error:
+        except (logicflow.FlowError, top.TopError) as error:
             raise BuildError(f"{name}: {error}") from None
         for view, source in (("gds", layout.gds), ("spice", cell_dir / f"{name}.spice"),
                              ("xschem", cell_dir / f"{name}.sym"), ("meta", cell_dir / f"{name}.json")):

@@ -50,8 +50,17 @@ class Array:
     matched_um: tuple[float, float, float, float]
 
 
+@dataclass(frozen=True)
+class CellBlock:
+    """A placed standard-cell block, whose gates the rule leaves out."""
+    name: str
+    box_um: tuple[float, float, float, float]
+
+
 ROW_KEYS   = {"name", "matched_um", "dummy_row_below", "dummy_row_above"}
 ARRAY_KEYS = {"name", "matched_um"}
+BLOCK_KEYS = {"name", "box_um"}
+RULE_KEYS  = {"mos_rows", "mim_arrays", "standard_cell_blocks"}
 
 
 def read_top(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
@@ -91,8 +100,8 @@ def read_entries(rule: dict, key: str, keys: set[str], meta: Path) -> list[dict]
     return entries
 
 
-def read_rule(meta: Path) -> tuple[list[Row], list[Array]]:
-    """The rows and arrays of the layout_rule block of a cell's metadata."""
+def read_rule(meta: Path) -> tuple[list[Row], list[Array], list[CellBlock]]:
+    """The rows, arrays and standard-cell blocks of the layout_rule block of a cell's metadata."""
     if not meta.is_file():
         raise RuleError(f"{meta}: no such metadata file")
     try:
@@ -104,7 +113,7 @@ def read_rule(meta: Path) -> tuple[list[Row], list[Array]]:
     rule = data["layout_rule"]
     if not isinstance(rule, dict):
         raise RuleError(f"{meta}: layout_rule is not an object")
-    unknown = sorted(set(rule) - {"mos_rows", "mim_arrays"})
+    unknown = sorted(set(rule) - RULE_KEYS)
     if unknown:
         raise RuleError(f"{meta}: layout_rule has unknown key {', '.join(unknown)}")
 
@@ -120,7 +129,11 @@ def read_rule(meta: Path) -> tuple[list[Row], list[Array]]:
     arrays = [Array(entry["name"], read_box(entry.get("matched_um"),
                                             f"{meta}: layout_rule mim_arrays[{k}] ({entry['name']}) matched_um"))
               for k, entry in enumerate(read_entries(rule, "mim_arrays", ARRAY_KEYS, meta))]
-    return rows, arrays
+    blocks = []
+    for k, entry in enumerate(read_entries(rule, "standard_cell_blocks", BLOCK_KEYS, meta)):
+        where = f"{meta}: layout_rule standard_cell_blocks[{k}] ({entry['name']}) box_um"
+        blocks.append(CellBlock(entry["name"], read_box(entry.get("box_um"), where)))
+    return rows, arrays, blocks
 
 
 # ---- geometry --------------------------------------------------------------
@@ -487,10 +500,14 @@ def check_cell(cell: str, gds: Path | str, meta: Path | str) -> CellResult:
             return result
 
         layout, top = loaded
-        rows, arrays = rule
+        rows, arrays, blocks = rule
         ctx = Context(layout.dbu)
         wells = list(layer_region(layout, top, "nwell").each())
         gates = find_gates(layout, top, wells)
+        areas = [ctx.dbu_box(block.box_um) for block in blocks]
+        inside_blocks = [any(centred_in(g.box, area) for area in areas) for g in gates]
+        left_out = sum(inside_blocks)
+        gates = [g for g, skipped in zip(gates, inside_blocks) if not skipped]
         if gates and not rows:
             result.failures.append(f"{meta}: {len(gates)} MOS gates in {gds} but layout_rule lists no mos_rows")
         row_failures, matched = check_rows(rows, gates, ctx)
@@ -498,6 +515,8 @@ def check_cell(cell: str, gds: Path | str, meta: Path | str) -> CellResult:
         ring_failures, ringed = check_rings(gates, find_rings(layout, top, wells), ctx)
         result.failures += row_failures + array_failures + ring_failures
         result.summary = f"{matched} gates in {len(rows)} rows, {ringed} in rings; {len(arrays)} arrays"
+        if blocks:
+            result.summary += f"; {left_out} gates of {len(blocks)} standard-cell blocks not judged"
     except Exception as error:
         result.failures.append(f"the rule could not run on {gds} and {meta}: {type(error).__name__}: {error}")
     return result

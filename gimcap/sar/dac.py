@@ -224,9 +224,11 @@ def draw(name: str, out_dir: Path | str, scheme: str = CHOSEN) -> devrow.Cell:
              "N": place(top, bank_cell_obj, bank_labels, built[bank_name].meta, 0.0, bank_dy, axis)}
 
     # bottom plates: met2 down from the cdac pin, met3 row, met4 down to the bank
+    plates = {}
     for side in "PN":
         for g in GROUPS:
             xc, yc = port(array, f"B{side}_{g}")
+            plates[f"B{side}_{g}"] = [xc, yc]
             xb, yb = port(banks[side], f"B_{g}")
             y = row_y[rows[g]]
             geo.vwire(top, "met2", xc, y - devrow.VIA2_M2_UM[1] / 2, cdac_box.bottom, 0.28)
@@ -258,6 +260,7 @@ def draw(name: str, out_dir: Path | str, scheme: str = CHOSEN) -> devrow.Cell:
         return pdk.snap_um(2 * axis - x)
 
     # top plates: switch output down to a met4 row, along it to the spine, spine up to the edge
+    boxes = {}
     for side, spine in (("P", "TOPP"), ("N", "TOPN")):
         xo, yo = port(samplers[side], "VOUT")
         xs, ys = port(array, spine)
@@ -266,6 +269,7 @@ def draw(name: str, out_dir: Path | str, scheme: str = CHOSEN) -> devrow.Cell:
         geo.hwire(top, "met4", min(xo, xs), max(xo, xs), top_y, TOP_W_UM)
         geo.vwire(top, "met4", xs, ys, north, TOP_W_UM)
         geo.label(top, "met4", spine, xs, north - 0.25)
+        boxes[f"spine_{spine}"] = [xs - TOP_W_UM / 2, cdac_box.bottom, xs + TOP_W_UM / 2, north]
     # the shield as drawn, shape by shape: merged, a cdac whose spines touch it would hide it
     shield = []
     shapes = cells["cdac"][0].begin_shapes_rec(geo.layer(layout, "met4"))
@@ -279,6 +283,7 @@ def draw(name: str, out_dir: Path | str, scheme: str = CHOSEN) -> devrow.Cell:
         raise DacError(f"the cdac holds {len(shield)} met4 shields between its spines, 1 expected")
     sb = shield[0].bbox().to_dtype(pdk.DBU_UM)
     geo.box(top, "met4", sb.left, sb.top - 0.5, sb.right, north)
+    boxes["shield"] = [sb.left, sb.top - 0.5, sb.right, north]
 
     # switch ports: input to the north edge, supplies and clock to their rails
     taps: dict[str, dict[str, float]] = {"P": {}, "N": {}}
@@ -299,6 +304,8 @@ def draw(name: str, out_dir: Path | str, scheme: str = CHOSEN) -> devrow.Cell:
             taps[side][net] = x
     ck_west, ck_east = taps["P"]["CLK"], taps["N"]["CLK"]
     geo.hwire(top, "met3", ck_west - 0.19, ck_east + 0.19, rail_y["CLK"], RAIL_W_UM)
+    boxes["rail_CLK"] = [ck_west - 0.19, rail_y["CLK"] - RAIL_W_UM / 2, ck_east + 0.19,
+                         rail_y["CLK"] + RAIL_W_UM / 2]
     geo.label(top, "met3", "CLK", ck_west, rail_y["CLK"])
 
     # reference banks: bank inputs down past the bank, joined per drive net, pins on the south edge
@@ -355,6 +362,8 @@ def draw(name: str, out_dir: Path | str, scheme: str = CHOSEN) -> devrow.Cell:
     for net in ("VSS", "VDD"):
         geo.hwire(top, "met3", spine_x[net] - SPINE_W_UM, mirror_x(spine_x[net]) + SPINE_W_UM, supply_y[net],
                   RAIL_W_UM)
+        boxes[f"rail_{net}"] = [spine_x[net] - SPINE_W_UM, supply_y[net] - RAIL_W_UM / 2,
+                                mirror_x(spine_x[net]) + SPINE_W_UM, supply_y[net] + RAIL_W_UM / 2]
         geo.label(top, "met4", net, spine_x[net], supply_y[net] + RAIL_W_UM)
 
     gds = out_dir / f"{name}.gds"
@@ -362,6 +371,10 @@ def draw(name: str, out_dir: Path | str, scheme: str = CHOSEN) -> devrow.Cell:
 
     # metadata and views
     bbox = top.dbbox()
+    for key, placed in (("cdac", array), ("bank_P", banks["P"]), ("bank_N", banks["N"]),
+                        ("sampswitch_P", samplers["P"]), ("sampswitch_N", samplers["N"])):
+        moved = placed.cell.dbbox().transformed(placed.trans.to_dtype(pdk.DBU_UM))
+        boxes[key] = [moved.left, moved.bottom, moved.right, moved.top]
     rule = {"mos_rows": [], "mim_arrays": []}
     for prefix, placed in (("XCDAC", array), ("XBP", banks["P"]), ("XBN", banks["N"]),
                            ("XSP", samplers["P"]), ("XSN", samplers["N"])):
@@ -382,6 +395,8 @@ def draw(name: str, out_dir: Path | str, scheme: str = CHOSEN) -> devrow.Cell:
         "width_um": round(bbox.width(), 3),
         "height_um": round(bbox.height(), 3),
         "area_um2": round(bbox.width() * bbox.height(), 2),
+        "boxes_um": {key: [round(v, 3) for v in box] for key, box in sorted(boxes.items())},
+        "plates_met2_um": plates,
         "layout_rule": rule,
     }
     spice = netlist(name, scheme)
