@@ -350,6 +350,38 @@ def test_gates_without_any_row_fail(tmp_path):
     assert failing(result, str(meta), "18 MOS gates", "no mos_rows")
 
 
+# ---- standard-cell blocks --------------------------------------------------
+
+def with_loose_gate(drawing: Drawing) -> Drawing:
+    """The ringed rows and, east of the ring, one gate with no ring centred at (20.075, 0.5)."""
+    drawing.gate(20.0, 0.0)
+    return drawing
+
+
+@pytest.mark.parametrize("right_um, passes", [(20.075, True), (20.07, False)])
+def test_gate_of_a_standard_cell_block_is_left_out(tmp_path, right_um, passes):
+    rule = dict(row_rule(), standard_cell_blocks=[{"name": "XLOGIC", "box_um": [19.0, -1.0, right_um, 2.0]}])
+    drawing = with_loose_gate(mos_cell())
+    result = run(tmp_path, drawing, rule)
+    assert result.passed == passes, result.lines()
+    if passes:
+        assert "1 gates of 1 standard-cell blocks not judged" in result.summary
+    else:
+        assert failing(result, "gate at (20.075, 0.500) um", "no closed guard ring")
+
+
+@pytest.mark.parametrize("entry, named", [
+    ({"name": "b", "box_um": [0, 0, 1]}, "standard_cell_blocks[0] (b) box_um is not a box"),
+    ({"name": "b", "box": [0, 0, 1, 1]}, "standard_cell_blocks[0] has unknown key box"),
+    ({"box_um": [0, 0, 1, 1]}, "standard_cell_blocks[0] has no name"),
+])
+def test_garbled_standard_cell_block_fails(tmp_path, entry, named):
+    gds, meta = mos_cell().write(tmp_path, dict(row_rule(), standard_cell_blocks=[entry]))
+    result = rules.check_cell("cell", gds, meta)
+    assert failing(result, str(meta), named)
+    assert len(result.failures) == 1
+
+
 # ---- dummy rows ------------------------------------------------------------
 
 @pytest.mark.parametrize("side", ["below", "above"])

@@ -20,7 +20,8 @@ from ..primitives import devrow
 from . import dac
 
 GENERATOR = "gimcap.sar.top"
-SCHEMATIC = Path(__file__).resolve().parents[2] / "xschem" / "sar8.sch"
+SYMBOLS   = Path(__file__).resolve().parents[2] / "xschem"
+SCHEMATIC = SYMBOLS / "sar8.sch"
 STEPS     = 7
 
 # instance -> block cell, as in the schematic
@@ -284,7 +285,8 @@ def route_steps(bands: list[list[Step]], y_dac: float) -> tuple[dict[str, Wire],
 # ---- schematic -------------------------------------------------------------
 
 def schematic_netlist(name: str, run_dir: Path, blocks_dir: Path, schematic: Path = SCHEMATIC) -> str:
-    """xschem's netlist of the schematic, checked to hold each block once with its own port count."""
+    """xschem's netlist of the schematic, on the symbols of the xschem folder, checked to hold
+    each block once with its own port count."""
     if shutil.which("xschem") is None:
         raise TopError("missing tool: xschem (not on the PATH)")
     if not schematic.is_file():
@@ -302,8 +304,8 @@ def schematic_netlist(name: str, run_dir: Path, blocks_dir: Path, schematic: Pat
     out = run_dir / "out"
     out.mkdir()
     command = ["xschem", "--rcfile", str(rcfile), "--tcl", "set undo_type memory; set lvs_netlist 1",
-               "-n", "-s", "-q", "-x", "-o", str(out), "-N", f"{name}.spice", str(schematic)]
-    process = subprocess.run(command, cwd=schematic.parent, capture_output=True, text=True, timeout=120,
+               "-n", "-s", "-q", "-x", "-o", str(out), "-N", f"{name}.spice", str(schematic.resolve())]
+    process = subprocess.run(command, cwd=SYMBOLS, capture_output=True, text=True, timeout=120,
                              env=dict(os.environ, HOME=str(home)))
     netlist = out / f"{name}.spice"
     if process.returncode != 0 or not netlist.is_file():
