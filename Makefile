@@ -85,11 +85,13 @@ overstress: install layout
 	signoff extract signoff/sar8.toml sampswitch cdac
 	$(PY) -m gimcap.overstress --report build/reports/overstress.md
 
-# the comparator's node pairs and the DAC block's top plates after extraction
+# the comparator's node pairs, the DAC block's top plates and sar8's top-plate
+# balance after extraction
 wiring: install layout
-	signoff extract signoff/sar8.toml comparator dac
+	signoff extract signoff/sar8.toml comparator dac sar8
 	$(PY) -m gimcap.comparator.wiring build/extracted/comparator.spice --report build/reports/comparator-wiring.md
 	$(PY) -m gimcap.sar.topplates build/extracted/dac.spice --report build/reports/dac-top-plates.md
+	$(PY) -m gimcap.sar.balance build/extracted/sar8.spice --report build/reports/sar8-balance.md
 
 # the loop's large-signal inputs on the extracted dac block and comparator, a
 # table a corner (build/tables), and the loop's DNL and INL on each
@@ -118,8 +120,9 @@ views: install
 	mkdir -p benches/sarlogic
 	cp build/benches/sarlogic/*.sp benches/sarlogic/
 	cp build/reports/weight-prediction.md build/reports/overstress.md build/reports/comparator-wiring.md \
-	  build/reports/dac-top-plates.md doc/
+	  build/reports/dac-top-plates.md build/reports/sar8-balance.md doc/
 	$(PY) -m gimcap.sar.floorplan build/gds/dac.gds doc/dac-floorplan.png --title "DAC block dac, scheme updown"
+	$(PY) -m gimcap.sar.floorplan build/gds/sar8.gds doc/sar8-floorplan.png --title "ADC sar8"
 
 # transistor-level transition levels at ss_cold and ff_hot against the loop on
 # the corner tables: about 170 runs, 25 core-minutes

@@ -133,7 +133,7 @@ def test_check_labels(built, tmp_path):
 def test_every_probed_net_and_port_is_labelled(built):
     _, cell = built
     assert set(top.PROBED) <= set(cell.meta["probed"])
-    assert len([net for net in cell.meta["probed"] if net[:3] in ("BP_", "BN_")]) == 24
+    assert len([net for net in cell.meta["probed"] if net[:8] in ("XDAC_BP_", "XDAC_BN_")]) == 24
 
 
 @pytest.mark.parametrize("key", ["wires", "keepout_um", "ports", "probed"])

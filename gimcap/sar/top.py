@@ -517,11 +517,14 @@ def draw(name: str, cell_dir: Path | str, blocks_dir: Path | str | None = None,
         geo.vwire(top, "met2", x, outer.bottom, logic_box.bottom + 0.3, STEP_M2_W_UM)
         geo.label(top, "met2", net, x, outer.bottom + 0.25)
 
-    # bottom-plate nets, labelled on the cdac's met2 pins
+    # Bottom-plate nets are labelled on the cdac's met2 pins by their flattened
+    # schematic names: signoff names a net it matched by the schematic and an
+    # ambiguous or unmatched one by its label, and both must give one name.
     plates = array.meta.get("plates_met2_um", {})
     if len(plates) != 2 * len(dac.GROUPS):
         raise TopError(f"block dac: metadata lists {len(plates)} bottom-plate nets, not {2 * len(dac.GROUPS)}")
-    for net, (x, y) in sorted(plates.items()):
+    plate_labels = {plate_label(net): point for net, point in plates.items()}
+    for net, (x, y) in sorted(plate_labels.items()):
         geo.label(top, "met2", net, *array.at(x, y))
 
     gds = cell_dir / f"{name}.gds"
@@ -544,7 +547,7 @@ def draw(name: str, cell_dir: Path | str, blocks_dir: Path | str | None = None,
         "generated_by": GENERATOR,
         "cell": name,
         "ports": PORTS,
-        "probed": PROBED + sorted(plates),
+        "probed": PROBED + sorted(plate_labels),
         "blocks": {instance: {"cell": block, "box_um": box_list(blocks[block].placed_bbox()),
                               "origin_um": [blocks[block].trans.disp.x * pdk.DBU_UM,
                                             blocks[block].trans.disp.y * pdk.DBU_UM]}
@@ -666,6 +669,12 @@ def check_layout(gds: Path | str, meta: dict, name: str = "sar8") -> list[str]:
         if count != 1:
             problems.append(f"probed net {net} labelled {count} times in {name}, not once")
     return problems
+
+
+def plate_label(net: str) -> str:
+    """A bottom-plate net's label in sar8: its flattened name under the dac's instance."""
+    instance = next(instance for instance, block in BLOCKS.items() if block == "dac")
+    return f"{instance}_{net}"
 
 
 def box_list(box: db.DBox) -> list[float]:
