@@ -20,15 +20,15 @@ are given in the following table.
 | `make test` | Runs pytest, then the same build, equivalence proof, layout rule, proofs, corner tables and sign-off, each layout built once. `.ci/run` calls it. |
 | `make layout` | Builds the layouts (build/gds), netlists (build/spice) and symbols (build/xschem) of every cell in the `[library] cells` list of signoff/sar8.toml (`python -m gimcap.build build`; sarlogic through Yosys and the OpenROAD flow, with its final netlist in build/cells/sarlogic/sarlogic.final.v), with a digest of each cell's flattened GDS (build/layout, `gimcap.digest`: bounding box, and shapes, area and sha256 a layer), and writes the comparator's offset, timing and kickback testbench decks (build/benches, `python -m gimcap.comparator.testbench`). |
 | `make equivalence` | Proves the SAR logic's RTL (gimcap/sar/logic.v) equivalent to the flow's final netlist build/cells/sarlogic/sarlogic.final.v with Yosys (`python -m gimcap.sar.equivalence`): every output and named net the same function of the ports and register outputs, registers cut and loops cut at paired points; each register's clock, data and reset nets and each kit cell drawn in the RTL compared by net name; timing is not proved. It fails naming the netlist when that is missing. Its last line is EQUIVALENCE PASS or EQUIVALENCE FAIL. |
-| `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell whose generator kind is not logic (the standard-cell block sarlogic is left out and named as such): a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
+| `make rules` | Runs gimcap's layout rule (`python -m gimcap.rules`) on the GDS and metadata of every listed cell whose generator kind is not logic (the standard-cell block sarlogic is left out and named as such, and in sar8 the gates inside its box): a dummy at each end of every matched row, the declared dummy rows, a closed dummy ring around each MIM array and a closed, contacted guard ring of the right kind around every MOS device. Its last line is RULES PASS or RULES FAIL. |
 | `make weights` | Extracts the capacitor arrays of that list (`signoff extract`) and compares their predicted with their extracted group capacitances (build/reports/weight-prediction.md; `signoff run` holds the committed doc/weight-prediction.md equal to it). |
 | `make overstress` | Extracts the sampling switch and cdac (`signoff extract`) and runs the overstress proof (`python -m gimcap.overstress`): the largest magnitudes of Vgs, Vgd, Vds and Vbs of every device of both switches from power-up, inputs stepping full scale between samples, at ss_cold, ff_hot and the two crossings, against 1.95 V. It writes build/reports/overstress.md, which `signoff run` holds equal to the committed doc/overstress.md. Its last line is OVERSTRESS PASS or OVERSTRESS FAIL. |
-| `make wiring` | Extracts the comparator and the DAC block (`signoff extract`). It writes the wiring capacitance of each of the comparator's node pairs (build/reports/comparator-wiring.md, `python -m gimcap.comparator.wiring`) and the block's top-plate capacitances (build/reports/dac-top-plates.md, `python -m gimcap.sar.topplates`), which `signoff run` holds equal to the committed copies in doc/. |
+| `make wiring` | Extracts the comparator, the DAC block and sar8 (`signoff extract`). It writes the wiring capacitance of each of the comparator's node pairs (build/reports/comparator-wiring.md, `python -m gimcap.comparator.wiring`), the block's top-plate capacitances (build/reports/dac-top-plates.md, `python -m gimcap.sar.topplates`) and sar8's top-plate balance (build/reports/sar8-balance.md, `python -m gimcap.sar.balance`), which `signoff run` holds equal to the committed copies in doc/. |
 | `make tables` | Extracts the DAC block and the comparator (`signoff extract`) and writes one corner table a corner under build/tables (`python -m gimcap.adc.tables`), at the six corners of the specification, with no mismatch: each top plate's capacitance against its voltage, each decision step's charge, the held plates of DC inputs, each decision's residue at the next comparison and the held samples of a 64-point near-Nyquist sine 0.5 dB under the corner's full scale. It then prints the large-signal loop's DNL, INL and SNDR on each table (`python -m gimcap.adc.loop`). Part of `make` and `make test`, before `signoff run`. |
 | `make transfer` | Outside CI. Runs `make tables`, then finds at ss_cold and ff_hot, by bisection of DC inputs to 0.05 LSB, nine transition levels of the extracted DAC block and comparator under a stand-in SAR controller (`python -m gimcap.adc.transfer`, about 170 runs), and holds the loop's levels to them within 0.1 LSB. Its last line is TRANSFER PASS or TRANSFER FAIL. |
 | `make logic` | Outside CI. Extracts sarlogic and runs its testbenches at transistor level under the stand-in comparator and CDAC (`python -m gimcap.sar.logicbench --full`): the conversions, every decision withheld and answered late at every corner and CLK high 9 and 11 ns, and 64 sine codes at ff_cold. Its last line is LOGIC PASS or LOGIC FAIL. |
 | `make logic-crossings` | Outside CI. The same block's CI withheld deck at the three crossings of signoff/crossings.toml. Its last line is LOGIC PASS or LOGIC FAIL. |
-| `make views` | Copies the netlists, symbols, layout digests, the SAR logic's final netlist, testbench decks, weight report, overstress report, wiring report and top-plate report of the last build over the committed ones, after a change meant to alter them, and draws the DAC block's floorplan picture (doc/dac-floorplan.png, `python -m gimcap.sar.floorplan`). |
+| `make views` | Copies the netlists, symbols, layout digests, the SAR logic's final netlist, testbench decks, weight report, overstress report, wiring report, top-plate report and top-plate balance of the last build over the committed ones, after a change meant to alter them, and draws the floorplan pictures of the DAC block and of sar8 (doc/dac-floorplan.png, doc/sar8-floorplan.png, `python -m gimcap.sar.floorplan`). |
 | `make size` | The full comparator study (`python -m gimcap.comparator.study`), outside CI: each switching scheme in the order of preference, Optuna sizing at ss_cold and ff_hot, a 200-sample Monte Carlo of the chosen sizing at both corners, the offset prediction proof and pymoo's offset-power front. It writes doc/comparator-study.md, doc/comparator-front.png and .csv, doc/comparator-trials.csv, and the sizing view gimcap/comparator/strongarm.json with its schematic gimcap/comparator/strongarm.spice. CI runs a short study in pytest as a test of the code. |
 | `make mismatch` | Writes the mismatch study (doc/mismatch.md). It recomputes the flash-SAR paper's equations and fits the PDK's Pelgrom coefficients from its Monte Carlo models, 200 pairs a size. CI runs a reduced count. |
 | `make lock` | Copies the locked files of the specification into the project, by hand and never in CI. |
@@ -89,7 +89,8 @@ The following table gives each part, where it is and its state.
 | `comparator`: the StrongARM laid out | gimcap/comparator/layout.py, spice/, xschem/, benches/comparator, benches/kickback, doc/comparator.md, doc/comparator-wiring.md | input pair from the differential-pair primitive, mirror-symmetric latch rows, the tail held at VDD in reset by a precharge pfet a side; DRC, LVS and extraction pass; the layout rule passes; the offset rows are met at six corners with 40 samples; the fault narrow_input_device fails offset_3sigma; the kickback misses its stretch row |
 | `dac`: the DAC block | gimcap/sar/dac.py, gimcap/sar/topplates.py, gimcap/sar/floorplan.py, spice/dac.spice, xschem/dac.sym, benches/dac, doc/dac.md, doc/dac-top-plates.md, doc/dac-floorplan.png | the cdac, two reference banks (one mirrored) and two sampling switches placed and routed for the chosen switching scheme; DRC, LVS and extraction pass; the layout rule passes; tracking, decision-step and reference-energy testbenches on the extracted block |
 | `sarlogic`: the SAR logic block | gimcap/sar/logic.v, gimcap/sar/synth.ys, gimcap/sar/flow/, gimcap/sar/logicflow.py, spice/sarlogic.spice, xschem/sarlogic.sym, layout/sarlogic.final.v, doc/sarlogic.md | Yosys onto sky130_fd_sc_hd, placed and routed by the OpenROAD flow (sky130hd) with its ports unbuffered and every kept instance untouched; DRC, LVS and extraction pass; proved equivalent to its RTL (gimcap/sar/equivalence.py); testbenches under a stand-in comparator and CDAC (gimcap/sar/logicbench.py, benches/sarlogic); with one decision timed out at ss_cold DONE rises within the 39 ns CLK low time; the logic's power at ff_cold misses its 150 uW share (signoff/pending) |
-| the ADC laid out whole, its testbenches | not built | on signoff/pending |
+| `sar8`: the ADC laid out whole | gimcap/sar/top.py, gimcap/sar/balance.py, xschem/sar8.sch, xschem/sar8.sym, spice/sar8.spice (xschem's netlist of the schematic), doc/sar8.md, doc/sar8-floorplan.png, doc/sar8-balance.md | the DAC block, the comparator and the SAR logic block placed and routed, the logic under the DAC block with fourteen step wires of equal length, the comparator's clock and outputs around the DAC block's west end, VDD and VSS rings; DRC, LVS and extraction pass; the layout rule passes; 35370 um2 |
+| the ADC's testbenches | not built | on signoff/pending |
 
 The open items are in `signoff/pending`. Each case of the reviews is given
 with its fix and its test in "Design review", section 2.
@@ -102,5 +103,5 @@ benches/     testbenches of the primitives, switches, comparator and DAC block, 
 signoff/     sar8.toml (the one list of cells, views, faults), sar8.limits.toml (locked copy), pending
 spice/ xschem/  generated subcircuits and symbols of the signed-off cells (checked against the build)
 tests/       pytest; cases/ (written here), fixtures/ (from elsewhere), faults/ (planted bugs)
-doc/         design review, datasheets (CDAC, primitives, switches, comparator, DAC block, SAR logic, static transfer), weight-prediction, overstress and wiring reports, mismatch study
+doc/         design review, datasheets (CDAC, primitives, switches, comparator, DAC block, SAR logic, static transfer, ADC top), weight-prediction, overstress, wiring and top-plate balance reports, mismatch study
 ```

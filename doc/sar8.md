@@ -1,0 +1,202 @@
+# ADC top (sar8)
+
+## 1. Design
+
+The cell `sar8` holds the whole converter. It places the DAC block `dac`,
+the comparator `comparator` and the SAR logic block `sarlogic` as they were
+signed off, and routes them in klayout.db (`gimcap.sar.top.draw`). The
+generator reads each block's built GDS and metadata, so `make layout` builds
+sar8 after its three blocks. It fails naming the block when a block's GDS,
+metadata or subcircuit is missing or cannot be read.
+
+The schematic is drawn in xschem (xschem/sar8.sch). It holds one instance
+of each block's symbol, wired by net labels. The netlist that LVS compares
+is xschem's own netlist of that schematic, which the build writes to
+build/spice/sar8.spice and which is committed as spice/sar8.spice. The
+blocks' subcircuits are their own, and signoff takes the standard cells'
+subcircuits from the kit.
+
+## 2. Ports
+
+Table 1 gives the ports in the subcircuit's order, which the symbol
+xschem/sar8.sym keeps. Every port is labelled on metal that reaches the
+cell's edge.
+
+| Port | Direction | Edge | Layer | Function |
+|---|---|---|---|---|
+| VINP, VINN | in | north | met4 | analog inputs, over their sampling switches |
+| CLK | in | north | met4 | sample clock, high to track, over the P sampling switch |
+| DOUT[0] to DOUT[7] | out | south | met2 | last code |
+| DONE | out | south | met2 | strobe of the code |
+| VDD | supply | south | met4 | the logic's VDD strap, carried through the VSS ring |
+| VSS | supply | south | met4 | the logic's VSS strap, which ends on the VSS ring |
+
+## 3. Floorplan
+
+Figure 1 shows the cell as `make views` draws it from the built GDS
+(`python -m gimcap.sar.floorplan`): the blocks, the top cell's wiring in
+met2, met3 and met4, and its labels.
+
+![Figure 1. Floorplan of sar8](sar8-floorplan.png)
+
+The DAC block stands in the middle as drawn. The comparator stands on its
+north edge, centred on the axis between TOPP and TOPN. The logic block
+stands under its south edge, beside the FP and FN pins, at the x that makes
+the two longest step wires (FP1 and FN1) equal. The comparator's clock and
+outputs run around the west end of the DAC block and CLK runs around the
+east end. Two supply rings enclose everything. Table 2 gives the blocks'
+places in the cell's coordinates, which are the DAC block's own.
+
+| Instance | Block | Box (um) |
+|---|---|---|
+| XDAC | dac | -14.52, -35.81 to 136.32, 59.85 |
+| XCMP | comparator | 45.98, 62.15 to 75.82, 96.90 |
+| XLOGIC | sarlogic | 30.77, -103.45 to 85.05, -49.05 |
+
+## 4. Wiring
+
+### 4.1 Top plates
+
+The TOPP and TOPN spines continue north out of the DAC block in met4 and
+turn outwards to the comparator's INP and INN strips, 12.02 um either side
+of the axis, where a via3 lands on each strip. The two routes are mirror
+images, 14.67 um each. The block's VSS shield between the spines continues
+north to 0.6 um under the comparator.
+
+### 4.2 Step wires
+
+Each step wire rises in met2 from the logic's pin, runs in met3 along its
+own band of the channel under the DAC block and rises in met4 to the block's
+pin. The channel has eight bands. FP1 and FN1 have a band each and run
+straight. FPk and FNk (k = 2 to 7) share band k, FPk running west and FNk
+east. Each of them runs past its pin and back on a second run 0.9 um lower,
+as far as makes it as long as FP1. The bands are ordered so that no other
+wire's vertical crosses a band beyond its pin, where the wire turns back.
+
+All fourteen wires are 76.43 um long, counted along their centre lines from
+the logic's north edge to the DAC block's south edge. The build fails when
+two differ by more than 0.01 um. Section 7 gives their capacitance.
+
+### 4.3 Comparator clock and outputs
+
+CKC leaves the comparator's CLK track at its west end in met3. CMPP and
+CMPN rise in met4 from their tracks to just north of the comparator and turn
+west in met3. All three turn south in met4 1.0, 2.0 and 3.0 um west of the
+DAC block's edge, run down past the block and turn east in met3 to the
+logic's west pins. They never cross the DAC block. The build checks every
+segment of the three wires against the keep-out boxes of the DAC block's
+metadata (the cdac, both top-plate spines and both sampling switches) and
+fails on any overlap. Table 3 gives their lengths, counted as in section
+4.2.
+
+| Net | Length (um) |
+|---|---|
+| CKC | 271.95 |
+| CMPP | 297.45 |
+| CMPN | 319.69 |
+
+### 4.4 Clock
+
+CLK enters on the north edge and lands on the DAC block's CLK rail at its
+west end. From the rail's east end it runs around the east end of the block
+to the logic's CLK pin on its south edge, 238.52 um.
+
+### 4.5 Supplies
+
+VDD forms the inner ring and VSS the outer one, each 1.6 um wide and 0.8 um
+apart, with met4 sides west and east and met3 sides north and south. The
+DAC block's south rails are carried in met3 to the west and east sides of
+their rings. The comparator's VDD track is carried in met3 to the VDD ring's
+east side, and its VSS track is taken up to met4 and carried to the VSS
+ring's east side. The logic's VDD and VSS straps are carried south in met4
+to their rings' south sides and on to the cell's edge, where they are the
+supply ports.
+
+## 5. Labels
+
+Every net that a testbench drives or probes is labelled in the top cell:
+the ports, TOPP, TOPN, CKC, CMPP, CMPN, FP1 to FP7 and FN1 to FN7 (FP[k]
+and FN[k] of the logic, written as in the DAC block), and the 24
+bottom-plate nets. The blocks' own labels are removed when they are placed.
+
+The bottom-plate nets lie inside the DAC block, and their labels sit on the
+cdac's met2 pins. They are named XDAC_BP_g and XDAC_BN_g, the names that
+the flattened schematic gives them. In a first build they were labelled
+BP_g and BN_g, and signoff's extraction named the groups that share a drive
+(U1 to U4, U5 and U6) by their labels (bp_u1) and the others by the
+schematic (xdac_bp_u7). With labels named as the schematic names them, the
+extraction names all 24 alike (xdac_bp_u1 to xdac_bn_t, in lower case).
+
+## 6. Sign-off
+
+`signoff run signoff/sar8.toml --only drc,lvs,pex` passes sar8 in DRC in
+both decks, LVS with pins and device sizes, and extraction. The layout rule
+(`make rules`) runs on sar8 through the blocks' metadata: the DAC block's
+and the comparator's rows and arrays moved into the cell, and the logic
+block's box, whose standard-cell gates it leaves out. Table 4 gives the
+figures of the run of section 9.
+
+| Figure | Value |
+|---|---|
+| size | 165.24 x 214.05 um |
+| area (sar8.area_um2, the specification's stretch row: 40000 um2 at most) | 35370 um2 |
+| matched rows and arrays checked by the layout rule | 44 MOS rows (116 gates), 1 MIM array |
+| gates in guard rings | 344 |
+| standard-cell gates left out by the layout rule | 1509 |
+
+## 7. Floorplan choice
+
+The drawn floorplan is the plan's first: the logic under the DAC block and
+the comparator's clock and outputs around its west end. Table 5 gives the
+extracted wiring capacitance of each long net and of the step wires. The
+sar8 column is the net's total in sar8's extraction. The wire's share is
+that total less the same net's capacitance in the extraction of each block
+alone.
+
+| Net | sar8 (fF) | in the blocks (fF) | wire's share (fF) |
+|---|---|---|---|
+| CKC | 61.74 | 16.72 comparator, 12.46 logic | 32.56 |
+| CMPP | 48.66 | 2.28 comparator, 3.85 logic | 42.52 |
+| CMPN | 49.20 | 2.28 comparator, 2.71 logic | 44.21 |
+| FP1 to FP7, FN1 to FN7 | 13.98 to 32.17 | 5.02 to 19.45 dac, 1.58 to 4.80 logic | 6.30 to 9.60 |
+| CLK | 80.42 | 39.21 dac, 9.56 logic | 31.65 |
+
+The three long wires carry 0.12 to 0.14 fF a micrometre. The other
+floorplan, with the logic beside the comparator, was not drawn or
+extracted. In it the fourteen step wires would run around the DAC block and
+the three comparator nets would be short. At the same capacitance a
+micrometre, a step wire of 200 um would carry about 24 to 28 fF, each of
+the fourteen made as long as the longest. Each decision raises CKC and one
+of CMPP and CMPN, so the drawn floorplan charges 75 to 77 fF of long wire a
+decision. A step raises one step wire, once a conversion. The choice of
+floorplan therefore moves both the decision time and the wiring power, and
+only a drawn and extracted second floorplan can settle it.
+
+## 8. Top-plate balance
+
+The report "sar8: top-plate balance" (generated by `make wiring`, `python
+-m gimcap.sar.balance`) gives each top plate's MIM units and extracted
+wiring, and its coupling to CKC, CMPP, CMPN, every step wire and CLK. From
+the extraction of section 9, TOPP carries 124.97 fF of wiring and TOPN
+124.94 fF, besides 128 MIM units each. Neither top plate has any extracted
+capacitance to CKC, CMPP, CMPN or a step wire. Each has 0.6346 fF to CLK.
+The extraction holds 2.7572 fF between TOPP and TOPN, of which the
+comparator's own extraction holds 2.7467 fF between INP and INN.
+
+## 9. Runs
+
+The figures above come from the build of commit 5da9280 in the work tree:
+`make layout`, then `signoff run signoff/sar8.toml --only drc,lvs,pex,rebuilt`
+and `signoff extract signoff/sar8.toml sar8 comparator sarlogic dac`, each
+under `taskset -c 7` (one core). Table 6 gives the times of that run.
+
+| Step | Time (s) |
+|---|---|
+| `make layout`, every cell, the logic's flow reused | 80.8 |
+| sar8's generator alone, xschem's netlist included | 0.2 |
+| `signoff run --only drc,lvs,pex`, 12 cells with sar8 | 41.5 |
+| the same, 11 cells without sar8 | 27.8 |
+| `signoff extract` of sar8 | 5.2 |
+| layout rule on sar8 | 0.5 |
+
+The 2-core CI run with sar8 was not made.
