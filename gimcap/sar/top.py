@@ -218,6 +218,11 @@ class Step:
         return self.a - pad, self.b + self.reach_um + pad
 
 
+def logic_pin(net: str) -> str:
+    """The logic's pin of a step net: FP3 is FP[3]."""
+    return f"{net[:2]}[{net[2:]}]"
+
+
 def logic_offset(dac_pins: dict[str, float], logic_pins: dict[str, float]) -> float:
     """The logic's x that makes the two longest step wires, FP1 and FN1, equal."""
     total = dac_pins["FP1"] + dac_pins["FN1"] - logic_pins["FP1"] - logic_pins["FN1"]
@@ -396,11 +401,7 @@ def draw(name: str, cell_dir: Path | str, blocks_dir: Path | str | None = None,
 
     # logic under the dac, its step wires of equal length
     dac_pins = {net: array.pin(net)[0] for net in STEP_NETS}
-    logic_pins = {net: logic.labels[f"{net[:2]}[{net[2:]}]"][0] if f"{net[:2]}[{net[2:]}]" in logic.labels
-                  else None for net in STEP_NETS}
-    absent = [net for net, x in logic_pins.items() if x is None]
-    if absent:
-        raise TopError(f"block sarlogic has no pin label {', '.join(f'{n[:2]}[{n[2:]}]' for n in absent)}")
+    logic_pins = {net: logic.pin(logic_pin(net))[0] for net in STEP_NETS}
     logic_x = logic_offset(dac_pins, logic_pins)
     steps = plan_steps(dac_pins, {net: pdk.snap_um(x + logic_x) for net, x in logic_pins.items()})
     step_wires, y_logic = route_steps(band_plan(steps), dac_box.bottom)
@@ -420,7 +421,7 @@ def draw(name: str, cell_dir: Path | str, blocks_dir: Path | str | None = None,
     over = {"CMPP": pdk.snap_um(cmp_box.top + EDGE_GAP_UM + PAD_UM / 2),
             "CMPN": pdk.snap_um(cmp_box.top + EDGE_GAP_UM + PAD_UM / 2 + RUN_PITCH_UM + 0.4)}
     for net in LONG_NETS:
-        pin_x, pin_y = logic.pin(net)
+        _, pin_y = logic.pin(net)
         wire = Wire(net)
         if net == "CKC":
             track = comparator.shape_under("CLK", "met3")
