@@ -40,7 +40,8 @@ STEP_M2_W_UM  = 0.26                 # as wide as the logic's pin wires
 STEP_M4_W_UM  = dac.WIRE_W_UM        # as wide as the dac's pin wires
 RUN_PITCH_UM  = 0.9                  # met3 runs of the step channel; also a meander's depth
 LONG_W_UM     = 0.4                  # met4 of CKC, CMPP, CMPN and CLK
-LONG_PITCH_UM = 1.0
+LONG_PITCH_UM = 4.0                  # apart, for little coupling between CKC, CMPP and CMPN
+LONG_GAP_UM   = 2.0                  # the dac's edge to the nearest of them
 TOP_W_UM      = dac.TOP_W_UM
 INPUT_W_UM    = 0.4                  # met4 onto the comparator's input strips
 PORT_W_UM     = 0.3
@@ -416,12 +417,16 @@ def draw(name: str, cell_dir: Path | str, blocks_dir: Path | str | None = None,
         geo.label(top, "met4", net, x, dac_box.bottom - 0.3)
         wires[net] = wire
 
-    # comparator's outputs and clock around the dac's west end
-    west_x = {net: pdk.snap_um(dac_box.left - 1.0 - k * LONG_PITCH_UM) for k, net in enumerate(LONG_NETS)}
-    over = {"CMPP": pdk.snap_um(cmp_box.top + EDGE_GAP_UM + PAD_UM / 2),
-            "CMPN": pdk.snap_um(cmp_box.top + EDGE_GAP_UM + PAD_UM / 2 + RUN_PITCH_UM + 0.4)}
+    # comparator's outputs and clock around the dac's west end, kept apart down to
+    # the logic, where the lowest and highest pins' wires step in to their pins
+    west_x = {net: pdk.snap_um(dac_box.left - LONG_GAP_UM - k * LONG_PITCH_UM) for k, net in enumerate(LONG_NETS)}
+    over = {"CMPP": pdk.snap_um(cmp_box.top + EDGE_GAP_UM + PAD_UM / 2)}
+    over["CMPN"] = pdk.snap_um(over["CMPP"] + LONG_PITCH_UM)
+    by_height = sorted(LONG_NETS, key=lambda net: logic.pin(net)[1])
+    step_x = pdk.snap_um(logic_box.left - 1.5)
     for net in LONG_NETS:
         _, pin_y = logic.pin(net)
+        run_y = pdk.snap_um(pin_y + (by_height.index(net) - 1) * LONG_PITCH_UM)
         wire = Wire(net)
         if net == "CKC":
             track = comparator.shape_under("CLK", "met3")
@@ -437,9 +442,16 @@ def draw(name: str, cell_dir: Path | str, blocks_dir: Path | str | None = None,
             wire.add("met3", xo, over[net], west_x[net], over[net], TRACK_W_UM)
             y_start = over[net]
         pad3(top, west_x[net], y_start)
-        wire.add("met4", west_x[net], y_start, west_x[net], pin_y, LONG_W_UM)
-        pad3(top, west_x[net], pin_y)
-        wire.add("met3", west_x[net], pin_y, logic_box.left + 0.5, pin_y, TRACK_W_UM)
+        wire.add("met4", west_x[net], y_start, west_x[net], run_y, LONG_W_UM)
+        pad3(top, west_x[net], run_y)
+        if run_y != pin_y:
+            wire.add("met3", west_x[net], run_y, step_x, run_y, TRACK_W_UM)
+            pad3(top, step_x, run_y)
+            wire.add("met4", step_x, run_y, step_x, pin_y, LONG_W_UM)
+            pad3(top, step_x, pin_y)
+            wire.add("met3", step_x, pin_y, logic_box.left + 0.5, pin_y, TRACK_W_UM)
+        else:
+            wire.add("met3", west_x[net], pin_y, logic_box.left + 0.5, pin_y, TRACK_W_UM)
         wire.draw(top)
         geo.label(top, "met4", net, west_x[net], (dac_box.top + dac_box.bottom) / 2)
         wires[net] = wire

@@ -80,10 +80,13 @@ two differ by more than 0.01 um. Section 7 gives their capacitance.
 ### 4.3 Comparator clock and outputs
 
 CKC leaves the comparator's CLK track at its west end in met3. CMPP and
-CMPN rise in met4 from their tracks to just north of the comparator and turn
-west in met3. All three turn south in met4 1.0, 2.0 and 3.0 um west of the
-DAC block's edge, run down past the block and turn east in met3 to the
-logic's west pins. They never cross the DAC block. The build checks every
+CMPN rise in met4 from their tracks to north of the comparator and turn west
+in met3, 4.0 um apart. All three turn south in met4 2.0, 6.0 and 10.0 um
+west of the DAC block's edge, run down past the block and turn east in met3
+towards the logic's west pins, 5.36 um apart. The wires to the lowest and
+highest pins step to their pins 1.5 um from the logic. They never cross the
+DAC block. The 4.0 um spacing keeps the three nets' coupling to each other
+small (section 7). The build checks every
 segment of the three wires against the keep-out boxes of the DAC block's
 metadata (the cdac, both top-plate spines and both sampling switches) and
 fails on any overlap. Table 3 gives their lengths, counted as in section
@@ -91,9 +94,9 @@ fails on any overlap. Table 3 gives their lengths, counted as in section
 
 | Net | Length (um) |
 |---|---|
-| CKC | 271.95 |
-| CMPP | 297.45 |
-| CMPN | 319.69 |
+| CKC | 273.95 |
+| CMPP | 313.45 |
+| CMPN | 339.09 |
 
 ### 4.4 Clock
 
@@ -138,8 +141,8 @@ figures of the run of section 9.
 
 | Figure | Value |
 |---|---|
-| size | 165.24 x 214.05 um |
-| area (sar8.area_um2, the specification's stretch row: 40000 um2 at most) | 35370 um2 |
+| size | 172.24 x 216.75 um |
+| area (sar8.area_um2, the specification's stretch row: 40000 um2 at most) | 37333 um2 |
 | matched rows and arrays checked by the layout rule | 44 MOS rows (116 gates), 1 MIM array |
 | gates in guard rings | 344 |
 | standard-cell gates left out by the layout rule | 1509 |
@@ -155,22 +158,48 @@ alone.
 
 | Net | sar8 (fF) | in the blocks (fF) | wire's share (fF) |
 |---|---|---|---|
-| CKC | 61.74 | 16.72 comparator, 12.46 logic | 32.56 |
-| CMPP | 48.66 | 2.28 comparator, 3.85 logic | 42.52 |
-| CMPN | 49.20 | 2.28 comparator, 2.71 logic | 44.21 |
+| CKC | 52.14 | 16.72 comparator, 12.46 logic | 22.96 |
+| CMPP | 31.68 | 2.28 comparator, 3.85 logic | 25.55 |
+| CMPN | 39.32 | 2.28 comparator, 2.71 logic | 34.33 |
 | FP1 to FP7, FN1 to FN7 | 13.98 to 32.17 | 5.02 to 19.45 dac, 1.58 to 4.80 logic | 6.30 to 9.60 |
-| CLK | 80.42 | 39.21 dac, 9.56 logic | 31.65 |
+| CLK | 80.65 | 39.21 dac, 9.56 logic | 31.88 |
 
-The three long wires carry 0.12 to 0.14 fF a micrometre. The other
-floorplan, with the logic beside the comparator, was not drawn or
-extracted. In it the fourteen step wires would run around the DAC block and
-the three comparator nets would be short. At the same capacitance a
-micrometre, a step wire of 200 um would carry about 24 to 28 fF, each of
-the fourteen made as long as the longest. Each decision raises CKC and one
-of CMPP and CMPN, so the drawn floorplan charges 75 to 77 fF of long wire a
-decision. A step raises one step wire, once a conversion. The choice of
-floorplan therefore moves both the decision time and the wiring power, and
-only a drawn and extracted second floorplan can settle it.
+Table 6 gives the capacitance between the three nets. A first layout ran
+them 1.0 um apart (commit 5da9280). There CMPP carried 20.77 fF to CMPN and
+14.37 fF to CKC out of its 48.66 fF, and CMPN 20.77 fF out of 49.20 fF. An
+edge on one net moves an undriven other by the ratio of their coupling to
+its total, here up to 43 %, and the comparator's outputs are held only by
+its output inverters (0.42 and 0.84 um wide). At 4.0 um the same couplings
+are about a third as large. The blocks' own
+extractions hold 0.58 fF or less between any two of these nets. The step
+wires, 0.56 um apart in the channel, couple up to 4.26 fF to a
+neighbouring step wire.
+
+| Pair | 1.0 um apart (fF) | 4.0 um apart (fF) |
+|---|---|---|
+| CKC and CMPP | 14.37 | 4.84 |
+| CKC and CMPN | 3.00 | 1.29 |
+| CMPP and CMPN | 20.77 | 6.67 |
+
+The three long wires carry 0.08 to 0.10 fF a micrometre as drawn, and
+carried 0.12 to 0.14 fF a micrometre 1.0 um apart. The other floorplan,
+with the logic beside the comparator, was not drawn or extracted, and the
+following figures for it are estimates from these extractions. In it, the
+step wires would run round one end of the DAC block. The wire of whichever
+extreme pin lies far from that end (FN1 at x 0.93 um or FP1 at 120.87 um)
+would run about 135 um along the block's south edge and 96 um up its side
+before reaching the logic, at least 231 um, and the other thirteen would be
+made as long. At 0.08 to 0.14 fF a micrometre each would carry 18 to 32 fF
+or more.
+
+A conversion raises CKC eight times and CMPP or CMPN once at each of the
+eight decisions. In the drawn floorplan that charges 48.5 to 57.3 fF of
+wire a decision, 390 to 460 fF a conversion. The other floorplan would raise
+at most seven step wires a conversion, 130 to 226 fF or more, besides short
+comparator nets, and would move the wire delay from the comparator's outputs
+to the steps. On this estimate the other floorplan moves less charge. It
+has no extracted figures, so the drawn floorplan, the plan's first, stands
+until the other is drawn and extracted.
 
 ## 8. Top-plate balance
 
@@ -188,7 +217,7 @@ comparator's own extraction holds 2.7467 fF between INP and INN.
 The figures above come from the build of commit 5da9280 in the work tree:
 `make layout`, then `signoff run signoff/sar8.toml --only drc,lvs,pex,rebuilt`
 and `signoff extract signoff/sar8.toml sar8 comparator sarlogic dac`, each
-under `taskset -c 7` (one core). Table 6 gives the times of that run.
+under `taskset -c 7` (one core). Table 7 gives the times of that run.
 
 | Step | Time (s) |
 |---|---|
