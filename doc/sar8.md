@@ -214,18 +214,20 @@ comparator's own extraction holds 2.7467 fF between INP and INN.
 
 ## 9. Runs
 
-The figures above come from the build of commit 5da9280 in the work tree:
-`make layout`, then `signoff run signoff/sar8.toml --only drc,lvs,pex,rebuilt`
-and `signoff extract signoff/sar8.toml sar8 comparator sarlogic dac`, each
-under `taskset -c 7` (one core). Table 7 gives the times of that run.
+The figures above come from the build of commit 47a4a78 in the work tree,
+but for the 1.0 um column of Table 6, which comes from that of commit
+5da9280: `make layout`, then `signoff run signoff/sar8.toml --only
+drc,lvs,pex,rebuilt`, `signoff extract signoff/sar8.toml sar8 comparator
+sarlogic dac` and `make wiring`, each under `taskset -c 7` (one core).
+Table 7 gives the times of the runs on commit 47a4a78.
 
 | Step | Time (s) |
 |---|---|
-| `make layout`, every cell, the logic's flow reused | 80.8 |
+| `make layout`, every cell, the logic's flow reused | 73.6 |
 | sar8's generator alone, xschem's netlist included | 0.2 |
-| `signoff run --only drc,lvs,pex`, 12 cells with sar8 | 41.5 |
-| the same, 11 cells without sar8 | 27.8 |
-| `signoff extract` of sar8 | 5.2 |
-| layout rule on sar8 | 0.5 |
+| `signoff run --only drc,lvs,pex`, 12 cells with sar8 | 35.7 |
+| the same, 11 cells without sar8 | 27.0 |
+| `signoff extract` of sar8 | 5.5 |
+| layout rule on sar8 | 0.4 |
 
 The 2-core CI run with sar8 was not made.
