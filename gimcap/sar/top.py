@@ -27,9 +27,9 @@ STEPS     = 7
 # instance -> block cell, as in the schematic
 BLOCKS = {"XDAC": "dac", "XCMP": "comparator", "XLOGIC": "sarlogic"}
 
-PORTS  = ["VINP", "VINN", "CLK"] + [f"DOUT[{k}]" for k in range(8)] + ["DONE", "VDD", "VSS"]
+PORTS     = ["VINP", "VINN", "CLK"] + [f"DOUT[{k}]" for k in range(8)] + ["DONE", "VDD", "VSS"]
 STEP_NETS = [f"FP{k}" for k in range(1, STEPS + 1)] + [f"FN{k}" for k in range(1, STEPS + 1)]
-PROBED = ["TOPP", "TOPN", "CKC", "CMPP", "CMPN"] + STEP_NETS
+PROBED    = ["TOPP", "TOPN", "CKC", "CMPP", "CMPN"] + STEP_NETS
 LONG_NETS = ("CKC", "CMPP", "CMPN")
 
 # ---- layout ----------------------------------------------------------------

@@ -217,7 +217,7 @@ comparator's own extraction holds 2.7467 fF between INP and INN.
 The figures above come from the build of commit 47a4a78 in the work tree,
 but for the 1.0 um column of Table 6, which comes from that of commit
 5da9280: `make layout`, then `signoff run signoff/sar8.toml --only
-drc,lvs,pex,rebuilt`, `signoff extract signoff/sar8.toml sar8 comparator
+drc,lvs,pex`, `signoff extract signoff/sar8.toml sar8 comparator
 sarlogic dac` and `make wiring`, each under `taskset -c 7` (one core).
 Table 7 gives the times of the runs on commit 47a4a78.
 
