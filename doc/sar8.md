@@ -181,25 +181,36 @@ neighbouring step wire.
 | CKC and CMPN | 3.00 | 1.29 |
 | CMPP and CMPN | 20.77 | 6.67 |
 
-The three long wires carry 0.08 to 0.10 fF a micrometre as drawn, and
-carried 0.12 to 0.14 fF a micrometre 1.0 um apart. The other floorplan,
-with the logic beside the comparator, was not drawn or extracted, and the
-following figures for it are estimates from these extractions. In it, the
-step wires would run round one end of the DAC block. The wire of whichever
-extreme pin lies far from that end (FN1 at x 0.93 um or FP1 at 120.87 um)
-would run about 135 um along the block's south edge and 96 um up its side
-before reaching the logic, at least 231 um, and the other thirteen would be
-made as long. At 0.08 to 0.14 fF a micrometre each would carry 18 to 32 fF
-or more.
+The other floorplan, with the logic beside the comparator, was laid out
+once as a study outside the project, on the blocks of the same build, and
+extracted by Magic with the commands of signoff's extraction, which give the
+drawn sar8's figures of Table 5 to every printed digit. The study places
+the logic block, mirrored top to bottom, east of the comparator on the DAC
+block's north edge, with CKC, CMPP and CMPN running straight to its west
+pins and the fourteen step wires running round the DAC block's east end,
+each 270.78 um long. It has no rings, supply taps, ports or CLK route, and
+it was not run through DRC or LVS. Its logic block stands over the DAC
+block's VINN pin, which would have to pass over the logic in met5 or round
+it. Table 7 compares the two.
 
-A conversion raises CKC eight times and CMPP or CMPN once at each of the
-eight decisions. In the drawn floorplan that charges 48.5 to 57.3 fF of
-wire a decision, 390 to 460 fF a conversion. The other floorplan would raise
-at most seven step wires a conversion, 130 to 226 fF or more, besides short
-comparator nets, and would move the wire delay from the comparator's outputs
-to the steps. On this estimate the other floorplan moves less charge. It
-has no extracted figures, so the drawn floorplan, the plan's first, stands
-until the other is drawn and extracted.
+| Figure | Drawn | Study, logic beside the comparator |
+|---|---|---|
+| CKC, CMPP, CMPN length (um) | 273.95, 313.45, 339.09 | 14.78, 45.90, 22.54 |
+| CKC (fF) | 52.14 | 31.01 |
+| CMPP, CMPN (fF) | 31.68, 39.32 | 10.64, 7.24 |
+| step wire length (um) | 76.43 | 270.78 |
+| step wires (fF) | 13.98 to 32.17, 281.68 in all | 45.81 to 55.22, 693.28 in all |
+| bounding box before the rings (um2) | 33691 | 31061 |
+
+A conversion raises CKC eight times, CMPP or CMPN once at each of the eight
+decisions, and FPk or FNk once for each k from 1 to 7. On the capacitances
+of Table 7 that is 808 to 876 fF a conversion as drawn and 648 to 685 fF in
+the study, 123 to 229 fF less. At 1.8 V and 20 MS/s the difference is 8 to
+15 uW. The study also takes the comparator's outputs from 31.68 and 39.32 fF
+to 10.64 and 7.24 fF, while each step wire's load grows to 45.81 to 55.22
+fF. These extracted figures favour the logic beside the comparator. The
+drawn floorplan is kept here because it is the one that is signed off. The
+study's floorplan still lacks a route for VINN and its own sign-off.
 
 ## 8. Top-plate balance
 
@@ -219,7 +230,7 @@ but for the 1.0 um column of Table 6, which comes from that of commit
 5da9280: `make layout`, then `signoff run signoff/sar8.toml --only
 drc,lvs,pex`, `signoff extract signoff/sar8.toml sar8 comparator
 sarlogic dac` and `make wiring`, each under `taskset -c 7` (one core).
-Table 7 gives the times of the runs on commit 47a4a78.
+Table 8 gives the times of the runs on commit 47a4a78.
 
 | Step | Time (s) |
 |---|---|
