@@ -4,7 +4,6 @@
 
 import copy
 import json
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -96,7 +95,8 @@ def clipped(gds: Path, out: Path, metal: str, depth_um: float) -> Path:
     cell = layout.cell("sar8")
     south = cell.dbbox().bottom
     index = layout.layer(*pdk.LAYERS[metal])
-    region = db.Region(cell.shapes(index)) - db.Region(db.DBox(-1e4, south - 1, 1e4, south + depth_um).to_itype(layout.dbu))
+    strip = db.DBox(-1e4, south - 1, 1e4, south + depth_um).to_itype(layout.dbu)
+    region = db.Region(cell.shapes(index)) - db.Region(strip)
     cell.shapes(index).clear()
     cell.shapes(index).insert(region)
     layout.write(str(out))
@@ -240,7 +240,6 @@ def test_cell_shared_by_two_blocks_fails(tmp_path):
     layout.read(str(blocks / "gds" / "comparator.gds"))
     layout.cell("comparator").insert(db.CellInstArray(layout.create_cell("unit").cell_index(), db.Trans()))
     layout.write(str(blocks / "gds" / "comparator.gds"))
-    shutil.copy(blocks / "gds" / "comparator.gds", tmp_path / "other.gds")
     layout = db.Layout()
     layout.read(str(blocks / "gds" / "dac.gds"))
     layout.cell("dac").insert(db.CellInstArray(layout.create_cell("unit").cell_index(), db.Trans()))
