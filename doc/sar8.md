@@ -241,4 +241,8 @@ Table 8 gives the times of the runs on commit 47a4a78.
 | `signoff extract` of sar8 | 5.5 |
 | layout rule on sar8 | 0.4 |
 
-The 2-core CI run with sar8 was not made.
+A whole `signoff run signoff/sar8.toml` on the same build, after `make
+equivalence rules weights overstress tables`, ended SIGNOFF OPEN in 43.1
+minutes on one core. Every committed view equalled the build's, the stretch
+row area was met at 37333.02 um2, and all five faults were caught. The
+2-core CI run with sar8 was not made.
