@@ -13,10 +13,11 @@ are the design review of the plan (F1 to F11), the second reading of the plan
 changed plan (H1 to H5), the second review of the built cells (J1 to J8) and
 the review of the plan for the SAR logic and the DAC block (K1 to K8). Case
 L1 comes from the third review of the built cells and case M2 from the review
-of the plan for the transfer study, the top and the ADC's testbenches; the
-other cases of those two reviews (L2, M1, M3 to M5) wait for the parts they
-concern and are not listed yet. Cases N1 to N10 were found while the SAR
-logic block was built (section 10).
+of the plan for the transfer study, the top and the ADC's testbenches, and
+case M5 from the same review with the top; the other cases of those two
+reviews (L2, M1, M3, M4) wait for the parts they concern and are not listed
+yet. Cases N1 to N12 were found while the SAR logic block was built (section
+10), and cases P1 to P4 while the top was laid out (section 11).
 Where a part that covers a case is not built yet, the last column reads
 "Owed:" with the name of that part, and that part of the case has no test
 yet. A figure names the run that made it.
@@ -222,16 +223,18 @@ Table 1 gives every case with its fix and its cover.
        withholds valid at each decision.
      - CI withholds decision 1 at ss_cold: the code is 1 LSB from the ideal
        and the later decisions resolve (row logic_withheld_error). ``make
-       logic`` withholds each decision at every corner; it was not run on
-       the final block.
+       logic`` withheld each decision at every corner with CLK high 9 and
+       11 ns: 1 LSB each, DONE 37.77 ns at worst at ss_cold (SAR logic
+       datasheet, Table 14).
    * - R5
      - The CLK high time is not stated.
      - medium
      - The CLK high time is stated with its tolerance, the timeout is sized for
        the shortest low time, and the conversion testbench runs at both limits.
      - The logic's rows run with CLK high 11 ns, the shortest low time
-       (39 ns), and ``make logic`` at 9 and 11 ns. Owed: the conversion
-       testbench and the datasheet of sar8.
+       (39 ns), and ``make logic`` ran at 9 and 11 ns at every corner (SAR
+       logic datasheet, Table 14). Owed: the conversion testbench and the
+       datasheet of sar8.
    * - G1
      - TOPP and TOPN leave the CDAC at its outer corners, 115 um apart, with
        about 60 um of route on each comparator input.
@@ -498,8 +501,9 @@ Table 1 gives every case with its fix and its cover.
      - Late answers 0.1 ns after the limit at decisions 1 and 4 at ff_cold on
        an earlier block, and at 0.1 and 0.25 ns at ss_cold on a Yosys
        netlist outside the project: eight CKC rises and the code within 1
-       LSB. ``make logic`` answers each decision late; not run on the final
-       block.
+       LSB. ``make logic`` answered each decision 0.1 ns late at every corner
+       on the final block: the right code and eight CKC rises each (SAR
+       logic datasheet, Table 14).
    * - K3
      - The steps settle about 26 % slower cold than hot at ff while the delay
        cells change about 2 %, so a delay sized at ff_hot would leave about
@@ -597,6 +601,22 @@ Table 1 gives every case with its fix and its cover.
      - The tables stage of every CI run (its time in Table 4);
        ``tests/test_loop.py`` (missing, garbled and incomplete tables) and
        ``tests/test_tables.py``. Owed: the adc testbench reading them.
+   * - M5
+     - CMPP, CMPN and CKC run about 250 um around the DAC block (some 40 fF
+       each), so the comparator's output inverter rises in 0.36 ns instead
+       of 0.07 ns at ss_cold and each wire costs about 21 uW.
+     - high
+     - The floorplan of the plan was drawn: the three wires are 273.95,
+       313.45 and 339.09 um long and add 22.96, 25.55 and 34.33 fF of
+       extracted wiring (datasheet "ADC top (sar8)", section 7). A study
+       outside the project with the logic beside the comparator gave 8 to
+       15 uW less wiring charge but has no sign-off. The wires are not yet
+       counted in the decision time or the power shares, and the
+       comparator's output stage is not sized for them.
+     - The sign-off run of sar8 (drc, lvs, pex) and ``tests/test_top.py``
+       (the wires kept off the MIM array, spines and switches). Owed: the
+       conversion testbench (decision time and power) and the comparator's
+       output stage.
 
 3. CDAC floorplan report
 ========================
@@ -747,7 +767,7 @@ section 7. The 2-core runs were made under
 
 .. list-table:: Table 4. Wall time of each CI stage
    :header-rows: 1
-   :widths: 18 8 8 8 8 8 8 8 8 8 8
+   :widths: 16 7 7 7 7 7 7 7 7 7 7 7
 
    * - Stage
      - 8 cores, first build of the CDAC
@@ -759,6 +779,7 @@ section 7. The 2-core runs were made under
      - 2 cores, with the comparator cell (commit 1ad31d5)
      - 2 cores, with the transfer study (commit 38e4afa)
      - 2 cores, with the SAR logic (commit 1dd41f5)
+     - 2 cores, with the top (commit 22b3168)
      - Target, 2 cores
    * - install (venv of requirements.lock)
      - 27 s
@@ -770,6 +791,7 @@ section 7. The 2-core runs were made under
      - 25 s
      - 23 s
      - 28 s
+     - 24 s
      - 4 min with pytest
    * - pytest
      - 1 s (tests of the loop only)
@@ -785,6 +807,7 @@ section 7. The 2-core runs were made under
        cell's 59 tests are the change)
      - 230 s (901 tests)
      - 271 s (1068 tests)
+     - 232 s (1150 tests)
      - with install
    * - layouts
      - 2 s
@@ -799,6 +822,8 @@ section 7. The 2-core runs were made under
      - 72 s (ten cells and the decks of the transfer study)
      - 155 s (eleven cells; the SAR logic's synthesis and flow are
        most of it)
+     - 120 s (twelve cells; the SAR logic's flow reused from
+       its committed views)
      - 6 min (every layout and netlist, logic block included)
    * - equivalence (``make equivalence``: the Yosys proof of the SAR logic)
      - not built
@@ -809,6 +834,7 @@ section 7. The 2-core runs were made under
      - not built
      - not built
      - not built
+     - 1 s
      - 1 s
      - not budgeted
    * - rules (``make rules``)
@@ -821,6 +847,7 @@ section 7. The 2-core runs were made under
      - under 1 s
      - 1 s
      - 2 s
+     - 1 s
      - not budgeted
    * - weights (``signoff extract``, 2 ngspice runs of 24 and 5 AC analyses, and
        the TOPP to TOPN coupling)
@@ -833,6 +860,7 @@ section 7. The 2-core runs were made under
      - 2 s
      - 2 s
      - 3 s
+     - 2 s
      - not budgeted
    * - overstress (``make overstress``: ``signoff extract`` of two cells and
        four ngspice runs of 313 ns, two at a time)
@@ -845,6 +873,7 @@ section 7. The 2-core runs were made under
      - 31 s
      - 33 s
      - 41 s
+     - 31 s
      - not budgeted
    * - wiring (``make wiring``: ``signoff extract`` of the comparator and its
        wiring report)
@@ -857,6 +886,7 @@ section 7. The 2-core runs were made under
      - 1 s
      - 3 s
      - 5 s
+     - 7 s
      - not budgeted
    * - tables (``make tables``: ``signoff extract`` of two cells and five decks
        at six corners, two at a time)
@@ -870,6 +900,7 @@ section 7. The 2-core runs were made under
      - 188 s (163 s on commit f8459b0 after the hold and steps decks were
        shortened, alone on the machine)
      - 213 s
+     - 161 s
      - 3 min (corner tables)
    * - signoff run
      - 12 s (drc, lvs, pex of 2 cells, rebuilt views, 2 faults)
@@ -888,6 +919,9 @@ section 7. The 2-core runs were made under
      - 1724 s: drc, lvs, pex of 11 cells (51 s), the testbenches (951
        s, of which the SAR logic's two decks 321 s and 178 s), 5 faults
        (773 s)
+     - 1670 s: drc, lvs, pex of 12 cells (64 s), the testbenches (781
+       s, of which the SAR logic's two decks 265 s and 128 s), 5 faults
+       (888 s)
      - 6 min (drc, lvs, pex of every cell) and 17 min (faults)
    * - adc, comparator and conversion testbenches
      - not built
@@ -899,6 +933,7 @@ section 7. The 2-core runs were made under
      - comparator in the signoff run; adc and conversion not built
      - comparator in the signoff run; adc and conversion not built
      - SAR logic in the signoff run; adc and conversion not built
+     - as at 1dd41f5
      - 18 min
    * - total
      - 52 s
@@ -910,7 +945,17 @@ section 7. The 2-core runs were made under
      - 1392 s
      - 1841 s
      - 2444 s
+     - 2249 s
      - 51 min
+
+The CI run of commit 22b3168 adds the top, sar8: its layout, its drc, lvs
+and pex, its top-plate balance report and its picture. It took 2249 s, 37
+minutes of the 60, while runs outside CI kept two to four of the other six
+cores busy. sar8's layout takes 0.2 s and its share of drc, lvs
+and pex about 9 s of one core (datasheet "ADC top (sar8)", section 9). In
+this run the logic's two decks took 265 s and 128 s of one core, 6.6
+core-minutes, within the 7 that they were given. Install and pytest took 256
+s, over the plan's 3 minutes.
 
 The CI run of commit 1dd41f5 adds the SAR logic: its synthesis and flow in
 the layouts, the equivalence proof, and its two testbenches and its cell in
@@ -1439,8 +1484,9 @@ logic (sarlogic)" gives the runs.
      - Runs outside the project on a Yosys netlist of an earlier form of the
        RTL with this end: at ss_cold answers 2.95 to 3.15 ns after CKC rose
        against a limit of about 3.2 ns, and 0.1 and 0.25 ns after the limit,
-       and at ff_cold 2.2 ns after CKC rose; eight CKC rises each. Owed: the
-       late answers of ``make logic`` on the final block.
+       and at ff_cold 2.2 ns after CKC rose; eight CKC rises each. The late
+       answers of ``make logic`` on the final block, 0.1 ns after the limit
+       at every decision and corner (SAR logic datasheet, Table 14).
    * - N3
      - The combinational equivalence proof with cut registers passed a
        register moved to the next decision's clock gate and one half of the
@@ -1516,4 +1562,74 @@ logic (sarlogic)" gives the runs.
      - ``tests/test_logicbench.py`` (campaigns of both sets on two workers
        with a fixed deck run, a figure past its bound, a missing netlist,
        the order of the full set).
+   * - N11
+     - Sample 26 of the 64-code sine lies 2 uV under the transition into
+       code 29. The stand-in CDAC reads its pins a few uV off the rails, so
+       the conversion gave 29 against 28 at ff_cold with CLK high 9 and 11
+       ns (``make logic``). The same sample alone gave 29 again and, moved
+       0.1 mV down, 28.
+     - medium
+     - A sine sample within 0.1 mV of a transition is moved 0.1 mV from it
+       on its own side (samples 26 and 58 of 64). The CI's two codes and
+       four codes are not moved. The 64-code decks were not run again.
+     - ``tests/test_logicbench.py`` (a sample 0.0999 and 0.1001 mV from a
+       transition on both sides, and every sample of the 64 codes).
+   * - N12
+     - ngspice's dynamic gmin stepping failed at tt_hot before true gmin
+       stepping found the operating point, and the run's warning voided
+       every tt_hot run of ``make logic``.
+     - medium
+     - A failed dynamic gmin step no longer voids a run when a later line
+       says that true gmin or source stepping completed. Any other warning
+       still does. The four tt_hot runs were made again.
+     - ``tests/test_spice.py`` (both completions, a later failure, no
+       later line, a completion before the failure).
 
+11. ADC top
+===========
+
+Laying out sar8 found the cases of Table 12. The datasheet "ADC top (sar8)"
+gives the runs.
+
+.. list-table:: Table 12. Cases found in laying out the top
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - With CKC, CMPP and CMPN 1.0 um apart around the DAC block, the
+       extraction gave 20.77 fF between CMPP and CMPN and 14.37 fF between
+       CKC and CMPP, up to 43 % of a net's total. The comparator's outputs
+       are held only by its small output inverters.
+     - high
+     - The three wires run 4.0 um apart: 6.67 and 4.84 fF.
+     - The sign-off run of sar8 and the datasheet's Table 6. Owed: the
+       conversion testbench, which runs the coupled wires.
+   * - P2
+     - Bottom-plate nets labelled BP_g and BN_g came out of the extraction
+       under two kinds of name, by label for the groups that share a drive
+       and by schematic path for the others, so a testbench could not reach
+       all 24 alike.
+     - medium
+     - The labels carry the flattened schematic's names (XDAC_BP_g); all 24
+       come out as xdac_bp_g and xdac_bn_g.
+     - ``tests/test_top.py`` (each probed net labelled once).
+   * - P3
+     - The layout rule judged the logic block's standard-cell gates, which
+       have no dummies or guard rings, and failed sar8.
+     - medium
+     - The logic block's metadata gives its box, and the rule leaves out
+       the gates inside it (1509 on sar8).
+     - ``tests/test_rules.py`` (the box's gates left out, a gate outside
+       it still judged).
+   * - P4
+     - The step wires run 0.56 um apart in the channel under the DAC block
+       and couple up to 4.26 fF to a neighbour.
+     - low
+     - None. A step wire is driven by the logic's output gate while its
+       neighbour moves.
+     - The datasheet's section 7.

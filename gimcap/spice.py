@@ -29,6 +29,8 @@ ERROR_PATTERNS = (
     r"can't find model",
 )
 _ERROR_RE = re.compile("|".join(ERROR_PATTERNS), re.IGNORECASE)
+_GMIN_FAILED_RE    = re.compile(r"^\s*warning: dynamic gmin stepping failed\s*$", re.IGNORECASE)
+_STEPPING_DONE_RE  = re.compile(r"^\s*note: (true gmin|source) stepping completed\s*$", re.IGNORECASE)
 _FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 
 PASSIVE_CORNERS = ("typ", "low", "high")
@@ -143,8 +145,16 @@ def parse_figures(text: str) -> dict[str, float]:
 def errors_in(text: str, allow_warnings: tuple[str, ...] = ()) -> list[str]:
     """Lines of ngspice output that void a run, less those matching `allow_warnings`."""
     allowed = [re.compile(pattern, re.IGNORECASE) for pattern in allow_warnings]
-    return [line.strip() for line in text.splitlines()
-            if _ERROR_RE.search(line) and not any(a.search(line) for a in allowed)]
+    lines = text.splitlines()
+    bad = []
+    for number, line in enumerate(lines):
+        if not _ERROR_RE.search(line) or any(a.search(line) for a in allowed):
+            continue
+        # a failed gmin method that a later method completed leaves a converged operating point
+        if _GMIN_FAILED_RE.search(line) and any(_STEPPING_DONE_RE.search(later) for later in lines[number + 1:]):
+            continue
+        bad.append(line.strip())
+    return bad
 
 
 def run(deck: str, run_dir: Path | str, *, expect: list[str] | tuple[str, ...] = (),

@@ -557,3 +557,21 @@ def test_the_full_set_starts_with_its_longest_decks():
     assert len(jobs) == 2 + 2 * 2 * len(lb.CORNERS)
     periods = sum(len(lb.FULL_RECORDS[name]()) for name, _, _ in jobs)
     assert periods == 356
+
+
+# ---- sine samples kept off the transitions ---------------------------------------
+
+@pytest.mark.parametrize("offset_v, moved_v", [(0.0999e-3, 0.1e-3), (-0.0999e-3, -0.1e-3), (0.1001e-3, 0.1001e-3),
+                                                (-0.1001e-3, -0.1001e-3), (0.0, 0.1e-3)])
+def test_a_sample_near_a_transition_is_moved_to_its_own_side(offset_v, moved_v):
+    transition = lb.transition_v(3)
+    assert lb.off_transitions(transition + offset_v) == pytest.approx(transition + moved_v, abs=1e-12)
+    assert lb.ideal_code(lb.off_transitions(transition + offset_v)) == lb.ideal_code(transition + moved_v)
+
+
+def test_the_sine_keeps_every_sample_off_the_transitions():
+    transitions = [(c / 128 - 1) * lb.FS_V for c in range(1, 256)]
+    for c in lb.sine_record(64):
+        assert min(abs(c.vin_v - t) for t in transitions) >= lb.SINE_GUARD_V - 1e-12, c.name
+    # the run of `make logic` that found it: sine26, 2 uV under code 29's transition
+    assert lb.ideal_code(lb.sine_record(64)[26].vin_v) == 28

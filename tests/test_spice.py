@@ -101,6 +101,21 @@ def test_errors_in_flags_void_lines():
     assert spice.errors_in("Note: Simulation executed from .control section\nvmid = 1.0\n") == []
 
 
+@pytest.mark.parametrize("later, void", [("Note: True gmin stepping completed", False),
+                                         ("Note: Source Stepping completed", False),
+                                         ("Warning: source stepping failed", True),
+                                         ("", True)])
+def test_a_failed_dynamic_gmin_counts_only_without_a_later_method(later, void):
+    text = f"Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n{later}\n"
+    bad = spice.errors_in(text)
+    assert ("Warning: Dynamic gmin stepping failed" in bad) == void
+
+
+def test_a_completed_method_before_the_failure_does_not_excuse_it():
+    text = "Note: True gmin stepping completed\nWarning: Dynamic gmin stepping failed\n"
+    assert spice.errors_in(text) == ["Warning: Dynamic gmin stepping failed"]
+
+
 def test_run_divider_hand_value(tmp_path):
     # v(mid) = 3 V x 1k / (2k + 1k) = 1 V; i(r2) = 1 V / 1 kohm = 1 mA
     figures = spice.run(DIVIDER, tmp_path / "run", expect=["v_mid", "i_r2"])

@@ -81,6 +81,11 @@ class Conversion:
     late: int = 0          # decision answered LATE_NS after its limit
 
 
+# The stand-in CDAC reads its pins a few uV off the rails, so a sample this
+# close to a transition may take either code; such a sample is moved out.
+SINE_GUARD_V = 0.1e-3
+
+
 def ideal_code(vin_v: float, fs_v: float = FS_V) -> int:
     """The stand-in CDAC's code: floor((vin / FS + 1) 128), clipped to 0 to 255."""
     return int(min(255, max(0, math.floor((vin_v / fs_v + 1) * 128))))
@@ -112,11 +117,20 @@ def withheld_record(decisions: tuple[int, ...] = tuple(range(1, DECISIONS + 1)),
     return record
 
 
+def off_transitions(vin_v: float, guard_v: float = SINE_GUARD_V, fs_v: float = FS_V) -> float:
+    """The input moved to guard_v from its nearest transition when it lies closer, on its own side."""
+    code = min(255, max(1, round((vin_v / fs_v + 1) * 128)))
+    transition = (code / 128 - 1) * fs_v
+    if abs(vin_v - transition) >= guard_v:
+        return vin_v
+    return transition + (guard_v if vin_v >= transition else -guard_v)
+
+
 def sine_record(codes: int = 4, samples: int = 64, signal_bin: int = 31) -> list[Conversion]:
     """Consecutive samples of a near-Nyquist sine 0.5 LSB inside the stand-in's full scale."""
     amplitude = FS_V * (1 - 0.5 / 128)
     x = amplitude * np.sin(2 * np.pi * signal_bin / samples * np.arange(codes) + 0.3)
-    return [Conversion(f"sine{n}", float(v)) for n, v in enumerate(x)]
+    return [Conversion(f"sine{n}", off_transitions(float(v))) for n, v in enumerate(x)]
 
 
 DECKS = {"logic":       ("sarlogic conversions", normal_record),

@@ -26,7 +26,7 @@ are given in the following table.
 | `make wiring` | Extracts the comparator, the DAC block and sar8 (`signoff extract`). It writes the wiring capacitance of each of the comparator's node pairs (build/reports/comparator-wiring.md, `python -m gimcap.comparator.wiring`), the block's top-plate capacitances (build/reports/dac-top-plates.md, `python -m gimcap.sar.topplates`) and sar8's top-plate balance (build/reports/sar8-balance.md, `python -m gimcap.sar.balance`), which `signoff run` holds equal to the committed copies in doc/. |
 | `make tables` | Extracts the DAC block and the comparator (`signoff extract`) and writes one corner table a corner under build/tables (`python -m gimcap.adc.tables`), at the six corners of the specification, with no mismatch: each top plate's capacitance against its voltage, each decision step's charge, the held plates of DC inputs, each decision's residue at the next comparison and the held samples of a 64-point near-Nyquist sine 0.5 dB under the corner's full scale. It then prints the large-signal loop's DNL, INL and SNDR on each table (`python -m gimcap.adc.loop`). Part of `make` and `make test`, before `signoff run`. |
 | `make transfer` | Outside CI. Runs `make tables`, then finds at ss_cold and ff_hot, by bisection of DC inputs to 0.05 LSB, nine transition levels of the extracted DAC block and comparator under a stand-in SAR controller (`python -m gimcap.adc.transfer`, about 170 runs), and holds the loop's levels to them within 0.1 LSB. Its last line is TRANSFER PASS or TRANSFER FAIL. |
-| `make logic` | Outside CI. Extracts sarlogic and runs its testbenches at transistor level under the stand-in comparator and CDAC (`python -m gimcap.sar.logicbench --full`): the conversions, every decision withheld and answered late at every corner and CLK high 9 and 11 ns, and 64 sine codes at ff_cold. Its last line is LOGIC PASS or LOGIC FAIL. |
+| `make logic` | Outside CI. Extracts sarlogic and runs its testbenches at transistor level under the stand-in comparator and CDAC (`python -m gimcap.sar.logicbench --full`): the conversions, every decision withheld and answered late at every corner and CLK high 9 and 11 ns, and 64 sine codes at ff_cold. Its last line is LOGIC PASS or LOGIC FAIL, and it ends LOGIC FAIL while the logic's power misses its share. |
 | `make logic-crossings` | Outside CI. The same block's CI withheld deck at the three crossings of signoff/crossings.toml. Its last line is LOGIC PASS or LOGIC FAIL. |
 | `make views` | Copies the netlists, symbols, layout digests, the SAR logic's final netlist, testbench decks, weight report, overstress report, wiring report, top-plate report and top-plate balance of the last build over the committed ones, after a change meant to alter them, and draws the floorplan pictures of the DAC block and of sar8 (doc/dac-floorplan.png, doc/sar8-floorplan.png, `python -m gimcap.sar.floorplan`). |
 | `make size` | The full comparator study (`python -m gimcap.comparator.study`), outside CI: each switching scheme in the order of preference, Optuna sizing at ss_cold and ff_hot, a 200-sample Monte Carlo of the chosen sizing at both corners, the offset prediction proof and pymoo's offset-power front. It writes doc/comparator-study.md, doc/comparator-front.png and .csv, doc/comparator-trials.csv, and the sizing view gimcap/comparator/strongarm.json with its schematic gimcap/comparator/strongarm.spice. CI runs a short study in pytest as a test of the code. |
@@ -89,7 +89,7 @@ The following table gives each part, where it is and its state.
 | `comparator`: the StrongARM laid out | gimcap/comparator/layout.py, spice/, xschem/, benches/comparator, benches/kickback, doc/comparator.md, doc/comparator-wiring.md | input pair from the differential-pair primitive, mirror-symmetric latch rows, the tail held at VDD in reset by a precharge pfet a side; DRC, LVS and extraction pass; the layout rule passes; the offset rows are met at six corners with 40 samples; the fault narrow_input_device fails offset_3sigma; the kickback misses its stretch row |
 | `dac`: the DAC block | gimcap/sar/dac.py, gimcap/sar/topplates.py, gimcap/sar/floorplan.py, spice/dac.spice, xschem/dac.sym, benches/dac, doc/dac.md, doc/dac-top-plates.md, doc/dac-floorplan.png | the cdac, two reference banks (one mirrored) and two sampling switches placed and routed for the chosen switching scheme; DRC, LVS and extraction pass; the layout rule passes; tracking, decision-step and reference-energy testbenches on the extracted block |
 | `sarlogic`: the SAR logic block | gimcap/sar/logic.v, gimcap/sar/synth.ys, gimcap/sar/flow/, gimcap/sar/logicflow.py, spice/sarlogic.spice, xschem/sarlogic.sym, layout/sarlogic.final.v, doc/sarlogic.md | Yosys onto sky130_fd_sc_hd, placed and routed by the OpenROAD flow (sky130hd) with its ports unbuffered and every kept instance untouched; DRC, LVS and extraction pass; proved equivalent to its RTL (gimcap/sar/equivalence.py); testbenches under a stand-in comparator and CDAC (gimcap/sar/logicbench.py, benches/sarlogic); with one decision timed out at ss_cold DONE rises within the 39 ns CLK low time; the logic's power at ff_cold misses its 150 uW share (signoff/pending) |
-| `sar8`: the ADC laid out whole | gimcap/sar/top.py, gimcap/sar/balance.py, xschem/sar8.sch, xschem/sar8.sym, spice/sar8.spice (xschem's netlist of the schematic), doc/sar8.md, doc/sar8-floorplan.png, doc/sar8-balance.md | the DAC block, the comparator and the SAR logic block placed and routed, the logic under the DAC block with fourteen step wires of equal length, the comparator's clock and outputs around the DAC block's west end, VDD and VSS rings; DRC, LVS and extraction pass; the layout rule passes; 35370 um2 |
+| `sar8`: the ADC laid out whole | gimcap/sar/top.py, gimcap/sar/balance.py, xschem/sar8.sch, xschem/sar8.sym, spice/sar8.spice (xschem's netlist of the schematic), doc/sar8.md, doc/sar8-floorplan.png, doc/sar8-balance.md | the DAC block, the comparator and the SAR logic block placed and routed, the logic under the DAC block with fourteen step wires of equal length, the comparator's clock and outputs around the DAC block's west end, VDD and VSS rings; DRC, LVS and extraction pass; the layout rule passes; 37333 um2 |
 | the ADC's testbenches | not built | on signoff/pending |
 
 The open items are in `signoff/pending`. Each case of the reviews is given

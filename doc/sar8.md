@@ -245,4 +245,5 @@ A whole `signoff run signoff/sar8.toml` on the same build, after `make
 equivalence rules weights overstress tables`, ended SIGNOFF OPEN in 43.1
 minutes on one core. Every committed view equalled the build's, the stretch
 row area was met at 37333.02 um2, and all five faults were caught. The
-2-core CI run with sar8 was not made.
+CI run of commit 22b3168 on 2 cores took 2249 s. Its stage times are in the
+design review, section 4.

@@ -430,7 +430,35 @@ VDD.
 A period costs about 2 to 2.5 min of one core on the extracted block at a 20
 ps print step. A 10 ps run at ss_cold agreed on every CKC, CMPP and req_limit
 edge within 0.04 ns. CI therefore runs three periods, and `make logic` the
-rest. `make logic` and the late answers have not been run on the final block.
+rest.
+
+Table 14 gives the full set of `make logic` on the block of commit 2f6d5c6,
+run on the work tree at commit 3200317 on six cores (13.0 core-hours for the
+first 22 runs). The four tt_hot runs were void in that run (review case N12)
+and were made again, with the same code, after the mend. The figures timed
+from CLK falling were the same at CLK high 9 and 11 ns within 0.02 ns, and
+those are given for 11 ns. Every withheld decision cost one LSB, every late
+answer left the right code with eight CKC rises, and no time limit fired on
+a normal input.
+
+| Corner | Code error, codes 127, 128, 85 (LSB) | Eighth valid from CLK rising, CLK high 9 and 11 ns (ns) | DONE from CLK falling (ns) | DONE from CLK falling, one decision withheld or late, worst (ns) | Withheld and late error (LSB) | CKC rises, late answers | Time limit (ns) | Settling wait, least (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt_cold | 0 | 34.84, 36.84 | 28.71 | 30.91 | 1, 0 | 8 | 3.05 | 0.726 |
+| tt_hot | TT_HOT_ROW |
+| ss_cold | 0 | 40.45, 42.45 | 35.03 | 37.77 | 1, 0 | 8 | 3.68 | 0.931 |
+| ss_hot | 0 | 39.75, 41.75 | 34.22 | 36.98 | 1, 0 | 8 | 3.67 | 1.036 |
+| ff_cold | 0 | 31.01, 33.01 | 24.38 | 26.20 | 1, 0 | 8 | 2.59 | 0.585 |
+| ff_hot | 0 | 31.20, 33.20 | 24.61 | 26.47 | 1, 0 | 8 | 2.65 | 0.662 |
+
+At ss_cold the worst decision to withhold brought DONE to 37.77 ns, 0.11 ns
+later than decision 1 in CI, and 1.23 ns before the shortest CLK low time
+ends. The 64 sine codes at ff_cold drew 353.85 uW at CLK high 9 ns and 353.86
+uW at 11 ns. Sample 26 came out one LSB high in both. It lies 2 uV under a
+transition, closer than the stand-in CDAC resolves, and alone it gave the
+same code again and, moved 0.1 mV down, the right one (review case N11). The
+record now keeps every sample 0.1 mV from a transition, and the 64-code
+decks were not run again. `make logic` ends LOGIC FAIL while the power is
+over its share.
 
 ## 9. Equivalence
 
@@ -478,7 +506,7 @@ proof fails with 1 of 125 points unproven, at ckc_drive.B (pytest).
 The CI run of commit 1dd41f5 (the block of commit 2f6d5c6) on a clean clone
 under `taskset -c 0,1` gave the logic figures of Tables 3 and 5 at ss_cold
 and ff_cold to every printed digit, while `make logic` ran on the other six
-cores. Table 14 gives the block's share of that run. The stage times of the
+cores. Table 15 gives the block's share of that run. The stage times of the
 whole run are in the design review, section 4.
 
 | Item | Time on 2 cores |
@@ -496,12 +524,13 @@ given. signoff's pex gave the block 954.3 fF of wiring and no resistors.
 ## 11. Not covered
 
 - The logic's power share at ff_cold is not met (section 5).
-- `make logic` (the full set, about 14 core-hours) and the late answers were
-  not run on the final block. The late answers were run on an earlier block
-  of the testbench branch (a late answer at decisions 1 and 4 at ff_cold:
-  eight CKC rises and the right code) and, on a Yosys netlist outside the
-  project, at 0.1 and 0.25 ns after the limit at ss_cold.
+- The 64-code decks of `make logic` were not run again after their record
+  was moved off the transitions (section 8). `make logic-crossings` was not
+  run. The crossings were run by `signoff sim` (section 4).
+- The late answers are 0.1 ns after the limit only. An earlier Yosys netlist
+  outside the project was also run at 0.25 ns at ss_cold.
 - The crossings' R and C do not reach the block (section 4).
 - Signoff runs no antenna rules. The flow's own check found none.
 - The wiring of CMPP, CMPN and CKC across the top level (review case M5) is
-  not in these loads and waits for sar8.
+  not in these loads. sar8 adds 22.96, 25.55 and 34.33 fF on them
+  (datasheet "ADC top (sar8)", section 7).
