@@ -435,7 +435,7 @@ rest.
 Table 14 gives the full set of `make logic` on the block of commit 2f6d5c6,
 run on the work tree at commit 3200317 on six cores (13.0 core-hours for the
 first 22 runs). The four tt_hot runs were void in that run (review case N12)
-and were made again, with the same code, after the mend. The figures timed
+and were made again after the mend (commit 76e085e, 1.0 core-hours). The figures timed
 from CLK falling were the same at CLK high 9 and 11 ns within 0.02 ns, and
 those are given for 11 ns. Every withheld decision cost one LSB, every late
 answer left the right code with eight CKC rises, and no time limit fired on
@@ -444,7 +444,7 @@ a normal input.
 | Corner | Code error, codes 127, 128, 85 (LSB) | Eighth valid from CLK rising, CLK high 9 and 11 ns (ns) | DONE from CLK falling (ns) | DONE from CLK falling, one decision withheld or late, worst (ns) | Withheld and late error (LSB) | CKC rises, late answers | Time limit (ns) | Settling wait, least (ns) |
 |---|---|---|---|---|---|---|---|---|
 | tt_cold | 0 | 34.84, 36.84 | 28.71 | 30.91 | 1, 0 | 8 | 3.05 | 0.726 |
-| tt_hot | TT_HOT_ROW |
+| tt_hot | 0 | 33.90, 35.90 | 27.64 | 29.86 | 1, 0 | 8 | 3.05 | 0.794 |
 | ss_cold | 0 | 40.45, 42.45 | 35.03 | 37.77 | 1, 0 | 8 | 3.68 | 0.931 |
 | ss_hot | 0 | 39.75, 41.75 | 34.22 | 36.98 | 1, 0 | 8 | 3.67 | 1.036 |
 | ff_cold | 0 | 31.01, 33.01 | 24.38 | 26.20 | 1, 0 | 8 | 2.59 | 0.585 |
