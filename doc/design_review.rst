@@ -17,7 +17,8 @@ of the plan for the transfer study, the top and the ADC's testbenches, and
 case M5 from the same review with the top; the other cases of those two
 reviews (L2, M1, M3, M4) wait for the parts they concern and are not listed
 yet. Cases N1 to N12 were found while the SAR logic block was built (section
-10), and cases P1 to P4 while the top was laid out (section 11).
+10), cases P1 to P4 of section 11 while the top was laid out, and case P5
+by a run of the whole extracted sar8 outside the project.
 Where a part that covers a case is not built yet, the last column reads
 "Owed:" with the name of that part, and that part of the case has no test
 yet. A figure names the run that made it.
@@ -112,8 +113,10 @@ Table 1 gives every case with its fix and its cover.
      - Each decision has its own time limit, and the logic's testbench
        withholds valid at decision 1 at ss_cold in ``signoff run`` (row
        done_with_limit, 37.66 ns against 39 ns) and at the five other corners
-       and three crossings outside CI (SAR logic datasheet, section 4). Owed:
-       the 0.1 mV and zero inputs of the conversion testbench.
+       and three crossings outside CI (SAR logic datasheet, section 4), all
+       under the stand-in comparator; in sar8 the decisions do not fit at
+       ss_cold and ss_hot (P5). Owed: the 0.1 mV and zero inputs of the
+       conversion testbench.
    * - F6
      - The asynchronous loop has no DAC settling time.
      - high
@@ -1442,8 +1445,7 @@ gives the cases it found.
        which is the banks' static current at 125 C (CI run of commit
        38e4afa).
      - low
-     - None. Both are stretch rows, and the plan keeps its margin under the
-       specification's 500 uW. The conversion testbench will give the
+     - None. Both are stretch rows. The conversion testbench will give the
        converter's power.
      - The stretch rows reference_power and sampling_power of every
        ``signoff run``.
@@ -1502,7 +1504,8 @@ logic (sarlogic)" gives the runs.
        forced did not end within the 39 ns CLK low time.
      - high
      - Stronger drivers on the nets every stage shares, a denser die, a
-       five-cell limit and the settling wait from the end: 37.66 ns.
+       five-cell limit and the settling wait from the end: 37.66 ns under
+       the stand-in comparator, which is not enough in sar8 (P5).
      - Row done_with_limit in ``signoff run``.
    * - N5
      - The logic draws 349 uW at ff_cold after extraction, 2.3 times its 150
@@ -1588,10 +1591,11 @@ logic (sarlogic)" gives the runs.
 11. ADC top
 ===========
 
-Laying out sar8 found the cases of Table 12. The datasheet "ADC top (sar8)"
-gives the runs.
+Laying out sar8 found cases P1 to P4 of Table 12, and a run of the whole
+extracted sar8 outside the project found case P5. The datasheet "ADC top
+(sar8)" gives the runs of the layout.
 
-.. list-table:: Table 12. Cases found in laying out the top
+.. list-table:: Table 12. Cases of the ADC top
    :header-rows: 1
    :widths: 5 30 7 30 28
 
@@ -1633,3 +1637,10 @@ gives the runs.
      - None. A step wire is driven by the logic's output gate while its
        neighbour moves.
      - The datasheet's section 7.
+   * - P5
+     - A run of the extracted sar8 outside the project gave no code at
+       ss_cold and ss_hot, eight decisions unfinished when CLK rose, and over
+       500 uW at every corner run.
+     - high
+     - None; both rows open.
+     - Owed: conversion testbench.

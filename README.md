@@ -88,9 +88,9 @@ The following table gives each part, where it is and its state.
 | StrongARM comparator: schematic, offset testbench, offset model, sizing study | gimcap/comparator/, gimcap/comparator/strongarm.json, gimcap/comparator/strongarm.spice, doc/comparator-study.md | sized and accepted on the schematic by `make size` |
 | `comparator`: the StrongARM laid out | gimcap/comparator/layout.py, spice/, xschem/, benches/comparator, benches/kickback, doc/comparator.md, doc/comparator-wiring.md | input pair from the differential-pair primitive, mirror-symmetric latch rows, the tail held at VDD in reset by a precharge pfet a side; DRC, LVS and extraction pass; the layout rule passes; the offset rows are met at six corners with 40 samples; the fault narrow_input_device fails offset_3sigma; the kickback misses its stretch row |
 | `dac`: the DAC block | gimcap/sar/dac.py, gimcap/sar/topplates.py, gimcap/sar/floorplan.py, spice/dac.spice, xschem/dac.sym, benches/dac, doc/dac.md, doc/dac-top-plates.md, doc/dac-floorplan.png | the cdac, two reference banks (one mirrored) and two sampling switches placed and routed for the chosen switching scheme; DRC, LVS and extraction pass; the layout rule passes; tracking, decision-step and reference-energy testbenches on the extracted block |
-| `sarlogic`: the SAR logic block | gimcap/sar/logic.v, gimcap/sar/synth.ys, gimcap/sar/flow/, gimcap/sar/logicflow.py, spice/sarlogic.spice, xschem/sarlogic.sym, layout/sarlogic.final.v, doc/sarlogic.md | Yosys onto sky130_fd_sc_hd, placed and routed by the OpenROAD flow (sky130hd) with its ports unbuffered and every kept instance untouched; DRC, LVS and extraction pass; proved equivalent to its RTL (gimcap/sar/equivalence.py); testbenches under a stand-in comparator and CDAC (gimcap/sar/logicbench.py, benches/sarlogic); with one decision timed out at ss_cold DONE rises within the 39 ns CLK low time; the logic's power at ff_cold misses its 150 uW share (signoff/pending) |
+| `sarlogic`: the SAR logic block | gimcap/sar/logic.v, gimcap/sar/synth.ys, gimcap/sar/flow/, gimcap/sar/logicflow.py, spice/sarlogic.spice, xschem/sarlogic.sym, layout/sarlogic.final.v, doc/sarlogic.md | Yosys onto sky130_fd_sc_hd, placed and routed by the OpenROAD flow (sky130hd) with its ports unbuffered and every kept instance untouched; DRC, LVS and extraction pass; proved equivalent to its RTL (gimcap/sar/equivalence.py); testbenches under a stand-in comparator and CDAC (gimcap/sar/logicbench.py, benches/sarlogic); with one decision timed out at ss_cold DONE rises within the 39 ns CLK low time under the stand-in comparator (0.5 ns); in sar8 eight decisions do not fit at ss_cold and ss_hot; the logic's power at ff_cold misses its 150 uW share (signoff/pending) |
 | `sar8`: the ADC laid out whole | gimcap/sar/top.py, gimcap/sar/balance.py, xschem/sar8.sch, xschem/sar8.sym, spice/sar8.spice (xschem's netlist of the schematic), doc/sar8.md, doc/sar8-floorplan.png, doc/sar8-balance.md | the DAC block, the comparator and the SAR logic block placed and routed, the logic under the DAC block with fourteen step wires of equal length, the comparator's clock and outputs around the DAC block's west end, VDD and VSS rings; DRC, LVS and extraction pass; the layout rule passes; 37333 um2 |
-| the ADC's testbenches | not built | on signoff/pending |
+| the ADC's testbenches | not built | on signoff/pending; the whole converter fails the decisions row at ss_cold and ss_hot, and the power row |
 
 The open items are in `signoff/pending`. Each case of the reviews is given
 with its fix and its test in "Design review", section 2.

@@ -251,8 +251,7 @@ ss_cold and ss_hot. The wider pfets, with the changed comparator as the
 load, take 6.9 to 9.6 % more energy than the equal-width bank (3.418 to 4.518 pJ
 in the earlier edition of this table, 78.4 and 78.9 uW at tt_cold and
 tt_hot), so the typical corners, met before, now miss. These runs do not
-break the increase down. The plan keeps 120 uW of margin under the
-specification's 500 uW. A run of all 64 codes at tt_cold, outside CI and with
+break the increase down. A run of all 64 codes at tt_cold, outside CI and with
 the first bank sizing, gave a mean 0.3 % under that of the four codes.
 
 In scheme updown the steps cost little: the 64-Cu step up returns the charge

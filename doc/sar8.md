@@ -16,6 +16,12 @@ build/spice/sar8.spice and which is committed as spice/sar8.spice. The
 blocks' subcircuits are their own, and signoff takes the standard cells'
 subcircuits from the kit.
 
+The converter misses two binding rows of the specification. At ss_cold and
+ss_hot it does not finish its eight decisions before CLK rises, and gives no
+code there (CLK high 11 ns at both, and 9 ns at ss_cold). At 20 MS/s it
+draws more than the specification's 500 uW. Both rows, decisions and power,
+are open in signoff/pending (design review, case P5).
+
 ## 2. Ports
 
 Table 1 gives the ports in the subcircuit's order, which the symbol

@@ -119,7 +119,7 @@ wait, not the chain.
 
 Table 3 gives the timing with decision 1 withheld, so that its limit forces
 it, with CLK high 11 ns. At ss_cold this is the binding row done_with_limit:
-DONE within the 39 ns CLK low time. The runs are `signoff sim
+DONE within the 39 ns CLK low time under the stand-in comparator. The runs are `signoff sim
 signoff/sar8.toml logic_limit --at thigh_ns=11` at ss_cold (a CI row), the
 same at the other five corners with `--corner tt_cold,tt_hot,ss_hot,ff_cold,ff_hot
 -j 3`, and `signoff sim signoff/crossings.toml logic_limit --at thigh_ns=11
@@ -142,8 +142,10 @@ LSB, as the forced 0 must.
 
 At every corner and crossing the settling wait is 1.7 to 2.4 times the DAC
 block's step, and the limit exceeds the comparator's decision at 0.1 mV with
-its 0.47 ns path by 1.0 ns or more. At ss_cold DONE rises 1.34 ns before the
-shortest CLK low time ends.
+its 0.47 ns path by 1.0 ns or more. Under the stand-in, at ss_cold DONE
+rises 1.34 ns before the shortest CLK low time ends. In sar8, with the
+extracted comparator on the top-level wiring, the eight decisions do not fit
+in the CLK low time at ss_cold and ss_hot (design review, case P5).
 
 The crossings' high and low R and C do not reach this block. Its extracted
 netlist holds no resistor or capacitor device of the kit, and signoff gives

@@ -243,8 +243,7 @@ high capacitance corners), by 5.0 and 5.9 uW. This is a listed miss of the
 stretch row: the energy is that of the CDAC itself, since charging 1.18 pF of
 groups through one side costs about VDD^2 x 1.18 pF x 0.95 = 3.6 pJ by hand at
 typical capacitance, and the rest is the bottom plates' wiring and the
-drivers. The total of the plan keeps at least 100 uW of margin under the
-specification's 500 uW.
+drivers.
 
 Table 8 and the miss measure the testbench's activity, not a conversion's. The
 testbench switches each group alone, from the state with every bottom plate
