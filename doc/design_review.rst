@@ -114,9 +114,8 @@ Table 1 gives every case with its fix and its cover.
        withholds valid at decision 1 at ss_cold in ``signoff run`` (row
        done_with_limit, 37.66 ns against 39 ns) and at the five other corners
        and three crossings outside CI (SAR logic datasheet, section 4), all
-       under the stand-in comparator; in sar8 the decisions do not fit at
-       ss_cold and ss_hot (P5). Owed: the 0.1 mV and zero inputs of the
-       conversion testbench.
+       under the stand-in comparator (sar8: P5). Owed: the 0.1 mV and zero
+       inputs of the conversion testbench.
    * - F6
      - The asynchronous loop has no DAC settling time.
      - high

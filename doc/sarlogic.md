@@ -119,14 +119,14 @@ wait, not the chain.
 
 Table 3 gives the timing with decision 1 withheld, so that its limit forces
 it, with CLK high 11 ns. At ss_cold this is the binding row done_with_limit:
-DONE within the 39 ns CLK low time under the stand-in comparator. The runs are `signoff sim
-signoff/sar8.toml logic_limit --at thigh_ns=11` at ss_cold (a CI row), the
-same at the other five corners with `--corner tt_cold,tt_hot,ss_hot,ff_cold,ff_hot
--j 3`, and `signoff sim signoff/crossings.toml logic_limit --at thigh_ns=11
--j 3` for the crossings, all outside CI on the work-tree build of commit
-2f6d5c6. The stand-in answers 0.5 ns after CKC rises. Every run gave code
-127 against 128 for an input 0.1 mV above the transition of decision 1, one
-LSB, as the forced 0 must.
+DONE within the 39 ns CLK low time under the stand-in comparator. The runs are
+`signoff sim signoff/sar8.toml logic_limit --at thigh_ns=11` at ss_cold (a CI
+row), the same at the other five corners with `--corner
+tt_cold,tt_hot,ss_hot,ff_cold,ff_hot -j 3`, and `signoff sim
+signoff/crossings.toml logic_limit --at thigh_ns=11 -j 3` for the crossings,
+all outside CI on the work-tree build of commit 2f6d5c6. The stand-in answers
+0.5 ns after CKC rises. Every run gave code 127 against 128 for an input 0.1
+mV above the transition of decision 1, one LSB, as the forced 0 must.
 
 | Corner | CLK fall to DONE (ns) | Time limit (ns) | Settling wait (ns) | DAC step to 1 mV (ns) | Slowest decision at 0.1 mV (ns) |
 |---|---|---|---|---|---|
